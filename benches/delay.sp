@@ -16,13 +16,13 @@ ren en_src cmp_en 100
 xgate clk cmp_en vss vss vdda vdda clk_cmp sky130_fd_sc_hd__nor2b_1
 vss vss 0 0
 
-* inputs through 20 kOhm onto array-sized capacitors, alternating sign every 500 ns
+* inputs through 5 kOhm onto array-sized capacitors (9.5 pF, a 48 ns time constant), alternating sign every 500 ns
 vinp srcp 0 pwl(0 {vcm-0.5m} 0.499u {vcm-0.5m} 0.5u {vcm+0.5m} 0.999u {vcm+0.5m} 1u {vcm-0.5m} 1.499u {vcm-0.5m} 1.5u {vcm+0.5m} 1.999u {vcm+0.5m} 2u {vcm-0.5m} 2.499u {vcm-0.5m})
 vinn srcn 0 pwl(0 {vcm+0.5m} 0.499u {vcm+0.5m} 0.5u {vcm-0.5m} 0.999u {vcm-0.5m} 1u {vcm+0.5m} 1.499u {vcm+0.5m} 1.5u {vcm-0.5m} 1.999u {vcm-0.5m} 2u {vcm+0.5m} 2.499u {vcm+0.5m})
-rinp srcp inp 20k
-rinn srcn inn 20k
-xcp inp vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
-xcn inn vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+rinp srcp inp 5k
+rinn srcn inn 5k
+xcp inp vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xcn inn vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69
 .ic v(inp)={vcm-0.5m} v(inn)={vcm+0.5m}
 
 * comparator loaded by the interface buffers

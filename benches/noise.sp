@@ -17,8 +17,8 @@ vtp srcp 0 {vcm+0.5m}
 vtn srcn 0 {vcm-0.5m}
 rtp srcp tinp 1k
 rtn srcn tinn 1k
-xctp tinp vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
-xctn tinn vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+xctp tinp vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xctn tinn vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69
 xtpre tinp tinn clk_cmp tdip tdin vdda vss preamp
 xtlat tdip tdin tclkb toutp toutn vdda vss latch
 xtsr toutp toutn tq tqb vdda vss sr_latch

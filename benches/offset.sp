@@ -20,8 +20,8 @@ vinp srcp 0 {vcm+vdiff/2}
 vinn srcn 0 {vcm-vdiff/2}
 rinp srcp inp 1k
 rinn srcn inn 1k
-xcp inp vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
-xcn inn vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
+xcp inp vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69
+xcn inn vss sky130_fd_pr__cap_mim_m3_1 W=69 L=69
 
 xcmp inp inn clk_cmp q qb vdda vss comparator
 xbq q vss vss vddd vddd q_buf sky130_fd_sc_hd__buf_1
