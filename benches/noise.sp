@@ -8,7 +8,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vss vss 0 0
 
-* clocked copy: sets the integration time and the swing of the integration nodes
+* clocked copy: sets the integration time and the preamp gain
 vclk clk_src 0 pulse(0 {vdd} 10n 250p 250p 20n 40n)
 rclk clk_src clk 100
 xgate clk_n vddd vss vss vdda vdda clk_cmp sky130_fd_sc_hd__nor2b_1
@@ -24,7 +24,7 @@ xtlat tdip tdin tclkb toutp toutn vdda vss latch
 xtsr toutp toutn tq tqb vdda vss sr_latch
 xtinv clk_cmp vss vss vdda vdda tclkb sky130_fd_sc_hd__inv_1
 
-* frozen copy: tail on, integration nodes held at mid-swing through large inductors
+* frozen preamp: tail on, integration nodes held at mid-swing through large inductors
 vdiff vd 0 dc 0 ac 1
 einp finp 0 vol='vcm + 0.5*v(vd)'
 einn finn 0 vol='vcm - 0.5*v(vd)'
@@ -37,12 +37,47 @@ xfpre finp finn fclk fdip fdin vdda vss preamp
 xflat fdip fdin fclkb foutp foutn vdda vss latch
 xfsr foutp foutn fq fqb vdda vss sr_latch
 
+* frozen latch: tail on, pull-down gates at the common mode where the preamp hands over, which
+* the control block sets to vdd less the pull-down threshold once the operating point is known
+vlatchdiff vld 0 dc 0 ac 1
+vlatchcm lcm 0 {vdd-0.5}
+eldp ldip 0 vol='v(lcm) + 0.5*v(vld)'
+eldn ldin 0 vol='v(lcm) - 0.5*v(vld)'
+xllat ldip ldin fclkb loutp loutn vdda vss latch
+xlsr loutp loutn lq lqb vdda vss sr_latch
+
+* estimated wire loads
+ctdip tdip vss 1f
+ctdin tdin vss 1f
+ctoutp toutp vss 1f
+ctoutn toutn vss 1f
+cfdip fdip vss 1f
+cfdin fdin vss 1f
+cfoutp foutp vss 1f
+cfoutn foutn vss 1f
+cloutp loutp vss 1f
+cloutn loutn vss 1f
+
 .control
+op
+let pulldown_vth = @m.xllat.xm6.msky130_fd_pr__nfet_01v8[vth]
+let handover = v(vdda) - pulldown_vth
+echo "noise pulldown_vth $&pulldown_vth"
+alter vlatchcm dc = $&handover
+
 noise v(fdip,fdin) vdiff dec 20 100k 100g
 setplot noise1
 wrdata noise_psd.txt inoise_spectrum
-save clk_cmp tdip tdin toutp toutn
+setplot const
+
+noise v(loutp,loutn) vlatchdiff dec 20 100k 100g
+setplot noise3
+wrdata latch_psd.txt inoise_spectrum
+setplot const
+
+save clk_cmp tdip tdin toutp toutn tinp tinn
 tran 20p 32n 0 20p
-wrdata noise_tran.txt v(clk_cmp) v(tdip) v(tdin) v(toutp) v(toutn)
+let input_difference = v(tinp) - v(tinn)
+wrdata noise_tran.txt v(clk_cmp) v(tdip) v(tdin) v(toutp) v(toutn) input_difference
 .endc
 .end

@@ -66,13 +66,50 @@ def integrated_noise(frequency, density, window):
     return float(np.sqrt(np.trapezoid(density**2 * weight, frequency)))
 
 
-def integration_time(time, clock, positive, negative, supply):
-    """From the first rising clock edge to the moment the latch outputs part by a tenth of the supply."""
+def integration_window(time, clock, common, supply, threshold):
+    """Time the integration nodes take to fall by the latch pull-down's threshold, and when they get there.
+
+    The common mode falls linearly while the tail integrates, so the window is the threshold over the
+    mean slope between 20% and 80% of that fall. A clock kick before the fall does not count.
+    """
+    if not 0 < threshold < supply:
+        raise ValueError(f"a pull-down threshold of {threshold:g} V does not fit a {supply:g} V supply")
     start = crossings(time, clock, supply / 2, +1)
-    parted = crossings(time, np.abs(positive - negative), supply / 10, +1)
-    if len(start) == 0 or not np.any(parted > start[0]):
-        raise ValueError("the clocked comparator made no decision, so there is no integration time")
-    return float(parted[parted > start[0]][0] - start[0])
+    if len(start) == 0:
+        raise ValueError("the clock never rose, so there is no integration phase")
+    marks = []
+    for share in (0.2, 0.8, 1.0):
+        falls = crossings(time, common, supply - share * threshold, -1)
+        falls = falls[falls > start[0]]
+        if len(falls) == 0:
+            raise ValueError(f"the integration nodes never fell {share * threshold:.3f} V below the supply")
+        marks.append(falls[0])
+    early, late, handover = marks
+    if late <= early:
+        raise ValueError("the integration nodes did not fall in order")
+    return float((late - early) / 0.6), float(handover)
+
+
+def preamp_gain(time, positive, negative, difference, moment):
+    """Differential gain from the comparator input to the integration nodes at one moment."""
+    applied = float(np.interp(moment, time, difference))
+    if abs(applied) < 1e-6:
+        raise ValueError("no input difference was applied to the clocked copy")
+    return abs(float(np.interp(moment, time, positive - negative)) / applied)
+
+
+def read_threshold(path):
+    """The pull-down threshold that the noise deck echoes into its log."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.startswith("noise pulldown_vth")]
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such file") from None
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise ValueError(f"{path}: expected one line 'noise pulldown_vth VALUE'")
+    try:
+        return float(lines[0][2])
+    except ValueError:
+        raise ValueError(f"{path}: the pull-down threshold is not a number") from None
 
 
 def read_trials(path):
@@ -114,13 +151,21 @@ def report_delay(folder, supply):
 
 
 def report_noise(folder, supply):
-    time, (clock, _, _, positive, negative) = read_table(folder / "noise_tran.txt", 5)
-    window = integration_time(time, clock, positive, negative, supply)
+    time, (clock, positive, negative, _, _, difference) = read_table(folder / "noise_tran.txt", 6)
+    threshold = read_threshold(folder / "run.log")
+    window, handover = integration_window(time, clock, (positive + negative) / 2, supply, threshold)
+    gain = preamp_gain(time, positive, negative, difference, handover)
     frequency, (density,) = read_table(folder / "noise_psd.txt", 1)
+    latch_frequency, (latch_density,) = read_table(folder / "latch_psd.txt", 1)
+    preamp = integrated_noise(frequency, density, window)
+    latch = integrated_noise(latch_frequency, latch_density, window) / gain
     # an estimate: ngspice has no periodic noise analysis, so the frozen phase stands in
-    print("note: input noise is an estimate from .noise on the frozen integration phase")
+    print("note: input noise is an estimate from .noise on the frozen integration phase and the frozen latch")
     print(f"integration_ns = {window * 1e9:.4f}")
-    print(f"input_noise_mv = {integrated_noise(frequency, density, window) * 1e3:.4f}")
+    print(f"preamp_gain = {gain:.3f}")
+    print(f"preamp_noise_mv = {preamp * 1e3:.4f}")
+    print(f"latch_noise_mv = {latch * 1e3:.4f}")
+    print(f"input_noise_mv = {np.hypot(preamp, latch) * 1e3:.4f}")
 
 
 def report_offset(folder, supply):

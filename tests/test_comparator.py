@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from stoke.comparator import (decision_delays, hold_droop, integrated_noise, integration_time, read_trials,
-                              trip_point, worst_delay)
+from stoke.comparator import (decision_delays, hold_droop, integrated_noise, integration_window, preamp_gain,
+                              read_threshold, read_trials, trip_point, worst_delay)
 
 SUPPLY = 1.8
 
@@ -62,15 +62,58 @@ def test_white_noise_over_a_window():
         integrated_noise(frequency[::-1], density, window)
 
 
-def test_integration_time_from_parting_outputs():
+def falling_nodes(time, start, slope, kick=0.05):
+    """Integration nodes kicked up at the clock edge, then falling at a fixed slope from 0.4 ns later."""
+    common = SUPPLY + kick * np.clip((time - start) / 0.1e-9, 0, 1) * np.clip((start + 0.4e-9 - time) / 0.1e-9, 0, 1)
+    return common - slope * np.clip(time - start - 0.4e-9, 0, None)
+
+
+def test_integration_window_from_the_fall_of_the_nodes():
+    time = np.linspace(0, 20e-9, 200001)
+    clock = SUPPLY * square(time, [5e-9], 10e-9)
+    common = falling_nodes(time, 5e-9, 1e9)
+    # 0.6 V at 1 V/ns is 0.6 ns, reached 1.0 ns after the edge; the kick before the fall adds nothing
+    window, handover = integration_window(time, clock, common, SUPPLY, 0.6)
+    assert window == pytest.approx(0.6e-9, rel=0.01)
+    assert handover == pytest.approx(6.0e-9, abs=5e-12)
+    # half the slope doubles the window
+    window, _ = integration_window(time, clock, falling_nodes(time, 5e-9, 0.5e9), SUPPLY, 0.6)
+    assert window == pytest.approx(1.2e-9, rel=0.01)
+
+
+def test_integration_window_needs_a_fall_and_a_sensible_threshold():
     time = np.linspace(0, 20e-9, 20001)
     clock = SUPPLY * square(time, [5e-9], 10e-9)
-    positive = np.clip((time - 5e-9) / 1e-9, 0, 1) * 0.5
-    negative = np.zeros_like(time)
-    # the outputs part by a tenth of the supply 0.36 ns after the clock edge
-    assert integration_time(time, clock, positive, negative, SUPPLY) == pytest.approx(0.36e-9, abs=0.02e-9)
     with pytest.raises(ValueError):
-        integration_time(time, clock, negative, negative, SUPPLY)
+        integration_window(time, clock, np.full_like(time, SUPPLY), SUPPLY, 0.6)
+    with pytest.raises(ValueError):
+        integration_window(time, clock, falling_nodes(time, 5e-9, 1e9), SUPPLY, -0.6)
+    with pytest.raises(ValueError):
+        integration_window(time, np.zeros_like(time), falling_nodes(time, 5e-9, 1e9), SUPPLY, 0.6)
+
+
+def test_preamp_gain_of_either_sign():
+    time = np.linspace(0, 10e-9, 1001)
+    difference = np.full_like(time, 1e-3)
+    growing = 12e-3 * time / 10e-9
+    assert preamp_gain(time, SUPPLY - growing, np.full_like(time, SUPPLY), difference, 5e-9) == pytest.approx(6.0)
+    assert preamp_gain(time, np.full_like(time, SUPPLY), SUPPLY - growing, difference, 5e-9) == pytest.approx(6.0)
+    with pytest.raises(ValueError):
+        preamp_gain(time, time, time, np.zeros_like(time), 5e-9)
+
+
+def test_threshold_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: noise\nnoise pulldown_vth 0.671161\n")
+    assert read_threshold(log) == pytest.approx(0.671161)
+    log.write_text("noise pulldown_vth abc\n")
+    with pytest.raises(ValueError):
+        read_threshold(log)
+    log.write_text("noise pulldown\n")
+    with pytest.raises(ValueError):
+        read_threshold(log)
+    with pytest.raises(ValueError):
+        read_threshold(tmp_path / "missing.log")
 
 
 def test_trip_point_from_bisection(tmp_path):
