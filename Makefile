@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sar_adc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic gmid generated sizing convert test pytest signoff clean
+.PHONY: all logic gmid generated sizing convert test pytest signoff crossings crossing-adc clean
 
 all: logic gmid generated
 
@@ -46,6 +46,18 @@ sizing: gmid
 # the bench pattern converted at typical on transistors
 convert: logic
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc
+CROSSING_BENCHES := switch settling tracking range delay noise offset array
+CROSSING ?= ss_low_hot
+
+crossings: logic
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 5 -j $(JOBS) --out build/crossings
+
+# the whole converter at one crossing, for the worst one that `make crossings` finds
+crossing-adc: logic
+	$(SIGNOFF) sim benches/crossings.toml adc_dc --corner $(CROSSING) -j 1 --out build/crossings-adc
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

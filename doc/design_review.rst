@@ -85,3 +85,63 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        units. The settling bench steps every bit both ways: bit k rising while bit k+1 falls, and
        the reverse.
      - row settling, at every corner
+   * - R8
+     - The plan took a unit sigma of 0.4% for the 1 um MIM unit. The kit's model draws 2.8%
+       divided by the square root of the area in um2 (2.84% on 60 simulated 1 um units), so an
+       array of 1 um units has a code with \|DNL\| of 1 LSB or more in about one draw in six.
+     - high
+     - 2 um by 2 um units (1.4%), with the drivers, range units, switches and the comparator
+       benches' loads carried over to the larger array.
+     - array mismatch bench, which prints every bit's weight on both arrays, and the row
+       array_dnl (20 draws at tt)
+   * - R9
+     - The switch rows bounded the resistance change at 250 Ohm and 180 Ohm, figures derived for
+       the 1 um array. Distortion goes with the product of the change and the array capacitance,
+       so the rows would pass a switch giving about -55 dBc of third harmonic on the 2 um array.
+     - medium
+     - One row on the product of the resistance change and the array capacitance measured in the
+       same run, at most 630 ps at every corner.
+     - the switch product row
+   * - R10
+     - No bench had run at the crossings of the supply and temperature ranges.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at five crossings, and
+       ``make crossing-adc`` the whole converter at the worst one. Cases that broke are kept as
+       rows or listed in signoff/pending.
+     - doc/crossings.md
+   * - R11
+     - The latch's gm/ID target of 10 cannot be reached, because the stacked NMOS and PMOS need
+       2.07 V of VGS at ss_cold against 1.62 V. The sizing report showed the latch NMOS 208% away
+       from its target current density.
+     - low
+     - The latch target is taken from the stack constraint at ss_cold, and the report is
+       regenerated.
+     - doc/sizing.md
+   * - R12
+     - The noise window ended when the latch outputs parted by a tenth of the supply (1.45 ns at
+       tt), well after the preamp hands over, and the latch's own noise was left out.
+     - low
+     - The window is the time the integration nodes take to fall by the latch pull-down's
+       threshold, at their mean slope, and the latch's noise from a frozen latch is referred to
+       the input through the preamp gain measured at that moment.
+     - row input_noise, which prints the window, the gain and both parts
+   * - R13
+     - The switch missed its 1.98 V terminal row at ff_hot (2.035 V), and the fast, cold,
+       high-supply crossing is worse (2.052 V with the first cut).
+     - medium
+     - The device and terminal pair that the switch bench names is protected.
+     - rows switch_stress and its crossing row
+   * - R14
+     - The unit values applied the kit's area and edge terms to a side of exactly 2 um, while the
+       kit first shrinks each side by m3_dw and the corner's tol_m3.
+     - low
+     - Unit values from the kit's formula at each corner (9.30 fF, 11.01 fF and 7.50 fF), and the
+       switch row takes the capacitance from the simulation.
+     - the switch product row and range_spare
+   * - R15
+     - "About 16 units a side" read as b = 8, which leaves the half range 8 mV to 12 mV short.
+       b counts the units in each of the two groups.
+     - low
+     - b chosen as the smallest count that keeps the spare half range at or above zero at every
+       corner.
+     - row range_spare
