@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sar_adc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 .PHONY: all logic gmid generated sizing convert test pytest signoff crossings crossing-adc clean
@@ -62,8 +63,9 @@ crossing-adc: logic
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any that fails fails the target
 signoff: all
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: pytest signoff
 
