@@ -27,6 +27,11 @@ vsample sample_source 0 pwl(0 0 25n 0 25.1n {vdd} 400n {vdd} 400.1n 0 1025n 0 10
 + 3400n {vdd} 3400.1n 0 4025n 0 4025.1n {vdd} 4875n {vdd} 4875.1n 0)
 xbuffer sample_source vss vss vddd vddd sample sky130_fd_sc_hd__buf_2
 
+* The default truncation tolerance lets the trapezoidal rule take 50 ps steps across the sample
+* edges and ring 50 mV past the rails. A tolerance of 1 and reltol of 1e-4 agree within 3 mV
+* with a 10 ps maximum step, in a seventh of its time.
+.options trtol=1 reltol=1e-4
+
 * switch under test into one array in its sampling state
 xswitch in top sample vdda_switch vss sample_switch
 xrange_high in_range rngh sample vdda vss sample_switch

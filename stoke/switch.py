@@ -47,26 +47,30 @@ def pulses(time, level):
     return [(time[start], time[stop]) for start, stop in zip(rises, falls)]
 
 
+def ramps(table):
+    """Windows of the ramp up and the ramp down inside the last sample pulse, each starting once
+    the current through the switch has settled."""
+    time = table["time"]
+    start, stop = pulses(time, table["sample_voltage"])[-1]
+    inside = (time > start) & (time < stop)
+    slope = np.gradient(table["source_voltage"], time)
+    windows = []
+    for sign in (1, -1):
+        moving = inside & (sign * slope > 0.5 * np.max(sign * slope[inside]))
+        if not moving.any():
+            raise ValueError("no input ramp inside the last sample pulse")
+        windows.append(moving & (time > time[moving][0] + RAMP_SETTLE))
+    return windows
+
+
 def resistance(table, levels=LEVELS):
     """Switch resistance at each input level from the ramp up and the ramp down of the last pulse.
 
     The drop across the switch over the current through it, differenced between the two ramps
     so that any offset common to both cancels.
     """
-    time = table["time"]
-    start, stop = pulses(time, table["sample_voltage"])[-1]
-    inside = (time > start) & (time < stop)
-    slope = np.gradient(table["source_voltage"], time)
-    ramps = []
-    for sign in (1, -1):
-        moving = inside & (sign * slope > 0.5 * np.max(sign * slope[inside]))
-        if not moving.any():
-            raise ValueError("no input ramp inside the last sample pulse")
-        first = time[moving][0]
-        window = moving & (time > first + RAMP_SETTLE)
-        ramps.append(window)
     drops, currents = [], []
-    for window in ramps:
+    for window in ramps(table):
         node = table["switch_in"][window]
         order = np.argsort(node)
         if np.any(np.diff(node[order]) <= 0) or levels.min() < node.min() or levels.max() > node.max():
@@ -81,19 +85,60 @@ def resistance(table, levels=LEVELS):
     return (drops[0] - drops[1]) / difference
 
 
+def load_capacitance(table, levels=LEVELS):
+    """Capacitance that the switch charges, from the charge it passes while the top plate ramps
+    across the input range, up and down.
+
+    The range units do not count, since their bottom plates follow the input through switches
+    of their own. Differencing the two ramps cancels any leakage common to both.
+    """
+    charges, steps = [], []
+    for window in ramps(table):
+        time = table["time"][window]
+        top = table["switch_out"][window]
+        within = (top >= levels.min()) & (top <= levels.max())
+        if np.count_nonzero(within) < 2 or np.ptp(top[within]) < 0.9 * np.ptp(levels):
+            raise ValueError("top plate does not ramp across the levels")
+        first, last = np.flatnonzero(within)[[0, -1]]
+        current = (table["source_voltage"][window] - table["switch_in"][window]) / SOURCE_RESISTANCE
+        span = slice(first, last + 1)
+        charges.append(np.trapezoid(current[span], time[span]))
+        steps.append(top[last] - top[first])
+    if steps[0] <= 0 or steps[1] >= 0:
+        raise ValueError("top plate does not rise on the ramp up and fall on the ramp down")
+    capacitance = (charges[0] - charges[1]) / (steps[0] - steps[1])
+    if capacitance <= 0:
+        raise ValueError(f"charge does not follow the top plate ({capacitance:.3g} F)")
+    return capacitance
+
+
 def stress(table, mos, end=STRESS_END):
-    """Largest terminal voltage (gate, source, drain pairs) and gate-bulk voltage per device."""
-    window = table["time"] <= end
+    """Per device: largest voltage between two of gate, source and drain, the pair that
+    carries it, the time, and the largest gate-bulk voltage."""
+    time = table["time"][table["time"] <= end]
     result = {}
     for name, *nets in mos:
         missing = [net for net in nets if NET_PREFIX + net not in table]
         if missing:
             raise ValueError(f"{name}: net {missing[0]} was not saved")
-        drain, gate, source, bulk = (table[NET_PREFIX + net][window] for net in nets)
-        terminal = max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)),
-                       np.max(np.abs(drain - source)))
-        result[name] = (terminal, np.max(np.abs(gate - bulk)))
+        drain, gate, source, bulk = nets
+        wave = {net: table[NET_PREFIX + net][:len(time)] for net in nets}
+        worst = (-1.0, "", 0.0)
+        roles = {"gate": gate, "drain": drain, "source": source}
+        for first, second in (("gate", "source"), ("gate", "drain"), ("drain", "source")):
+            across = np.abs(wave[roles[first]] - wave[roles[second]])
+            index = int(np.argmax(across))
+            if across[index] > worst[0]:
+                pair = f"{first} {roles[first]} to {second} {roles[second]}"
+                worst = (float(across[index]), pair, float(time[index]))
+        result[name] = worst + (float(np.max(np.abs(wave[gate] - wave[bulk]))),)
     return result
+
+
+def closest(limits):
+    """The device, pair and time of the largest terminal voltage."""
+    name = max(limits, key=lambda device: limits[device][0])
+    return (name,) + limits[name][:3]
 
 
 def first_track_error(table):
@@ -117,21 +162,28 @@ def report(folder, vdd):
     nets = sorted({NET_PREFIX + net for _, *terminals in mos for net in terminals})
     table = load(folder / "switch.txt", COLUMNS + tuple(net for net in nets if net not in COLUMNS))
     ron = resistance(table)
+    capacitance = load_capacitance(table)
     limits = stress(table, mos)
     error = first_track_error(table)
     power = supply_power(table, vdd)
     with open(folder / "switch_resistance.txt", "w") as report:
         report.write("input_v ron_ohm\n")
         report.writelines(f"{level:.3f} {value:.2f}\n" for level, value in zip(LEVELS, ron))
-        report.write("device terminal_v gate_bulk_v\n")
-        report.writelines(f"{name} {pair:.4f} {gate_bulk:.4f}\n" for name, (pair, gate_bulk) in limits.items())
+        report.write("device terminal_v pair time_ns gate_bulk_v\n")
+        report.writelines(f"{name} {terminal:.4f} {pair} {at * 1e9:.2f} {gate_bulk:.4f}\n"
+                          for name, (terminal, pair, at, gate_bulk) in limits.items())
+    change = ron.max() - ron.min()
     print(f"ron_max_ohm = {ron.max():.2f}")
     print(f"ron_min_ohm = {ron.min():.2f}")
-    print(f"ron_change_ohm = {ron.max() - ron.min():.2f}")
-    terminal = max(terminal for terminal, _ in limits.values())
+    print(f"ron_change_ohm = {change:.2f}")
+    print(f"array_pf = {capacitance * 1e12:.4f}")
+    print(f"ron_array_ps = {change * capacitance * 1e12:.2f}")
+    print(f"time_constant_ns = {ron.max() * capacitance * 1e9:.4f}")
+    name, terminal, pair, at = closest(limits)
     print(f"terminal_max_v = {terminal:.4f}")
     print(f"terminal_over_supply_v = {terminal - vdd:.4f}")
-    print(f"gate_bulk_max_v = {max(gate_bulk for _, gate_bulk in limits.values()):.4f}")
+    print(f"# closest to the limit: {name} {pair} at {at * 1e9:.2f} ns")
+    print(f"gate_bulk_max_v = {max(gate_bulk for *_, gate_bulk in limits.values()):.4f}")
     print(f"first_track_error_mv = {abs(error) * 1e3:.4f}")
     print(f"switch_uw = {power * 1e6:.4f}")
 

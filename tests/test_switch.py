@@ -43,6 +43,30 @@ def test_resistance_of_a_known_curve():
     assert measured.max() - measured.min() == pytest.approx(80 * 0.5 ** 2, rel=1e-2)
 
 
+def capacitance_table(capacitance, leakage=0.0):
+    """The top plate follows the source exactly; the input carries its charge plus a leakage."""
+    data = ramp_table()
+    data["switch_out"] = data["source_voltage"].copy()
+    current = capacitance * np.gradient(data["switch_out"], data["time"]) + leakage
+    data["switch_in"] = data["source_voltage"] - switch.SOURCE_RESISTANCE * current
+    return data
+
+
+@pytest.mark.parametrize("capacitance", [3e-12, 6e-12])
+def test_load_capacitance_of_a_known_ramp(capacitance):
+    measured = switch.load_capacitance(capacitance_table(capacitance, leakage=2e-6))
+    assert measured == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_load_capacitance_needs_the_top_plate_to_ramp():
+    data = capacitance_table(3e-12)
+    data["switch_out"] = np.clip(data["switch_out"], 0.25, 1.0)
+    with pytest.raises(ValueError, match="does not ramp across"):
+        switch.load_capacitance(data)
+    with pytest.raises(ValueError, match="charge does not follow"):
+        switch.load_capacitance(capacitance_table(-3e-12))
+
+
 def test_resistance_needs_a_ramp_over_the_range():
     data = ramp_table()
     data["switch_in"] = np.clip(data["switch_in"], 0.3, 1.2)
@@ -72,8 +96,24 @@ def test_stress_finds_each_device_worst_in_either_order(first, second):
     mos = [("XM1", "a", "vss", "vss", "vss"), ("XM2", "vss", "b", "vss", "vss")]
     result = switch.stress(stress_table(first, second), mos)
     assert result["XM1"][0] == pytest.approx(first)
-    assert result["XM2"] == pytest.approx((second, second))
-    assert max(terminal for terminal, _ in result.values()) == pytest.approx(max(first, second))
+    assert result["XM1"][1:3] == ("gate vss to drain a", pytest.approx(1.5e-6))
+    assert result["XM2"][0] == pytest.approx(second)
+    assert result["XM2"][1:3] == ("gate b to source vss", pytest.approx(3e-6))
+    assert result["XM2"][3] == pytest.approx(second)
+    if first > second:
+        worst = ("XM1", first, "gate vss to drain a", 1.5e-6)
+    else:
+        worst = ("XM2", second, "gate b to source vss", 3e-6)
+    assert switch.closest(result) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("first, second, pair", [(1.2, 1.9, "gate b to source vss"),
+                                                 (1.9, 1.2, "drain a to source vss")])
+def test_stress_names_the_pair_in_either_order(first, second, pair):
+    data = stress_table(first, second)
+    data["switch_a"][6] = data["switch_b"][3] = 0.3
+    result = switch.stress(data, [("XM1", "a", "b", "vss", "vss")])
+    assert result["XM1"][:2] == (pytest.approx(1.9), pair)
 
 
 def test_stress_ignores_the_ramp_and_names_unsaved_nets():
@@ -95,6 +135,69 @@ def test_first_track_error_and_power():
             "supply_charge": 2e-7 * time}
     assert switch.first_track_error(data) == pytest.approx(-2e-3)
     assert switch.supply_power(data, vdd=1.8) == pytest.approx(1.8 * 2e-7)
+
+
+def bench_table(capacitance):
+    """Four tracking phases at 1 MS/s and a long one with the ramps, through the known curve."""
+    time = np.arange(0, 4.9e-6, 0.5e-9)
+    sample = np.zeros_like(time)
+    for start, stop in ((25e-9, 400e-9), (1025e-9, 1400e-9), (2025e-9, 2400e-9), (3025e-9, 3400e-9),
+                        (4025e-9, 4875e-9)):
+        sample[(time >= start) & (time < stop)] = 1.8
+    source = np.interp(time, [0, 3700e-9, 3705e-9, 4100e-9, 4360e-9, 4420e-9, 4680e-9],
+                       [0.9, 0.9, 0.25, 0.25, 1.55, 1.55, 0.25])
+    current = capacitance * np.gradient(source, time)
+    node = source - switch.SOURCE_RESISTANCE * current
+    table = {
+        "time": time,
+        "source_voltage": source,
+        "sample_voltage": sample,
+        "supply_charge": 2e-7 * time,
+        "switch_in": node,
+        "switch_out": node - known_resistance(node) * current,
+        "switch_sample": sample,
+        "switch_sample_b": 1.8 - sample,
+        "switch_gate": sample,
+        "switch_vdda": np.full_like(time, 1.8),
+        "switch_vss": np.zeros_like(time),
+    }
+    return table
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if not line.startswith("#"))}
+
+
+def run_report(folder, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(folder / "switch.txt", rows, header=" ".join(names), comments="")
+    (folder / "cells.spice").write_text((CASES / "switch_cells.spice").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", "stoke.switch"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("capacitance, product", [(10e-12, 200), (5e-12, 100)])
+def test_report_prints_the_known_product(tmp_path, capacitance, product):
+    result = run_report(tmp_path, bench_table(capacitance))
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["ron_change_ohm"] == pytest.approx(20, rel=2e-2)
+    assert printed["array_pf"] == pytest.approx(capacitance * 1e12, rel=1e-2)
+    assert printed["ron_array_ps"] == pytest.approx(product, rel=3e-2)
+    assert "# closest to the limit: XM1 gate sample to source vdda" in result.stdout
+
+
+def test_report_without_the_ramp_fails(tmp_path):
+    table = bench_table(10e-12)
+    late = table["time"] > 4.1e-6
+    table["source_voltage"][late] = 0.25
+    table["switch_in"][late] = table["switch_out"][late] = 0.25
+    result = run_report(tmp_path, table)
+    assert result.returncode != 0
+    assert "ron_array_ps" not in result.stdout
 
 
 def test_missing_and_garbled_files(tmp_path):
