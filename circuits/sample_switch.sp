@@ -10,10 +10,11 @@ XM2 sample_b sample vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 p
 XM3 out gate in vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM4 out sample_b in vdda sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* bootstrap capacitor, c0 on the boosted side. It is only about four times the gate node, so the
-* gate sits 0.7 to 0.8 vdda above the input and the discharge cascode stays within 1.98 V.
+* bootstrap capacitor, c0 on the boosted side. 9 x 9 um puts the gate 0.75 to 0.85 vdda above
+* the input, which holds the resistance change to 31 Ohm at ss_cold (350 ps on the cap-high array)
+* and keeps the discharge cascode within 1.98 V. It also charges stack at every turn-on.
 * It charges only while sample is low, so sample must be low for a few ns after power-up.
-XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 
 * recharge to vdda while off, well inside the 625 ns off time; XM6 is wide so that the
 * bottom plate dips less below vss when the gate discharges
@@ -31,22 +32,24 @@ XM9 pass sample bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XM10 pass gate boost boost sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 pass gate bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* gate discharge; the wide cascode keeps stack near vdda less a threshold while the gate falls,
-* and XM14 holds stack at vdda while on
+* gate discharge; the wide cascode keeps stack near vdda less a threshold while the gate falls.
+* Stack is left to the cascode while on, so it sits a threshold below vdda. A pull-up to vdda
+* there let sample_b's rising edge kick it 60 mV above vdda, across XM13.
 XM12 gate vdda stack vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM13 stack sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM14 stack sample_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second bottom-plate pull-down, released a delay after sample rises once XM7 holds the plate,
 * because a floating bottom plate is pulled below vss while the capacitor charges the gate; the
-* delay comes from the two capacitors, which also keep edge feedthrough off the small nodes
+* delay comes from the two capacitors, which also keep edge feedthrough off the small nodes.
+* XM19 is wide to hold that dip to 25 mV, and XM18 and XC3 are large because the falling bottom
+* plate kicks late_b below vss through XM19 at turn-off.
 XM15 late sample_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 late sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2 late vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XM17 late_b late vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC3 late_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XM19 bottom late_b vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC3 late_b vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XM19 bottom late_b vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * estimated wire loads
 C1 gate vss 1f

@@ -25,7 +25,7 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - The NMOS gate of every sampling switch is bootstrapped to the input plus vdda while
        tracking. The switch bench measures resistance against input and the largest terminal
        voltage, and writes the resistance table for the model.
-     - rows switch_ron_change, switch_ron_change_cold, switch_stress, switch_power_up and
+     - rows switch_ron_array, switch_stress, switch_power_up and
        tracking (a full-scale 484 kHz sine through 1 kOhm into the loaded arrays, held-value error
        against a best-fit sine)
    * - R2
@@ -55,9 +55,9 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - The distortion and settling budgets used the typical MIM value. At ss_cold the array is
        31% larger.
      - medium
-     - Budgets are held per corner: under 180 Ohm of resistance change at ss_cold, and drivers
-       sized at the cap-high load.
-     - rows switch_ron_change_cold and settling at ss_cold
+     - Budgets are held per corner: the switch's resistance change times the capacitance it
+       charges, measured on each corner's array, and drivers sized at the cap-high load.
+     - rows switch_ron_array and settling at ss_cold
    * - R6
      - A NAND set-reset latch sees the latch's reset (both outputs low) as its forbidden input
        and drives both outputs high after every rising edge, which leaves the logic no hold

@@ -41,16 +41,18 @@ comes from an extracted layout, and the behavioural model is not built yet.
 | analog_power | Analog power at 1 MS/s (vdda 10.8, vref 4.0, vcm 0.73 uW) | at most 80 uW | 15.6 | - | - | schematic, whole converter |
 | sndr | SNDR near Nyquist | at least 56 dB (stretch 59) | - | - | - | model, not built yet |
 | model_agreement | Model codes against transistors | at most 1 LSB | - | - | - | model, not built yet |
-| switch_ron_change(_cold) | Switch resistance change, 0.4 V to 1.4 V | at most 250 Ohm (180 at ss_cold) | 20.5 | 46.3 | 28.0 | schematic |
-| switch_stress | Largest switch terminal voltage | at most 1.98 V | 1.87 | 1.71 | 2.03 (open) | schematic |
-| switch_power_up | First tracking phase after power-up, error | at most 0.98 mV | 0.0001 | 0.0001 | 0.0008 | schematic |
+| switch_ron_array | Switch resistance change, 0.4 V to 1.4 V, times the capacitance it charges | at most 630 ps | 181 | 352 | 210 | schematic, 2 um array |
+| switch_stress | Largest switch terminal voltage | at most 1.98 V | 1.84 | 1.73 | 2.014 (open) | schematic, 2 um array |
+| switch_stress_cold | The same at ff, 1.98 V and -20 C | at most 1.98 V | - | - | 2.015 (open) | schematic, 2 um array |
+| switch_power_up | First tracking phase after power-up, error | at most 0.98 mV | 0.0003 | 0.0003 | 0.0019 | schematic, 2 um array |
 | tracking | Near-Nyquist sine into the loaded arrays, held-value error | at most 0.5 LSB | 0.043 | 0.108 | 0.220 | schematic |
 | range_spare | Half range less 1 V, 15 mV and half an LSB | at least 0 mV | 26.8 | 31.0 | 17.7 | schematic |
 | settling | Array error 28 ns after each bit's worst step | at most 0.25 LSB | 0.014 | 0.025 | 0.012 | schematic |
 | decision_hold | Comparator output departure while reset | at most 100 mV | 8.4 | 5.9 | 7.9 | schematic |
 
-The last seven rows are the project's own, from the design review. The eight codes of the bench
-pattern at tt were 949, 867, 576, 248, 74, 156, 446 and 775.
+The last eight rows are the project's own, from the design review. The switch rows come from later
+`signoff sim signoff/sar_adc.toml switch` runs at each corner, on the array of 2 um units with
+b = 16. The eight codes of the bench pattern at tt were 949, 867, 576, 248, 74, 156, 446 and 775.
 
 One whole-converter conversion bench (`conversion`, 9.5 us of transient with the logic in d_cosim)
 took 3 min 27 s on one core of this machine (`signoff sim signoff/sar_adc.toml conversion
@@ -143,7 +145,7 @@ code have their own tests in tests/.
 | offset | bisection on the differential input, 40 mismatch draws | offset_mv |
 | conversion | whole converter and logic, eight conversions of a 125 kHz sine at 0.9 of full scale through 1 kOhm | error_lsb, analog_uw |
 | adc_dc | whole converter and logic, five DC inputs from -0.9 V to 0.9 V | error_lsb |
-| switch | one switch into an array, from power-up | ron_change_ohm, terminal_max_v, first_track_error_mv |
+| switch | one switch into an array, from power-up | ron_array_ps, array_pf, terminal_max_v (and the device and pair closest to it), first_track_error_mv |
 | settling | every bit's worst transition in both directions | error_lsb |
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
 | range | the input gain and the arrays' whole span | spare_mv |

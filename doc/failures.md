@@ -32,7 +32,13 @@ Each entry is a circuit, bench or flow that did not work on the way, what caused
 
 **Crowbar current at turn-off.** A weak pass-gate pull-up (W = 0.42, L = 0.5) let XM5, XM8 and the discharge path conduct from vdda to vss at turn-off, 3.1 uW a switch at ss_cold. W = 1, L = 0.15 brought it to 0.24 uW.
 
-**Overshoot past the 1.98 V terminal limit at ff_hot.** Long-L delay inverters let edge feedthrough push their outputs 0.17 V to 0.24 V past the rails (2.2 V at ff_hot). Minimum-length inverters loaded by 2 x 2 um MIMs brought the worst pair to 2.05 V. Wider bottom-plate pull-downs (XM6 and XM19, W = 1 to 3) left it at 2.05 V, driving sample from a buf_4 instead of a buf_2 in the bench made it 2.055 V, and a gate inverter of twice the width brought it to 2.035 V. The rest is sample_b undershooting vss by 55 mV at the first turn-on after power-up, seen from a device whose source sits at vdda = 1.98 V. The row switch_stress stays open with that figure.
+**Overshoot past the 1.98 V terminal limit at ff_hot.** Long-L delay inverters let edge feedthrough push their outputs 0.17 V to 0.24 V past the rails (2.2 V at ff_hot). Minimum-length inverters loaded by 2 x 2 um MIMs brought the worst pair to 2.05 V. Wider bottom-plate pull-downs (XM6 and XM19, W = 1 to 3) left it at 2.05 V, driving sample from a buf_4 instead of a buf_2 in the bench made it 2.055 V, and a gate inverter of twice the width brought it to 2.035 V. The rest is sample_b undershooting vss by 55 mV at the first turn-on after power-up, seen from a device whose source sits at vdda = 1.98 V. The row switch_stress stayed open with that figure.
+
+**Terminal figure set by the integrator.** The 55 mV undershoot of sample_b in the last entry came from the trapezoidal rule, which took 50 ps steps across the sample edges and rang. The same deck with a 10 ps maximum step, or with the gear method, showed under 10 mV there. The switch bench now runs with trtol=1 and reltol=1e-4, which agrees with a 10 ps step within 3 mV on every device and takes 40 s instead of 5 min. On the array of 2 um units with b = 16, the first cut then read 2.041 V at ff_hot and 2.051 V at ff, 1.98 V and -20 C, both on XM13, whose drain (stack) was kicked 60 mV above vdda by sample_b's rising edge while the PMOS that held it at vdda let go.
+
+**Stack pull-up removed, bootstrap capacitor enlarged.** Without XM14 the cascode leaves stack a threshold below vdda while the switch is on, and that pair dropped out. Stack now takes its charge from the bootstrap capacitor at every turn-on, so the gate sat 60 mV lower and the resistance change at ss_cold rose from 49 Ohm to 67 Ohm (747 ps with the array, against 630 ps). A 9 x 9 um capacitor instead of 7 x 7 um brought it to 31 Ohm (352 ps). The larger capacitor pulls the bottom plate 40 mV below vss at turn-on, which put 2.032 V across XM19 (gate late_b, drain bottom). XM19 at W = 6 brought that to 2.013 V, but its larger overlap kicked late_b 44 mV below vss at turn-off, across XM17. A stiffer late_b (XM18 at W = 2, XC3 at 4 x 4 um) left 2.014 V at ff_hot on XM19 and 2.015 V at the crossing on XM2, and added 0.13 uW a switch at tt.
+
+What is left is edge feedthrough that no resizing removes. The kit buffer that drives sample overshoots its own rail by 10 mV at ff_hot and 15 mV at -20 C on each edge, and that overshoot sits across the gate and source of XM2 (2.009 V and 2.015 V). Every other inverter output in the switch does the same by 5 mV to 20 mV. With vdda at 1.98 V, any such overshoot puts a device above the 1.98 V row, so switch_stress and switch_stress_cold stay open. Passing them would need the switch's control nodes to swing inside the rails, which the switch does not do yet.
 
 **First tracking phase after reset not bootstrapped.** The logic held sample high from reset, so the bootstrap capacitor never charged before the first tracking phase, which at ss_cold ended 337 mV off with a 0.9 V input. The second phase was right. The logic now withholds valid for the first conversion after reset, and the switch bench starts with sample low.
 
