@@ -36,7 +36,17 @@ Each entry is a circuit, bench or flow that did not work on the way, what caused
 
 **Terminal figure set by the integrator.** The 55 mV undershoot of sample_b in the last entry came from the trapezoidal rule, which took 50 ps steps across the sample edges and rang. The same deck with a 10 ps maximum step, or with the gear method, showed under 10 mV there. The switch bench now runs with trtol=1 and reltol=1e-4, which agrees with a 10 ps step within 3 mV on every device and takes 40 s instead of 5 min. On the array of 2 um units with b = 16, the first cut then read 2.041 V at ff_hot and 2.051 V at ff, 1.98 V and -20 C, both on XM13, whose drain (stack) was kicked 60 mV above vdda by sample_b's rising edge while the PMOS that held it at vdda let go.
 
-**Stack pull-up removed, bootstrap capacitor enlarged.** Without XM14 the cascode leaves stack a threshold below vdda while the switch is on, and that pair dropped out. Stack now takes its charge from the bootstrap capacitor at every turn-on, so the gate sat 60 mV lower and the resistance change at ss_cold rose from 49 Ohm to 67 Ohm (747 ps with the array, against 630 ps). A 9 x 9 um capacitor instead of 7 x 7 um brought it to 31 Ohm (352 ps). The larger capacitor pulls the bottom plate 40 mV below vss at turn-on, which put 2.032 V across XM19 (gate late_b, drain bottom). XM19 at W = 6 brought that to 2.013 V, but its larger overlap kicked late_b 44 mV below vss at turn-off, across XM17. A stiffer late_b (XM18 at W = 2, XC3 at 4 x 4 um) left 2.014 V at ff_hot on XM19 and 2.015 V at the crossing on XM2, and added 0.13 uW a switch at tt.
+**Stack pull-up removed, bootstrap capacitor enlarged.** Without XM14 the cascode leaves stack a threshold below vdda while the switch is on, and that pair dropped out. Stack now takes its charge from the bootstrap capacitor at every turn-on, so the gate sat 60 mV lower and the resistance change at ss_cold rose from 49 Ohm to 67 Ohm (747 ps with the array, against 630 ps). A 9 x 9 um capacitor instead of 7 x 7 um brought it to 31 Ohm (352 ps), but it pulls the bottom plate 40 mV below vss at turn-on, across XM19. A wider XM19 held that dip, and its larger overlap then kicked late_b below vss at turn-off, across XM17, which a stiffer late_b fixed. The steps, with the worst pair at ff_hot and at ff, 1.98 V and -20 C:
+
+| Step | ff_hot | ff, 1.98 V, -20 C |
+|---|---|---|
+| First cut | 2.041 V, XM13 drain stack to source vss | 2.051 V, XM13 |
+| XM14 removed, XM18 at W = 1, XC3 at 3 x 3 um | 2.023 V, XM19 gate late_b to drain bottom | 2.017 V |
+| XC1 at 9 x 9 um | 2.032 V, XM19 | 2.025 V, XM19 |
+| XM19 at W = 6 | 2.024 V, XM17 drain late_b to source vdda | 2.021 V, XM17 |
+| XM18 at W = 2, XC3 at 4 x 4 um | 2.014 V, XM19 | 2.015 V, XM2 gate sample to source vss |
+
+The last step is the one kept. It adds 0.13 uW a switch at tt, where each switch now draws 0.44 uW.
 
 What is left is edge feedthrough that no resizing removes. The kit buffer that drives sample overshoots its own rail by 10 mV at ff_hot and 15 mV at -20 C on each edge, and that overshoot sits across the gate and source of XM2 (2.009 V and 2.015 V). Every other inverter output in the switch does the same by 5 mV to 20 mV. With vdda at 1.98 V, any such overshoot puts a device above the 1.98 V row, so switch_stress and switch_stress_cold stay open. Passing them would need the switch's control nodes to swing inside the rails, which the switch does not do yet.
 
