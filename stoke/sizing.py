@@ -28,7 +28,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 TYPICAL = "tt"
 
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo", "vgs", "vds", "vbs")
-NODES = ("dip", "din", "outp", "outn")
+NODES = ("dip", "din", "outp", "outn", "xlat.top")
 
 # Integration nodes of the frozen preamp sit this far below the supply
 FREEZE_DROP = 0.3
@@ -49,12 +49,14 @@ class Group:
 
 # Design targets
 # The preamp pair shares the 40 uA its tail is meant to pass while integrating.
-# A latch branch is meant to carry 10 uA at the metastable point, which at
-# gm/ID 10 puts 0.2 mS of regeneration gm on each output.
+# The latch NMOS and PMOS are stacked under the tail at the metastable point, so
+# their two VGS add up to the supply less the tail's drop, and with the drawn
+# width ratio that fixes both gm/IDs and the branch current (stack_point). The
+# targets are that solution at tt, and the current is what the tail passes there.
 GROUPS = (
     Group("preamp input pair", "preamp", "xpre", ("XM1", "XM2"), "nfet", 18.0, 20e-6),
-    Group("latch NMOS pair", "latch", "xlat", ("XM4", "XM5"), "nfet", 10.0, 10e-6),
-    Group("latch PMOS pair", "latch", "xlat", ("XM2", "XM3"), "pfet", 10.0, 10e-6),
+    Group("latch NMOS pair", "latch", "xlat", ("XM4", "XM5"), "nfet", 14.5, 7.5e-6),
+    Group("latch PMOS pair", "latch", "xlat", ("XM2", "XM3"), "pfet", 11.0, 7.5e-6),
 )
 
 # Offset bench result (40 mismatch draws at tt, schematic). It is typed in and
@@ -116,6 +118,82 @@ def predict(group, length, corners=CORNERS, tables=None):
         point = gmid.operating_point(group.device, corner, length, group.gm_id, tables)
         result[corner] = (point, needed_width(group.current, point.current_density, length))
     return result
+
+
+def _valid_range(lookup, low, high, step=0.05):
+    """Shrink [low, high] to the gm/ID values that a lookup accepts at both ends."""
+    def works(gm_id):
+        try:
+            lookup(gm_id)
+            return True
+        except ValueError:
+            return False
+    while low < high and not works(low):
+        low += step
+    while high > low and not works(high):
+        high -= step
+    if high - low < step:
+        raise ValueError("no gm/ID that the table reaches")
+    return low, high
+
+
+def _bisect(function, low, high, steps=60):
+    """Root of a function that changes sign between low and high."""
+    start = function(low)
+    if start == 0:
+        return low
+    if start * function(high) > 0:
+        raise ValueError("no sign change")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if (function(middle) > 0) == (start > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def stack_point(corner, length, widths, supply, tables=None, low=3.0, high=30.0):
+    """Return (gm/ID of the NMOS, gm/ID of the PMOS, current) of a stacked latch branch.
+
+    The NMOS and PMOS of a branch (widths in um, one length) carry one current and
+    their VGS add up to the supply. Raises ValueError when the solution lies outside
+    what the tables hold.
+    """
+    if not (math.isfinite(supply) and supply > 0):
+        raise ValueError(f"supply must be a positive number, not {supply!r}")
+    width_n, width_p = widths
+
+    def point(device, gm_id):
+        return gmid.operating_point(device, corner, length, gm_id, tables)
+
+    n_range = _valid_range(lambda g: point("nfet", g), low, high)
+    p_range = _valid_range(lambda g: point("pfet", g), low, high)
+
+    def pmos_gm_id(vgs):
+        return _bisect(lambda g: point("pfet", g).vgs - vgs, *p_range)
+
+    def imbalance(gm_id):
+        pmos = pmos_gm_id(supply - point("nfet", gm_id).vgs)
+        current_n = width_n / length * point("nfet", gm_id).current_density
+        current_p = width_p / length * point("pfet", pmos).current_density
+        return math.log(current_n / current_p)
+
+    # Scan for a bracket, since the PMOS solve fails where the NMOS leaves it too much or too little
+    grid = [n_range[0] + index * 0.25 for index in range(int((n_range[1] - n_range[0]) / 0.25) + 1)]
+    previous = None
+    for gm_id in grid:
+        try:
+            value = imbalance(gm_id)
+        except ValueError:
+            previous = None
+            continue
+        if previous is not None and (value > 0) != (previous[1] > 0):
+            nmos = _bisect(imbalance, previous[0], gm_id)
+            pmos = pmos_gm_id(supply - point("nfet", nmos).vgs)
+            return nmos, pmos, width_n / length * point("nfet", nmos).current_density
+        previous = (gm_id, value)
+    raise ValueError(f"{corner}: no stacked operating point under {supply:g} V within the tables")
 
 
 def least_favourable(predictions):
@@ -407,13 +485,14 @@ def render(command, pairs, simulated, bias, offset, version, run, tables=None):
         f"{gmid_sweep.WIDTH:g} um finger at VDS = {gmid_sweep.VDS_FRACTION:g} VDD with the source on "
         "the body, at each signoff corner.")
     out += targets_section(pairs)
-    out += lookup_section(pairs)
+    out += lookup_section(pairs, tables)
     out += simulation_section(command, pairs, simulated, bias, version, run, tables)
     out += offset_section(offset)
     return "\n".join(out) + "\n"
 
 
 def targets_section(pairs):
+    latch_current = next(group.current for group, _, _ in pairs if group.cell == "latch")
     rows = [[group.name, f"{group.cell} {'/'.join(group.devices)}", group.device, f"{length:g}",
              f"{width:g}", f"{group.gm_id:g}", f"{group.current * 1e6:g}"]
             for group, (width, length), _ in pairs]
@@ -423,13 +502,13 @@ def targets_section(pairs):
                "ID target (uA)"], rows),
         "",
         "The preamp pair shares the 40 uA that its tail is meant to pass while integrating. The latch "
-        "pairs are sized at the metastable point with the tail on, where each branch is meant to carry "
-        "10 uA. The latch pull-downs (XM6/XM7) are off at that point, so they have no operating point "
-        "to compare and are left out.",
+        "pairs are sized at the metastable point with the tail on, where each branch carries "
+        f"{latch_current * 1e6:g} uA at tt. The latch pull-downs (XM6/XM7) are off at that point, so "
+        "they have no operating point to compare and are left out.",
     ]
 
 
-def lookup_section(pairs):
+def lookup_section(pairs, tables=None):
     rows, worst = [], []
     for group, (width, length), predictions in pairs:
         for corner, (point, needed) in predictions.items():
@@ -448,19 +527,39 @@ def lookup_section(pairs):
     ]
 
     # Latch headroom
-    stacked = [predictions for group, _, predictions in pairs if group.cell == "latch"]
-    if len(stacked) == 2:
+    stacked = {group.device: (group, width, length) for group, (width, length), _ in pairs
+               if group.cell == "latch"}
+    if set(stacked) == {"nfet", "pfet"}:
         supplies = gmid_sweep.corners()
-        rows = [[corner, f"{supplies[corner][1]:g}",
-                 f"{sum(predictions[corner][0].vgs for predictions in stacked):.3f}"]
-                for corner in CORNERS]
+        (nmos, width_n, length), (pmos, width_p, _) = stacked["nfet"], stacked["pfet"]
+        by_name = {group.name: predictions for group, _, predictions in pairs}
+        rows = []
+        for corner in CORNERS:
+            vdd = supplies[corner][1]
+            total = sum(by_name[group.name][corner][0].vgs for group in (nmos, pmos))
+            try:
+                gm_n, gm_p, current = stack_point(corner, length, (width_n, width_p), vdd, tables)
+                solved = [f"{gm_n:.1f}", f"{gm_p:.1f}", f"{current * 1e6:.2f}"]
+            except ValueError:
+                solved = ["outside the tables", "", ""]
+            rows.append([corner, f"{vdd:g}", f"{total:.3f}"] + solved)
         out += [
             "",
-            "At the metastable point the NMOS and PMOS of a latch branch are stacked under the tail, "
-            "so their VGS at the target gm/ID must add up to less than VDD. Where the sum is higher, "
-            "the branch settles at a higher gm/ID than its target whatever the widths.",
+            "At the metastable point the NMOS and PMOS of a latch branch are stacked under the tail "
+            "and carry one current, so their two VGS add up to VDD less the tail's drop. With the "
+            "drawn widths that fixes both gm/IDs and the current, and the supply, not a free choice, "
+            "sets the latch's gm/ID. A target of 10 would need the VGS sum in the third column at "
+            "gm/ID 10 to stay under VDD, which it does not at tt and ss_cold. The last three columns "
+            "solve the stack from the tables for the drawn widths under the full VDD.",
             "",
-            table(["Corner", "VDD (V)", "VGS of NMOS + PMOS at their target gm/ID (V)"], rows),
+            table(["Corner", "VDD (V)", f"VGS of NMOS at {nmos.gm_id:g} + PMOS at {pmos.gm_id:g} (V)",
+                   "NMOS gm/ID", "PMOS gm/ID", "Branch current (uA)"], rows),
+            "",
+            "The targets are the tt solution, rounded. At ss_cold the stack closes only in weak "
+            "inversion, so the latch starts regenerating from a few percent of its tt current, "
+            "and the delay bench covers that corner. We keep the PMOS at 3 um for offset, because a "
+            "PMOS of 7 um, which brings both devices to gm/ID 13 at tt, raised the offset sigma "
+            "from 2.71 mV to 3.77 mV (40 draws at tt, schematic).",
         ]
     return out
 
@@ -524,6 +623,17 @@ def simulation_section(command, pairs, simulated, bias, version, run, tables=Non
                            f"at gm/ID {figures['gm_id']:.1f}.")
     rows = [[group.name, f"{simulated[group.name]['vds']:.3f}", f"{simulated[group.name]['vsb']:.3f}"]
             for group, _, _ in pairs]
+    latch = {group.device: (width, length) for group, (width, length), _ in pairs if group.cell == "latch"}
+    if set(latch) == {"nfet", "pfet"}:
+        length = latch["nfet"][1]
+        remarks.append(f"The latch tail drops {(bias['vdd'] - bias['top']) * 1e3:.0f} mV.")
+        try:
+            gm_n, gm_p, current = stack_point(TYPICAL, length, (latch["nfet"][0], latch["pfet"][0]),
+                                              bias["top"], tables)
+            remarks.append(f"Under the remaining {bias['top']:.3f} V the tables put the stack at "
+                           f"gm/ID {gm_n:.1f} and {gm_p:.1f} with {current * 1e6:.2f} uA.")
+        except ValueError:
+            remarks.append(f"The tables hold no stacked point under the remaining {bias['top']:.3f} V.")
     out += [
         "", " ".join(remarks), "",
         f"The tables hold VDS at {gmid_sweep.VDS_FRACTION * bias['vdd']:.2f} V and VSB at 0 V at "
@@ -606,7 +716,7 @@ def main(argv=None):
         values, vdd = simulate(arguments.run)
         simulated = {group.name: pair_figures(values, group, width, length)
                      for group, (width, length), _ in pairs}
-        bias = {"vdd": vdd, "outp": values["v(outp)"]}
+        bias = {"vdd": vdd, "outp": values["v(outp)"], "top": values["v(xlat.top)"]}
 
         group, (width, length), _ = next(entry for entry in pairs if entry[0].cell == "preamp")
         offset = offset_estimate(group, width, length)

@@ -49,6 +49,56 @@ def test_least_favourable_corner_in_both_orders():
         assert sizing.least_favourable(predictions) == ("ss_cold", "tt")
 
 
+def synthetic_tables(monkeypatch, vgs, density):
+    """Tables with VGS falling linearly and current density exponentially in gm/ID.
+
+    vgs: {device: (VGS at gm/ID 0, slope)}, density: {device: density at gm/ID 0};
+    every density falls by e for each 5 of gm/ID.
+    """
+    def lookup(device, corner, length, gm_id, tables=None):
+        if not 4 <= gm_id <= 25:
+            raise ValueError("outside the table")
+        start, slope = vgs[device]
+        return gmid.OperatingPoint(device, corner, length, gm_id,
+                                   density[device] * math.exp(-gm_id / 5), 1e9, 50, 1e-15,
+                                   2e-15, 2e-16, start - slope * gm_id, 0.1)
+    monkeypatch.setattr(gmid, "operating_point", lookup)
+
+
+def stacked_answer(supply, offset):
+    """gm/IDs of the synthetic stack when the NMOS sits offset above the PMOS."""
+    pmos = (2.7 - supply - 0.03 * offset) / 0.07
+    return pmos + offset, pmos
+
+
+def test_stack_point(monkeypatch):
+    synthetic_tables(monkeypatch, {"nfet": (1.2, 0.03), "pfet": (1.5, 0.04)},
+                     {"nfet": 4e-5, "pfet": 1e-5})
+
+    # Equal currents put the NMOS 5 ln(4 Wn/Wp) above the PMOS
+    for widths, supply in (((1.5, 3.0), 1.8), ((1.5, 3.0), 1.62), ((1.5, 6.0), 1.8), ((0.75, 3.0), 1.8)):
+        offset = 5 * math.log(4 * widths[0] / widths[1])
+        nmos, pmos = stacked_answer(supply, offset)
+        gm_n, gm_p, current = sizing.stack_point("tt", 0.3, widths, supply)
+        assert gm_n == pytest.approx(nmos, abs=1e-6)
+        assert gm_p == pytest.approx(pmos, abs=1e-6)
+        assert current == pytest.approx(widths[0] / 0.3 * 4e-5 * math.exp(-nmos / 5), rel=1e-6)
+
+    # The wider PMOS pulls both gm/IDs the other way
+    narrow = sizing.stack_point("tt", 0.3, (1.5, 3.0), 1.8)
+    wide = sizing.stack_point("tt", 0.3, (1.5, 6.0), 1.8)
+    assert wide[0] < narrow[0] and wide[1] > narrow[1] and wide[2] > narrow[2]
+
+
+def test_stack_point_out_of_reach(monkeypatch):
+    synthetic_tables(monkeypatch, {"nfet": (1.2, 0.03), "pfet": (1.5, 0.04)},
+                     {"nfet": 4e-5, "pfet": 1e-5})
+    with pytest.raises(ValueError, match="no stacked operating point"):
+        sizing.stack_point("ss_cold", 0.3, (1.5, 3.0), 0.9)
+    with pytest.raises(ValueError, match="positive"):
+        sizing.stack_point("tt", 0.3, (1.5, 3.0), math.nan)
+
+
 def test_drawn_size_of_pair():
     group = sizing.Group("test pair", "sizing_cell", "xtest", ("XM1", "XM2"), "nfet", 18, 20e-6)
     assert sizing.pair_size(group, CASES) == (8.0, 0.5)
@@ -93,7 +143,7 @@ def test_operating_point_checks():
 
 def test_garbled_operating_point_fails():
     path = CASES / "sizing_operating_point_garbled.txt"
-    with pytest.raises(ValueError, match="sizing_operating_point_garbled.txt: line 17"):
+    with pytest.raises(ValueError, match="sizing_operating_point_garbled.txt: line 18"):
         sizing.read_operating_point(path)
 
 

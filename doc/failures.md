@@ -10,6 +10,8 @@ Each entry is a circuit, bench or flow that did not work on the way, what caused
 
 **Tail current twice the design value.** The sizing report showed the preamp tail (W = 1, L = 0.5) passing 70 uA at the frozen integration point, so the input pair sat at gm/ID 16.5 instead of 18. A tail of L = 1 um sets 21 uA a side at gm/ID 18.5. Noise fell from 0.33 mV to 0.25 mV at tt, and the decision at ss_cold went from 1.6 ns to 2.1 ns.
 
+**Latch PMOS widened for a common gm/ID raised the offset.** Sizing the latch to one gm/ID of 13 in both devices at tt took the PMOS pair from 3 um to 7 um (NMOS unchanged at 1.5 um). The decision got faster (1.52 ns at tt, 1.95 ns at ss_cold), but the offset sigma over 40 draws at tt went from 2.71 mV to 3.77 mV, worst draw 8.2 mV, over the 3.7 mV target. The stronger latch regenerates earlier, while the preamp has built less gain, so more of the latch's own mismatch reaches the input. We kept the 3 um PMOS and took the latch targets from the stack as drawn instead (gm/ID 14.5 and 11 at 7.5 uA), which the sizing report now predicts within 3% in gm/ID.
+
 **Noise bench transient stalled at ff_hot.** The frozen copy of the comparator holds its integration nodes through inductors. With 1 kH the transient of the clocked copy in the same deck stopped at 3 fs with a timestep too small at ff_hot. 10 H is enough, since it is above 6 MOhm from 100 kHz up, and the noise is now integrated from 100 kHz.
 
 ## Benches and tools
