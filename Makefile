@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sar_adc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic gmid generated sizing convert test pytest signoff clean
+.PHONY: all logic gmid generated sizing layout convert test pytest signoff clean
 
-all: logic gmid generated
+all: logic gmid generated layout
 
 # SAR logic for d_cosim; vlnggen names the library after a .v source only, so it is moved
 logic: build/logic/sar_logic_cosim.so
@@ -42,6 +42,16 @@ build/generated/sizing.md: build/gmid/.done stoke/sizing.py circuits/preamp.sp c
 
 sizing: gmid
 	$(PYTHON) -m stoke.sizing --out doc/sizing.md
+
+# comparator layout, drawn by script from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout/comparator.log 2>&1 || (tail -20 build/layout/comparator.log; exit 1)
+	grep -q "^magic_drc_errors = 0$$" build/layout/comparator.log || (grep "^drc" build/layout/comparator.log; exit 1)
 
 # the bench pattern converted at typical on transistors
 convert: logic

@@ -15,9 +15,4 @@ XM5 outn outp vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 ad=0.435 as=0.435 pd=3
 * pull-downs from the first stage; outp is released first when dip falls first
 XM6 outp dip vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM7 outn din vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* estimated wire loads
-C1 outp vss 1f
-C2 outn vss 1f
-C3 top vss 1f
 .ends latch

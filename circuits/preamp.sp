@@ -15,9 +15,4 @@ XM5 din clk vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 * integration capacitors, about 9 fF each, which with the latch gates set the noise bandwidth
 XC1 dip vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XC2 din vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-
-* estimated wire loads
-C1 dip vss 1f
-C2 din vss 1f
-C3 tail vss 1f
 .ends preamp

@@ -574,7 +574,7 @@ def simulation_section(command, pairs, simulated, bias, version, run, tables=Non
         "", "## Simulated operating points at typical", "",
         f"`{command}` runs {tool}on {deck} at {TYPICAL} ({bias['vdd']:g} V, "
         f"{temperature:g} C) with the kit's {TYPICAL} models and the schematics circuits/preamp.sp and "
-        "circuits/latch.sp as they are, with their junction areas and estimated wire loads. The preamp "
+        "circuits/latch.sp as they are, with their junction areas. The preamp "
         "is frozen in integration (clk at VDD, both inputs at the common mode, dip and din held at "
         f"VDD - {FREEZE_DROP:g} V through 1 kH inductors). The latch is at its metastable point (clkb "
         f"and both pull-down gates at 0 V, outputs at {bias['outp']:.3f} V from the operating point). "

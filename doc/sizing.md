@@ -48,7 +48,7 @@ The targets are the tt solution, rounded. At ss_cold the stack closes only in we
 
 ## Simulated operating points at typical
 
-`make sizing` runs ngspice-45 on build/sizing/operating_point.sp at tt (1.8 V, 27 C) with the kit's tt models and the schematics circuits/preamp.sp and circuits/latch.sp as they are, with their junction areas and estimated wire loads. The preamp is frozen in integration (clk at VDD, both inputs at the common mode, dip and din held at VDD - 0.3 V through 1 kH inductors). The latch is at its metastable point (clkb and both pull-down gates at 0 V, outputs at 0.748 V from the operating point). The two devices of each pair read alike and the figures are per device.
+`make sizing` runs ngspice-45 on build/sizing/operating_point.sp at tt (1.8 V, 27 C) with the kit's tt models and the schematics circuits/preamp.sp and circuits/latch.sp as they are, with their junction areas. The preamp is frozen in integration (clk at VDD, both inputs at the common mode, dip and din held at VDD - 0.3 V through 1 kH inductors). The latch is at its metastable point (clkb and both pull-down gates at 0 V, outputs at 0.748 V from the operating point). The two devices of each pair read alike and the figures are per device.
 
 The target column is the design point, and the table column is the table's lookup at the gm/ID that the simulation found. The first difference shows how far the bias is from the design point, the second how well the table describes the drawn device. A difference is (predicted - simulated) / simulated, so a positive one means the prediction is higher.
 
