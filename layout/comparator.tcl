@@ -342,7 +342,7 @@ proc lay_channel {channel start shared} {
 }
 
 # A stub rising to a track at or above one that a stub from above comes down to, at
-# nearly the same x, would touch it
+# nearly the same x, would touch it, unless both land on one track of one net
 proc crossings {channel heights} {
     set nets {}
     foreach low [stubs_of $channel lower] {
@@ -351,6 +351,9 @@ proc crossings {channel heights} {
         foreach high [stubs_of $channel upper] {
             lassign $high high_net high_x
             set high_y [lindex [dict get $heights [list $channel upper $high_net]] 0]
+            if {$low_net eq $high_net && $low_y == $high_y} {
+                continue
+            }
             if {abs($low_x - $high_x) < 0.42 && $high_y <= $low_y} {
                 lappend nets $low_net $high_net
             }
@@ -522,11 +525,8 @@ dict for {key y} $tracks {
 }
 
 # A net on several tracks must have a spine
-set seen [dict create]
-dict for {key y} $tracks {
-    dict incr seen [lindex $key 2]
-}
-dict for {net count} $seen {
+dict for {net ys} $heights_of {
+    set count [llength [lsort -unique -real $ys]]
     if {$count > 1 && ![dict exists $spine_span $net]} {
         error "$net meets $count tracks and has no spine"
     }
