@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sar_adc.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic gmid generated sizing layout convert test pytest signoff clean
+.PHONY: all logic gmid generated sizing layout picture convert test pytest signoff clean
 
 all: logic gmid generated layout
 
@@ -52,6 +52,14 @@ build/layout/comparator.gds: layout/comparator.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout/comparator.log 2>&1 || (tail -20 build/layout/comparator.log; exit 1)
 	grep -q "^magic_drc_errors = 0$$" build/layout/comparator.log || (grep "^drc" build/layout/comparator.log; exit 1)
+
+# picture of the layout for the documents
+PYTHON_EXE ?= python3
+
+picture: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds $@
 
 # the bench pattern converted at typical on transistors
 convert: logic
