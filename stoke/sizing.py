@@ -59,9 +59,10 @@ GROUPS = (
     Group("latch PMOS pair", "latch", "xlat", ("XM2", "XM3"), "pfet", 11.0, 7.5e-6),
 )
 
-# Offset bench result (40 mismatch draws at tt, schematic). It is typed in and
-# not rerun here, so rerun that bench and update it when a pair changes.
-MEASURED_OFFSET = 2.71e-3
+# Offset bench result (40 mismatch draws at tt, extracted layout; the schematic
+# gave 2.71 mV). It is typed in and not rerun here, so rerun that bench and
+# update it when a pair or the layout changes.
+MEASURED_OFFSET = 3.20e-3
 MEASURED_DRAWS = 40
 
 
@@ -670,9 +671,10 @@ def offset_section(offset):
         "",
         table(["Figure", "Value"], rows),
         "",
-        "The measured sigma comes from the offset bench on the schematic and is typed into "
-        "stoke/sizing.py, so this command does not rerun it. The remainder is what the latch and the "
-        f"rest of the comparator would add in quadrature. {verdict}",
+        "The measured sigma comes from the offset bench, which simulates the extracted layout, and "
+        "is typed into stoke/sizing.py, so this command does not rerun it. The schematic gave "
+        "2.71 mV with the same draws. The remainder is what the latch, the rest of the comparator "
+        f"and its wiring would add in quadrature. {verdict}",
     ]
 
 

@@ -14,6 +14,24 @@ Each entry is a circuit, bench or flow that did not work on the way, what caused
 
 **Noise bench transient stalled at ff_hot.** The frozen copy of the comparator holds its integration nodes through inductors. With 1 kH the transient of the clocked copy in the same deck stopped at 3 fs with a timestep too small at ff_hot. 10 H is enough, since it is above 6 MOhm from 100 kHz up, and the noise is now integrated from 100 kHz.
 
+## Comparator layout
+
+Each entry below is from building layout/comparator.tcl (`make layout`, Magic's full DRC at the end of the script), from `signoff extract signoff/comparator.toml comparator` (Netgen LVS) or from `signoff run signoff/comparator.toml` (KLayout and Magic DRC, LVS, and the delay bench on the extracted netlist at every corner).
+
+**Rings of unequal devices too close.** Devices of equal height abut, so their tap rings overlap and merge. Between devices of different height the first script left 0.3 um, and the rings, which the generator centres on the cell's edge, ended closer than the tap and local-interconnect spacings allow. Magic reported 283 errors (li.3, diff/tap.3, licon.2, li.c2). A 0.6 um gap between unequal neighbours cleared them.
+
+**Gate contacts on both sides of a short two-finger PMOS.** The latch tail was first drawn as two fingers of 2 um at L = 0.15 um. At that length the generator alternates the gate contacts top and bottom, whatever topc and botc say, and the script drew its gate bar at the mean height of the contacts, straight across the sources and drains. LVS found clkb, the latch top node and vdda shorted (9 PMOS against 10). The tail is now one 4 um finger, and the script stops when a generated device has a gate contact on the side where its sources and drains leave.
+
+**Integration capacitors left floating.** The m4 strap from each MIM top plate was placed with the mirror sign of its plate's offset, so it landed beside the plate, and LVS showed both top plates on nets of their own. The plate position is now taken from the generated cell with the cell's own flip.
+
+**Estimated wire loads in a drawn block.** The schematics still held the 1 fF and 2 fF capacitors that stood in for wiring, and LVS refused them as ideal elements. They were removed from preamp, latch and comparator, since the extracted netlist now carries the wiring.
+
+**MIM too close to a spine.** With the capacitors at x = 8.5 um the dip and din spines came within 0.67 um of the capm edge, against 1.34 um for unrelated metal3 (capm.11, 52 errors). The capacitors moved out to 9.3 um. The vss spine runs through the bottom plates, which is allowed because it is the same net.
+
+**Notches between same-net pads.** Where a shared track takes two vias 0.43 um apart, and where a spine lands on two tracks of its net 0.5 um apart, the pads left gaps of 0.1 um (met1.2, met2.2). The script now joins pads of one net that lie closer than 0.6 um.
+
+**Extracted decision too slow at ss_cold.** The first clean layout had every row facing up and the spines of outp, outn, q and qb out at 6 um to 7.3 um from the axis. It held 104 fF of wiring, about 17 fF on each latch output, and the extracted decision at ss_cold was 3.71 ns against the 3 ns design target (2.62 ns at tt, 2.21 ns at ff_hot), with the output droop at 86 mV against the 100 mV row. Dropping the wiring of one net group at a time from the extracted netlist showed the latch outputs worth 1.1 ns, dip and din 0.55 ns and q and qb 0.5 ns at ss_cold, and most of the droop came from q coupling to the latch outputs. The rows now face alternately, so each channel takes either the gates or the sources and drains of both its rows and a net that both rows reach shares one track. The spines moved next to their devices. Wiring fell to 80 fF, the decision at ss_cold to 2.94 ns, and the droop to 25 mV.
+
 ## Benches and tools
 
 **Clock edges that ngspice cannot step over.** A clock of `pulse(0 vdd 0 200p 200p 31.05n 62.5n)` stopped every transient at 93.75 ns, the second falling edge, with a timestep too small. Breakpoints of the pulse fall too close together after rounding. 250 ps edges with a 31 ns width run clean, and every bench uses that clock.

@@ -92,8 +92,8 @@ The kit models mismatch of sky130_fd_pr__nfet_01v8 as a threshold shift alone. E
 | Geometry factor at the drawn W and L | 1.1473 |
 | Threshold sigma of one device (mV) | 1.757 |
 | Input pair offset sigma (mV) | 2.485 |
-| Measured comparator offset sigma, 40 draws at tt (mV) | 2.71 |
-| 95% interval of the measured sigma (mV) | 2.22 to 3.48 |
-| Remainder in quadrature (mV) | 1.08 |
+| Measured comparator offset sigma, 40 draws at tt (mV) | 3.20 |
+| 95% interval of the measured sigma (mV) | 2.62 to 4.11 |
+| Remainder in quadrature (mV) | 2.02 |
 
-The measured sigma comes from the offset bench on the schematic and is typed into stoke/sizing.py, so this command does not rerun it. The remainder is what the latch and the rest of the comparator would add in quadrature. The pair's estimate falls inside that interval, so 40 draws cannot resolve the remainder.
+The measured sigma comes from the offset bench, which simulates the extracted layout, and is typed into stoke/sizing.py, so this command does not rerun it. The schematic gave 2.71 mV with the same draws. The remainder is what the latch, the rest of the comparator and its wiring would add in quadrature. The pair's estimate falls outside that interval.
