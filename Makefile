@@ -68,8 +68,13 @@ convert: logic
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/; both run even if the first fails
 signoff: all
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	status=0; \
+	for config in $(CONFIG) signoff/comparator.toml; do \
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -1,13 +1,7 @@
-# Comparator layout: preamp, latch, sr_latch and the latch clock inverter
-#
-# Devices come from the kit's generators and sit in five rows, mirrored about x = 0.
-# Every wire is drawn here: m1 stubs from the devices into the channels between the
-# rows, m2 tracks along the channels, m3 spines between channels, m4 to the MIM tops.
-# Each row takes its gates up into the channel above and its sources and drains down
-# into the channel below. Run headless:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+# Comparator layout (preamp, latch, sr_latch, latch clock inverter) from the kit's device generators.
+# From the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out/cells
 addpath $out/cells
 
@@ -170,7 +164,7 @@ set facing {0 down 1 up 2 down 3 up 4 down}
 
 # Nets on more than one track are joined by m3 spines; mirrored nets at mirrored x
 set spines {
-    vss -9.4   vss 9.4    vdda -10.6  vdda 10.6
+    vss -9.4   vss 9.4
     dip -5.9   din 5.9
     outp -3.3  outn 3.3
     q -1.9     qb 1.9
@@ -181,7 +175,7 @@ set mirror {dip din din dip outp outn outn outp q qb qb q x1 x2 x2 x1 inp inn in
 # Tracks nearest their row first; supplies farthest
 set order {dip din outp outn tail top q qb x1 x2 inp inn clk clkb vdda vss}
 
-# Ports, each labelled on its spine or, for the inputs, on its track
+# Ports, each labelled on its spine or, where the net has none, on its track
 set ports {inp inn clk q qb vdda vss}
 
 set pitch 0.5
@@ -596,12 +590,6 @@ foreach net $ports {
         port_label $net metal2 [lindex [dict get $extents $key] 0] [dict get $tracks $key] $index
     }
     incr index
-}
-
-if {[info exists env(LAYOUT_DEBUG)]} {
-    dict for {key y} $tracks {
-        puts "track $key y=$y x=[dict get $extents $key]"
-    }
 }
 
 # Checks and output
