@@ -6,9 +6,9 @@ CONFIG := signoff/sar_adc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic gmid generated sizing convert test pytest signoff crossings crossing-adc clean
+.PHONY: all logic gmid generated sizing layout picture convert test pytest signoff crossings crossing-adc clean
 
-all: logic gmid generated
+all: logic gmid generated layout
 
 # SAR logic for d_cosim; vlnggen names the library after a .v source only, so it is moved
 logic: build/logic/sar_logic_cosim.so
@@ -44,8 +44,26 @@ build/generated/sizing.md: build/gmid/.done stoke/sizing.py circuits/preamp.sp c
 sizing: gmid
 	$(PYTHON) -m stoke.sizing --out doc/sizing.md
 
+# comparator layout, drawn by script from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout/comparator.log 2>&1 || (tail -20 build/layout/comparator.log; exit 1)
+	grep -q "^magic_drc_errors = 0$$" build/layout/comparator.log || (grep "^drc" build/layout/comparator.log; exit 1)
+
+# picture of the layout for the documents
+PYTHON_EXE ?= python3
+
+picture: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds $@
+
 # the bench pattern converted at typical on transistors
-convert: logic
+convert: logic layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
@@ -53,17 +71,17 @@ CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := switch settling tracking range delay noise offset array
 CROSSING ?= ss_low_hot
 
-crossings: logic
+crossings: logic layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 5 -j $(JOBS) --out build/crossings
 
 # the whole converter at one crossing, for the worst one that `make crossings` finds
-crossing-adc: logic
+crossing-adc: logic layout
 	$(SIGNOFF) sim benches/crossings.toml adc_dc --corner $(CROSSING) -j 1 --out build/crossings-adc
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and any that fails fails the target
+# every configuration in signoff/; all run even if one fails
 signoff: all
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
