@@ -46,17 +46,26 @@ eldn ldin 0 vol='v(lcm) - 0.5*v(vld)'
 xllat ldip ldin fclkb loutp loutn vdda vss latch
 xlsr loutp loutn lq lqb vdda vss sr_latch
 
-* estimated wire loads
-ctdip tdip vss 1f
-ctdin tdin vss 1f
-ctoutp toutp vss 1f
-ctoutn toutn vss 1f
-cfdip fdip vss 1f
-cfdin fdin vss 1f
-cfoutp foutp vss 1f
-cfoutn foutn vss 1f
-cloutp loutp vss 1f
-cloutn loutn vss 1f
+* wire loads of the drawn comparator, from its extraction, since this bench stays on the schematic
+ctdip tdip vss 8.0f
+ctdin tdin vss 8.2f
+cttail xtpre.tail vss 10.2f
+ctoutp toutp vss 10.0f
+ctoutn toutn vss 10.4f
+cttop xtlat.top vss 5.3f
+ctclk clk_cmp vss 6.8f
+ctclkb tclkb vss 5.0f
+ctq tq vss 5.3f
+ctqb tqb vss 5.3f
+cfdip fdip vss 8.0f
+cfdin fdin vss 8.2f
+cftail xfpre.tail vss 10.2f
+cfoutp foutp vss 10.0f
+cfoutn foutn vss 10.4f
+cftop xflat.top vss 5.3f
+cloutp loutp vss 10.0f
+cloutn loutn vss 10.4f
+cltop xllat.top vss 5.3f
 
 .control
 op
