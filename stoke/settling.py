@@ -46,8 +46,9 @@ def load(path, columns=COLUMNS):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     table = {name: data[:, header.index(name)] for name in columns}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
+    # wrdata prints nine digits, so two close timepoints can print alike
+    if np.any(np.diff(table["time"]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
     return table
 
 
