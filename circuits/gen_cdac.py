@@ -8,24 +8,28 @@ from pathlib import Path
 
 BITS = 10
 
-# The driver PMOS has only vref of gate drive, so each bit gets one W=1 finger per 12 units of
-# charge in its worst rising step. Fingers of W=1 give about 50% more current per um than wide
-# devices at ss_cold, where the threshold is lower for narrow widths.
-UNITS_PER_FINGER = 12
+# Unit capacitor, 2 x 2 um. Its value at ss_cold (cap high) sets the driver and isolation loads.
+UNIT_SIDE = 2
+UNIT_FF_SS_COLD = 11.2
+
+# The driver PMOS has only vref of gate drive, so each bit gets one W=1 finger per 41.5 fF of
+# charge in its worst rising step at ss_cold. Fingers of W=1 give about 50% more current per um
+# than wide devices at ss_cold, where the threshold is lower for narrow widths.
+FINGER_FF = 41.5
 PRE_FINGERS_PER_DRIVER_FINGER = 1 / 12
 
 # The NMOS has vdda of gate drive, so a fifth of the PMOS width
 NMOS_SHARE = 0.2
 
 # The isolation PMOS sits in series with the driver and has the same 1 V of gate drive. One W=1
-# finger per 4 range units keeps it out of the settling window at ss_cold, where one finger per
-# 16 units left a tail with a 7 ns time constant.
-ISOLATION_UNITS_PER_FINGER = 4
-ISOLATION_NMOS_WIDTH = 2
+# finger per 14 fF of range units keeps it out of the settling window at ss_cold, where a
+# quarter of that left a tail with a 7 ns time constant. The NMOS carries the low end.
+ISOLATION_FINGER_FF = 14
+ISOLATION_NMOS_FF_PER_UM = 55
 
-# Estimated routing per net
-TOP_WIRE_FF = 20
-BOTTOM_WIRE_FF_PER_UNIT = 0.1
+# Estimated routing per net, for a unit pitch of about 3.2 um
+TOP_WIRE_FF = 30
+BOTTOM_WIRE_FF_PER_UNIT = 0.15
 BOTTOM_WIRE_FF_BASE = 1
 
 
@@ -41,7 +45,7 @@ def mos(name, drain, gate, source, bulk, kind, width, length=0.15, fingers=1):
 
 
 def unit(name, bottom):
-    return f"{name} top {bottom} sky130_fd_pr__cap_mim_m3_1 W=1 L=1"
+    return f"{name} top {bottom} sky130_fd_pr__cap_mim_m3_1 W={UNIT_SIDE} L={UNIT_SIDE}"
 
 
 def wire(name, net, units):
@@ -61,7 +65,7 @@ def charge(bit):
 
 
 def driver(bit):
-    fingers = max(1, math.ceil(charge(bit) / UNITS_PER_FINGER))
+    fingers = max(1, math.ceil(charge(bit) * UNIT_FF_SS_COLD / FINGER_FF))
     pre_fingers = math.ceil(fingers * PRE_FINGERS_PER_DRIVER_FINGER)
     nmos_width = max(0.42, round(NMOS_SHARE * fingers, 2))
     lines = [f"* bit {bit} driver, PMOS for {charge(bit):.4g} units of charge at ss_cold"]
@@ -73,7 +77,9 @@ def driver(bit):
 
 
 def isolation(range_units):
-    fingers = max(1, math.ceil(range_units / ISOLATION_UNITS_PER_FINGER))
+    load = range_units * UNIT_FF_SS_COLD
+    fingers = max(1, math.ceil(load / ISOLATION_FINGER_FF))
+    nmos_width = max(0.42, round(load / ISOLATION_NMOS_FF_PER_UM, 1))
     lines = ["* isolation gate control: on a delay after sample falls, off as soon as it rises"]
     chain = ["sample", "delay1", "delay2", "delay3", "sample_late"]
     for stage, (source, sink) in enumerate(zip(chain, chain[1:]), start=1):
@@ -91,7 +97,7 @@ def isolation(range_units):
     ]
     for port, bit in (("rngh", 9), ("rngl", 8)):
         lines.append(mos(f"XMT{bit}P", port, "isolate_b", f"bottom{bit}", "vdda", "pfet", 1, fingers=fingers))
-        lines.append(mos(f"XMT{bit}N", port, "isolate", f"bottom{bit}", "vss", "nfet", ISOLATION_NMOS_WIDTH))
+        lines.append(mos(f"XMT{bit}N", port, "isolate", f"bottom{bit}", "vss", "nfet", nmos_width))
     return lines
 
 
@@ -131,7 +137,7 @@ def netlist(range_units):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-b", "--range-units", type=int, default=32)
+    parser.add_argument("-b", "--range-units", type=int, default=15)
     parser.add_argument("-o", "--output", type=Path, default=Path(__file__).with_name("cdac.sp"))
     args = parser.parse_args(argv)
     try:
