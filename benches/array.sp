@@ -7,9 +7,9 @@ array mismatch: every bit of both arrays stepped alone for one mismatch draw
 .include ../circuits/comparator.sp
 .include ../circuits/sar_adc.sp
 
-* A weight must come out to well under 0.01 LSB, a few uV on a top plate that moves up to 0.5 V,
-* so the tolerances are far tighter than in the other benches.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+* A weight must come out to well under 0.01 LSB, a few uV on a top plate that moves by up to
+* 0.5 V. With reltol 1e-5 no weight moves by more than 0.5 uV (0.0003 LSB) against 1e-6.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
 
 * supplies
 vdda vdda 0 {vdd}
@@ -32,11 +32,10 @@ rinn cm vinn 1k
 * P MSB, P bits 8 to 0, then N bits 8 to 0. Every level is read at the end of its hold.
 * With the comparator in reset its tail node floats, and a top plate that rises above its earlier
 * levels drags it up for microseconds, which pulls the top plate along. Both top plates are first
-* lifted by half a volt, which leaves the P steps flat to 0.1 uV. The N MSB step still creeps by
-* about 19 uV (0.01 LSB) from 150 ns to 300 ns. That is the loaded array's own behaviour, not
-* a numerical error, which is under 0.0001 LSB (reltol 1e-6 against 1e-7).
+* lifted by half a volt, which leaves the P steps flat to 0.1 uV. The N MSB step still creeps, by
+* 4 uV (0.002 LSB) from 60 ns to 100 ns. That belongs to the loaded array, so the hold is fixed.
 
-.param lift=400n drop=900n t0=1000n hold=100n period={2*hold} edge=100p
+.param lift=400n drop=900n t0=1000n hold=60n period={2*hold} edge=100p
 
 * N array MSB, stepped first
 vdacn9 dacn9_src 0 pwl(0 0 {lift} 0 {lift+edge} {vdd} {drop} {vdd} {drop+edge} 0 {t0+0*period} 0 {t0+0*period+edge} {vdd} {t0+0*period+hold} {vdd} {t0+0*period+hold+edge} 0)
@@ -95,7 +94,7 @@ set wr_vecnames
 save xadc.topp xadc.topn sample_src dacp9_src dacp8_src dacp7_src dacp6_src dacp5_src dacp4_src
 + dacp3_src dacp2_src dacp1_src dacp0_src dacn9_src dacn8_src dacn7_src dacn6_src dacn5_src
 + dacn4_src dacn3_src dacn2_src dacn1_src dacn0_src
-tran 1n 5000n
+tran 1n 3400n
 let threshold = 0.5 * vecmax(v(sample_src))
 let sampling = v(sample_src) gt threshold
 let code_p = 512*(v(dacp9_src) gt threshold) + 256*(v(dacp8_src) gt threshold) +
