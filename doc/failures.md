@@ -40,6 +40,12 @@ Each entry is a circuit, bench or flow that did not work on the way, what caused
 
 **Isolation gate too weak for the range units.** With two PMOS fingers in series with the driver and only 1 V of gate drive, the range units left a 7.6 ns tail, 0.68 LSB at 28 ns at ss_cold. Eight fingers bring it to 0.026 LSB.
 
+**Less unit mismatch than planned for the 1 um array.** The move to 2 um units rested on a unit sigma of 2.8% divided by the square root of the area in um2. On the schematic of the 1 um array (b = 32), `signoff sim signoff/sar_adc.toml array --corner tt --samples 20` gave a worst |DNL| of 0.277 LSB (sample 5) and a worst |INL| of 0.169 LSB, and none of the 20 draws reached 1 LSB. The models that signoff loads (libs.tech/combined) draw each MIM unit with 0.47% divided by the square root of wc times lc, the drawn sides plus 0.15 um at typical, which is 0.41% for a 1 um unit and 0.22% for a 2 um unit. The bit 0 weights of the 20 draws (0.30% and 0.41% sigma on the two arrays) agree with that. The 2.8% figure belongs to the kit's libs.ref model, which libs.tech/ngspice loads. We moved to 2 um units all the same, so that the array holds under either model: with 2.8% they gave no code at 1 LSB in 400 ideal-array draws. The 2 um array (b = 15) gave 0.136 LSB of |DNL| and 0.086 LSB of |INL| at worst with the same command, again with no draw at 1 LSB.
+
+**Array mismatch bench read the comparator's creep.** In the first array bench the N MSB came out 32 uV (0.017 LSB) larger with 300 ns holds than with 150 ns, and the top plate did not return to its starting level after the step. The preamp tail node floats while the comparator is reset. A top plate that rises above its earlier levels drags the tail up through the input device for microseconds, and the tail pulls the top plate along. Both top plates are now lifted by half a volt before the steps, which leaves the P steps flat to 0.1 uV, and every level is read at the end of a fixed hold. The N MSB still creeps by 4 uV (0.002 LSB) between 60 ns and 100 ns with 2 um units.
+
+**Comparator held in evaluation gave a false DNL.** With cmp_en high the tail is driven and the weights stay put, but the input pair is then in strong inversion at 0.9 V and near threshold at 0.4 V, so its gate capacitance changes along the P MSB step. The nominal 1 um array read 0.44 LSB of DNL at code 511 that way, against 0.05 LSB with the comparator reset. The bench keeps the comparator reset, as it is while the array settles in a conversion.
+
 ## Whole converter
 
 **Conversion far too slow to simulate.** The first whole-converter run took 143 s for 1.2 us of a 9.5 us bench (about 19 min for the bench). The drivers were written as hundreds of separate 1 um fingers, and the step was bound to 50 ps everywhere. Each driver is now one instance with nf (the same narrow-width model bin, within 8% of the fingered current at ss_cold), and a source on a node of its own holds the step to 100 ps only through the first 5 ns of each low clock phase, where the latch regenerates. The bench now takes about 3.5 min, which is still over the plan's one minute.
