@@ -40,7 +40,7 @@ Each entry is a circuit, bench or flow that did not work on the way, what caused
 
 **Isolation gate too weak for the range units.** With two PMOS fingers in series with the driver and only 1 V of gate drive, the range units left a 7.6 ns tail, 0.68 LSB at 28 ns at ss_cold. Eight fingers bring it to 0.026 LSB.
 
-**Less unit mismatch than planned for the 1 um array.** The move to 2 um units rested on a unit sigma of 2.8% divided by the square root of the area in um2. On the schematic of the 1 um array (b = 32), `signoff sim signoff/sar_adc.toml array --corner tt --samples 20` gave a worst |DNL| of 0.277 LSB (sample 5) and a worst |INL| of 0.169 LSB, and none of the 20 draws reached 1 LSB. The models that signoff loads (libs.tech/combined) draw each MIM unit with 0.47% divided by the square root of wc times lc, the drawn sides plus 0.15 um at typical, which is 0.41% for a 1 um unit and 0.22% for a 2 um unit. The bit 0 weights of the 20 draws (0.30% and 0.41% sigma on the two arrays) agree with that. The 2.8% figure belongs to the kit's libs.ref model, which libs.tech/ngspice loads. We moved to 2 um units all the same, so that the array holds under either model: with 2.8% they gave no code at 1 LSB in 400 ideal-array draws. The 2 um array (b = 15) gave 0.136 LSB of |DNL| and 0.086 LSB of |INL| at worst with the same command, again with no draw at 1 LSB.
+**Less unit mismatch than planned for the 1 um array.** The move to 2 um units rested on a unit sigma of 2.8% divided by the square root of the area in um2. On the schematic of the 1 um array (b = 32), `signoff sim signoff/sar_adc.toml array --corner tt --samples 20` gave a worst |DNL| of 0.277 LSB (sample 5) and a worst |INL| of 0.169 LSB, and none of the 20 draws reached 1 LSB. The models that signoff loads (libs.tech/combined) draw each MIM unit with 0.47% divided by the square root of wc times lc, the drawn sides plus 0.15 um at typical, which is 0.41% for a 1 um unit and 0.22% for a 2 um unit. The bit 0 weights of the 20 draws (0.30% and 0.41% sigma on the two arrays) agree with that. The 2.8% figure belongs to the kit's libs.ref model, which libs.tech/ngspice loads. The same deck run by ngspice outside signoff on libs.tech/ngspice (tt_mm, seeds 1 to 8) gave a worst |DNL| of 1.65 LSB on the 1 um array, with 3 of 8 draws at 1 LSB or more, and 0.58 LSB on the 2 um array with none. That library has no model bin for the widest driver PMOS or the narrow pre-driver fingers, so those runs split XMP9 and XMP8 in two and drew the pre-drivers without nf. We moved to 2 um units so that the array holds under either model. Through signoff the 2 um array (b = 15) gave 0.136 LSB of |DNL| and 0.086 LSB of |INL| at worst with the same command as above, again with no draw at 1 LSB.
 
 **Array mismatch bench read the comparator's creep.** In the first array bench the N MSB came out 32 uV (0.017 LSB) larger with 300 ns holds than with 150 ns, and the top plate did not return to its starting level after the step. The preamp tail node floats while the comparator is reset. A top plate that rises above its earlier levels drags the tail up through the input device for microseconds, and the tail pulls the top plate along. Both top plates are now lifted by half a volt before the steps, which leaves the P steps flat to 0.1 uV, and every level is read at the end of a fixed hold. The N MSB still creeps by 4 uV (0.002 LSB) between 60 ns and 100 ns with 2 um units.
 
