@@ -12,9 +12,10 @@ BITS = 10
 UNIT_SIDE = 2
 UNIT_FF_SS_COLD = 11.2
 
-# The driver PMOS has only vref of gate drive, so each bit gets one W=1 finger per 41.5 fF of
-# charge in its worst rising step at ss_cold. Fingers of W=1 give about 50% more current per um
-# than wide devices at ss_cold, where the threshold is lower for narrow widths.
+# The driver PMOS has only vref of gate drive, so each bit gets one W=1 finger for every 41.5 fF
+# that its worst rising step charges at ss_cold (12 units of the earlier 1 um array). Fingers of
+# W=1 give about 50% more current per um than wide devices at ss_cold, where the threshold is
+# lower for narrow widths.
 FINGER_FF = 41.5
 PRE_FINGERS_PER_DRIVER_FINGER = 1 / 12
 
@@ -22,8 +23,8 @@ PRE_FINGERS_PER_DRIVER_FINGER = 1 / 12
 NMOS_SHARE = 0.2
 
 # The isolation PMOS sits in series with the driver and has the same 1 V of gate drive. One W=1
-# finger per 14 fF of range units keeps it out of the settling window at ss_cold, where a
-# quarter of that left a tail with a 7 ns time constant. The NMOS carries the low end.
+# finger per 14 fF of range units keeps it out of the settling window at ss_cold, where four
+# times that load a finger left a tail with a 7 ns time constant. The NMOS carries the low end.
 ISOLATION_FINGER_FF = 14
 ISOLATION_NMOS_FF_PER_UM = 55
 
