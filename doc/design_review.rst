@@ -91,7 +91,11 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        array of 1 um units has a code with \|DNL\| of 1 LSB or more in about one draw in six.
      - high
      - 2 um by 2 um units (1.4%), with the drivers, range units, switches and the comparator
-       benches' loads carried over to the larger array.
+       benches' loads carried over to the larger array. Note that the models signoff loads
+       (libs.tech/combined) give the unit far less mismatch, 0.47% divided by the square root of
+       the drawn sides plus 0.15 um, and there the 1 um array gave 0.28 LSB at worst in 20 draws.
+       The 2.8% figure belongs to the kit's other model set. The 2 um array holds under both
+       (doc/failures.md, Array).
      - array mismatch bench, which prints every bit's weight on both arrays, and the row
        array_dnl (20 draws at tt)
    * - R9
@@ -114,8 +118,12 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        2.07 V of VGS at ss_cold against 1.62 V. The sizing report showed the latch NMOS 208% away
        from its target current density.
      - low
-     - The latch target is taken from the stack constraint at ss_cold, and the report is
-       regenerated.
+     - The sizing code solves the stacked operating point from the drawn widths and the supply,
+       and the latch targets are that solution at tt (NMOS gm/ID 14.5, PMOS 11, 7.5 uA a branch).
+       The widths stay as drawn: a PMOS wide enough to bring both devices to gm/ID 13 raised the
+       offset sigma from 2.71 mV to 3.77 mV, over the 3.7 mV target. In the regenerated report
+       the targets meet the simulated gm/ID and current within 3% at tt, while the tables still
+       read the NMOS current density 21% above the drawn device.
      - doc/sizing.md
    * - R12
      - The noise window ended when the latch outputs parted by a tenth of the supply (1.45 ns at
