@@ -2,6 +2,9 @@ cdac settling of every bit transition
 .include ../circuits/sample_switch.sp
 .include ../circuits/cdac.sp
 .include ../circuits/preamp.sp
+.include ../circuits/latch.sp
+.include ../circuits/sr_latch.sp
+.include ../circuits/comparator.sp
 
 * typed out by benches/gen_settling.py
 
@@ -129,8 +132,8 @@ xrange_high cm rngh sample vdda vss sample_switch
 xrange_low cm rngl sample vdda vss sample_switch
 xarray top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda_array vss cdac
 
-* comparator input stage held in reset, the other input at vcm
-xpreamp top vcm_other vss dip din vdda vss preamp
+* comparator held in reset, the other input at vcm
+xcomparator top vcm_other vss q qb vdda vss comparator
 vother vcm_other 0 {vcm}
 
 .control
