@@ -70,6 +70,8 @@ The last step is the one kept. It adds 0.13 uW a switch at tt, where each switch
 
 What is left is edge feedthrough that no resizing removes. The kit buffer that drives sample overshoots its own rail by 10 mV at ff_hot and 15 mV at -20 C on each edge, and that overshoot sits across the gate and source of XM2 (2.009 V and 2.015 V). Every other inverter output in the switch does the same by 5 mV to 20 mV. With vdda at 1.98 V, any such overshoot puts a device above the 1.98 V row, so switch_stress and switch_stress_cold stay open. Passing them would need the switch's control nodes to swing inside the rails, which the switch does not do yet.
 
+**Stack node kicked below vss at slow, cold and high supply.** `make crossings` ran the switch bench with slow devices at 1.98 V and -20 C, a pairing that no signoff corner has, and it read 2.025 V on XM12 (gate vdda to source stack), above the 2.015 V of the fast, cold crossing. With XM14 gone, the falling edge of sample_b couples through XM13's overlap and takes stack 45 mV below vss as the switch turns on. It is the same edge feedthrough as above and is not mended. The switch_stress_cold row names it in signoff/pending.
+
 **First tracking phase after reset not bootstrapped.** The logic held sample high from reset, so the bootstrap capacitor never charged before the first tracking phase, which at ss_cold ended 337 mV off with a 0.9 V input. The second phase was right. The logic now withholds valid for the first conversion after reset, and the switch bench starts with sample low.
 
 ## Array
