@@ -27,36 +27,49 @@ differential peak to peak, so one LSB is 1.953 mV.
 
 ## Results
 
-All figures are from one `signoff run signoff/sar_adc.toml` of this tree on 2026-12-25 (its
-spec/values.csv), on the schematics with junction areas and estimated wire loads. No block is drawn yet, so nothing here
-comes from an extracted layout, and the behavioural model is not built yet.
+The figures are from one `make signoff` of this tree on 2026-12-25 (`signoff run` of
+signoff/comparator.toml and signoff/sar_adc.toml, their spec/values.csv). They are schematic runs
+with junction areas and estimated wire loads, except that every bench holding the comparator
+simulates its drawn layout, extracted with capacitance only (marked "extracted comparator"). The
+noise estimate stays on the schematic as the specification asks, with the drawn comparator's wire
+loads in its bench. The behavioural model is not built yet, so no figure comes from it.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| decision_delay | Comparator decision at 1 mV overdrive | at most 5 ns, extracted | 1.69 | 2.13 | 1.48 | schematic |
-| input_noise | Comparator input-referred noise | at most 0.6 mV (stretch 0.4) | 0.244 | 0.208 | 0.286 | schematic, estimate from .noise |
-| offset | Comparator offset, worst of 40 draws | at most 15 mV | 6.32 | 6.29 | 6.46 | schematic, kit mismatch models |
-| conversion_typical | Bench pattern, worst error against a best-fit sine | at most 1 LSB | 0.40 | - | - | schematic, whole converter |
-| dc_linearity | Five DC inputs, worst error against a best-fit line | at most 1 LSB | 0.40 | 0.40 | 0.40 | schematic, whole converter |
-| analog_power | Analog power at 1 MS/s (vdda 10.8, vref 4.0, vcm 0.73 uW) | at most 80 uW | 15.6 | - | - | schematic, whole converter |
-| sndr | SNDR near Nyquist | at least 56 dB (stretch 59) | - | - | - | model, not built yet |
-| model_agreement | Model codes against transistors | at most 1 LSB | - | - | - | model, not built yet |
-| switch_ron_array | Switch resistance change, 0.4 V to 1.4 V, times the capacitance it charges | at most 630 ps | 181 | 352 | 210 | schematic, 2 um array |
-| switch_stress | Largest switch terminal voltage | at most 1.98 V | 1.84 | 1.73 | 2.014 (open) | schematic, 2 um array |
-| switch_stress_cold | The same at ff, 1.98 V and -20 C | at most 1.98 V | - | - | 2.015 (open) | schematic, 2 um array |
-| switch_power_up | First tracking phase after power-up, error | at most 0.98 mV | 0.0003 | 0.0003 | 0.0019 | schematic, 2 um array |
-| tracking | Near-Nyquist sine into the loaded arrays, held-value error | at most 0.5 LSB | 0.043 | 0.108 | 0.220 | schematic |
-| range_spare | Half range less 1 V, 15 mV and half an LSB | at least 0 mV | 26.8 | 31.0 | 17.7 | schematic |
-| settling | Array error 28 ns after each bit's worst step | at most 0.25 LSB | 0.014 | 0.025 | 0.012 | schematic |
-| decision_hold | Comparator output departure while reset | at most 100 mV | 8.4 | 5.9 | 7.9 | schematic |
+| decision_delay | Comparator decision at 1 mV overdrive (ns) | at most 5 | 2.21 | 2.94 | 1.91 | extracted comparator, signoff/comparator.toml |
+| input_noise | Comparator input-referred noise (mV) | at most 0.6 (stretch 0.4) | 0.292 | 0.229 | 0.380 | schematic, estimate from .noise |
+| offset | Comparator offset, worst of 40 draws (mV) | at most 15 | 6.77 | 6.67 | 7.01 | extracted comparator, kit mismatch models |
+| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.045 | - | - | whole converter, extracted comparator |
+| dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted comparator |
+| analog_power | Analog power at 1 MS/s (uW) | at most 80 | 28.4 | - | - | whole converter, extracted comparator |
+| sndr | SNDR near Nyquist (dB) | at least 56 (stretch 59) | - | - | - | model, not built yet |
+| model_agreement | Model codes against transistors (LSB) | at most 1 | - | - | - | model, not built yet |
+| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 182 | 354 | 211 | schematic |
+| switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.839 | 1.732 | 2.014 (open) | schematic |
+| switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.015 (open) | schematic |
+| switch_power_up | First tracking phase after power-up, error (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0019 | schematic |
+| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.048 | 0.053 | 0.036 | schematic, extracted comparator |
+| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 6.16 | 7.23 | 3.91 | schematic, extracted comparator |
+| settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.011 | 0.014 | 0.009 | schematic, extracted comparator |
+| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.144 | - | - | schematic, extracted comparator |
+| decision_hold | Comparator output departure while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted comparator |
 
-The last eight rows are the project's own, from the design review. The switch rows come from later
-`signoff sim signoff/sar_adc.toml switch` runs at each corner, on the array of 2 um units with
-b = 16. The eight codes of the bench pattern at tt were 949, 867, 576, 248, 74, 156, 446 and 775.
+The rows from switch_ron_array down are the project's own, from the design review. The converter's
+configuration also simulates decision_delay on the extracted comparator (2.20, 2.92 and 1.90 ns),
+with the kit's clock gate and buffers on the schematic. The comparator's own configuration is
+clean in DRC (the kit's KLayout deck and Magic), matches in LVS and ends in SIGNOFF PASS. The
+analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.78 uW from vcm. The eight codes
+of the bench pattern at tt were 957, 875, 580, 245, 66, 148, 443 and 778.
 
-One whole-converter conversion bench (`conversion`, 9.5 us of transient with the logic in d_cosim)
-took 3 min 27 s on one core of this machine (`signoff sim signoff/sar_adc.toml conversion
---corner tt -j 1`, wall time). The plan allows about one minute, so this is still an open item (signoff/pending, conversion_time).
+The switch's terminal-voltage rows are open. Every supply-referred node of the switch overshoots its
+rail by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whenever vdda is
+1.98 V. The attempts are in doc/failures.md, and the crossings in doc/crossings.md.
+
+One conversion simulates in about 27 s on one core. The conversion bench (9.5 us of transient, one
+warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator) took
+4 min 13 s of wall time for `signoff sim signoff/sar_adc.toml conversion --corner tt -j 1` on this
+machine, with five other simulations running beside it. The whole CI run must fit in 30 minutes
+on 8 cores.
 
 ## Getting started
 
@@ -68,6 +81,7 @@ The project needs these tools on the machine, which no package registry provides
 | ngspice 45 with `vlnggen` | every simulation, and the d_cosim library of the logic |
 | Verilator, g++ | the logic as a d_cosim library |
 | Icarus Verilog | the logic's own testbench |
+| Magic, Netgen, KLayout | the comparator layout, its extraction, LVS and DRC; the layout picture |
 | the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and standard cells |
 
 Python 3.11 needs numpy, scipy and pytest (`.ci/run` installs them with pip). Then two commands do
@@ -75,14 +89,17 @@ the work on a fresh clone:
 
 ```
 make convert   # converts the bench pattern at typical on transistors and prints the codes
-make test      # pytest, then signoff run signoff/sar_adc.toml
+make test      # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make convert` builds the logic library and runs the conversion bench at tt through `signoff sim`.
+`make convert` builds the logic library and the comparator layout, and runs the conversion bench at
+tt through `signoff sim`.
 It prints the eight codes of a 125 kHz sine at 0.9 of full scale, the worst error against a best-fit
 sine, and the analog power from vdda, vref and vcm. Other targets are `make logic`, `make gmid` (the
-gm/ID tables), `make sizing` (doc/sizing.md) and `make generated` (the netlists that scripts type
-out and the sizing report, which signoff compares with the committed copies).
+gm/ID tables), `make sizing` (doc/sizing.md), `make generated` (the netlists that scripts type
+out and the sizing report, which signoff compares with the committed copies), `make layout` (the
+comparator's GDS in build/layout), `make picture` (doc/comparator_layout.png), and `make crossings`
+and `make crossing-adc` (the runs at the crossings of the ranges, outside CI).
 
 ## How a conversion runs
 

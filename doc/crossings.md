@@ -46,7 +46,7 @@ which see the note below the table.
 | switch_power_up (mV) | at most 0.98 | 0.0006 | 0.0028 | 0.0002 | 0.0003 | 0.0026 |
 | tracking (LSB) | at most 0.5 | 0.062 | 0.050 | 0.052 | 0.110 | 0.037 |
 | range_spare (mV) | at least 0 | 7.29 | 3.84 | 3.61 | 4.09 | 7.19 |
-| settling (LSB) | at most 0.25 | 0.0027 | 0.0020 | 0.0054 | 0.0132 | 0.0030 |
+| settling (LSB) | at most 0.25 | 0.0055 | 0.0065 | 0.0119 | 0.0207 | 0.0063 |
 | array_dnl, worst of 5 draws (LSB) | at most 1 | 0.137 | 0.153 | 0.154 | 0.157 | 0.134 |
 
 Misses are in bold. Every block works at every crossing, and every row but the switch's terminal
@@ -62,8 +62,11 @@ evaluation phase, which the bench counts for a wrong decision, because a draw's 
 5.6 mV) is larger than the 1 mV overdrive. The row is judged without mismatch, as in the signoff
 configuration, and offset has its own row.
 
-The settling figures above were simulated with the preamp alone as the top-plate load, before the
-settling bench took the whole comparator. The top-plate load differs by a few femtofarads on 9.5 pF.
+The settling row was run again after its bench took the whole comparator as the top-plate load in
+place of the preamp alone (`signoff sim benches/crossings.toml settling --corner
+ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc --samples 0 -j 5 --out
+build/crossings-settling`), and the table gives that run. The first run, with the preamp alone, gave
+0.0133 LSB at worst (ss_low_rc, over the run without mismatch and its five draws).
 
 ## Whole converter at the worst crossings
 
