@@ -151,5 +151,7 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        b counts the units in each of the two groups.
      - low
      - b chosen as the smallest count that keeps the spare half range at or above zero at every
-       corner.
+       corner: b = 14 leaves 1.85 mV at ff_hot (range bench, schematic with the extracted
+       comparator), where b = 13 leaves -0.20 mV. The plan's b = 16 assumed 90 fF of top-plate
+       parasitic, and today's is about 70 fF.
      - row range_spare

@@ -136,11 +136,13 @@ The sampling switch is a transmission gate whose NMOS gate is bootstrapped to th
 
 Each array has 1024 unit MIM capacitors of 2 x 2 um (9.25 fF at tt, 11.24 fF at ss_cold and
 7.52 fF at ff_hot, about 9.5 pF a side at tt). We use 2 um units rather than 1 um units so that the
-array holds its DNL row under the kit's larger MIM mismatch figure too (doc/failures.md, Array). 15
-units of bit 9 and 15 of bit 8 are range units. They sample the input on both plates through
+array holds its DNL row under the kit's larger MIM mismatch figure too (doc/failures.md, Array). 14
+units of bit 9 and 14 of bit 8 are range units. They sample the input on both plates through
 switches of their own and join their bit's driver after sampling, which gives back the range that
-the top-plate parasitic takes. 15 is the smallest count that keeps the spare half range above zero
-at ff_hot with up to about 100 fF of parasitic. Each bit's driver is an inverter from vref, sized for
+the top-plate parasitic takes. 14 is the smallest count that keeps the spare half range at or above
+zero at every corner, because range beyond that costs SNR: it leaves 1.85 mV at ff_hot, where 13
+would leave -0.20 mV. Each unit added to a group buys about 2 mV of spare, so the count must be
+checked again once the array is drawn and its top plate carries wiring. Each bit's driver is an inverter from vref, sized for
 its own worst rising step at ss_cold (bit k rising while bit k+1 falls), not scaled by weight from
 the MSB.
 
