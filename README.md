@@ -39,17 +39,17 @@ loads in its bench. The behavioural model is not built yet, so no figure comes f
 | decision_delay | Comparator decision at 1 mV overdrive (ns) | at most 5 | 2.21 | 2.94 | 1.91 | extracted comparator, signoff/comparator.toml |
 | input_noise | Comparator input-referred noise (mV) | at most 0.6 (stretch 0.4) | 0.292 | 0.229 | 0.380 | schematic, estimate from .noise |
 | offset | Comparator offset, worst of 40 draws (mV) | at most 15 | 6.77 | 6.67 | 7.01 | extracted comparator, kit mismatch models |
-| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.045 | - | - | whole converter, extracted comparator |
+| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.59 | - | - | whole converter, extracted comparator |
 | dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted comparator |
 | analog_power | Analog power at 1 MS/s (uW) | at most 80 | 28.4 | - | - | whole converter, extracted comparator |
 | sndr | SNDR near Nyquist (dB) | at least 56 (stretch 59) | - | - | - | model, not built yet |
 | model_agreement | Model codes against transistors (LSB) | at most 1 | - | - | - | model, not built yet |
-| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 182 | 354 | 211 | schematic |
-| switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.839 | 1.732 | 2.014 (open) | schematic |
+| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 182 | 355 | 211 | schematic |
+| switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.839 | 1.734 | 2.014 (open) | schematic |
 | switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.015 (open) | schematic |
 | switch_power_up | First tracking phase after power-up, error (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0019 | schematic |
-| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.048 | 0.053 | 0.036 | schematic, extracted comparator |
-| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 6.16 | 7.23 | 3.91 | schematic, extracted comparator |
+| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.048 | 0.054 | 0.036 | schematic, extracted comparator |
+| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 4.10 | 5.17 | 1.85 | schematic, extracted comparator |
 | settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.011 | 0.014 | 0.009 | schematic, extracted comparator |
 | array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.144 | - | - | schematic, extracted comparator |
 | decision_hold | Comparator output departure while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted comparator |
@@ -58,8 +58,9 @@ The rows from switch_ron_array down are the project's own, from the design revie
 configuration also simulates decision_delay on the extracted comparator (2.20, 2.92 and 1.90 ns),
 with the kit's clock gate and buffers on the schematic. The comparator's own configuration is
 clean in DRC (the kit's KLayout deck and Magic), matches in LVS and ends in SIGNOFF PASS. The
-analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.78 uW from vcm. The eight codes
-of the bench pattern at tt were 957, 875, 580, 245, 66, 148, 443 and 778.
+analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.77 uW from vcm. The eight codes
+of the bench pattern at tt were 958, 876, 581, 245, 65, 147, 442 and 779. The bench-pattern error
+is against a sine fitted to eight codes, so quantization alone can take it to half an LSB.
 
 The switch's terminal-voltage rows are open. Every supply-referred node of the switch overshoots its
 rail by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whenever vdda is
