@@ -549,8 +549,8 @@ def lookup_section(pairs, tables=None):
             "At the metastable point the NMOS and PMOS of a latch branch are stacked under the tail "
             "and carry one current, so their two VGS add up to VDD less the tail's drop. With the "
             "drawn widths that fixes both gm/IDs and the current, and the supply, not a free choice, "
-            "sets the latch's gm/ID. A target of 10 would need the VGS sum in the third column at "
-            "gm/ID 10 to stay under VDD, which it does not at tt and ss_cold. The last three columns "
+            "sets the latch's gm/ID. A target of 10 for both would need more VGS than VDD at tt and "
+            "ss_cold. The third column gives the sum at the design targets, and the last three columns "
             "solve the stack from the tables for the drawn widths under the full VDD.",
             "",
             table(["Corner", "VDD (V)", f"VGS of NMOS at {nmos.gm_id:g} + PMOS at {pmos.gm_id:g} (V)",

@@ -36,7 +36,7 @@ The least favourable corner of each pair:
 | latch NMOS pair | ff_hot (4.98 GHz) | ff_hot (1.74 um) |
 | latch PMOS pair | ff_hot (2.08 GHz) | ff_hot (3.81 um) |
 
-At the metastable point the NMOS and PMOS of a latch branch are stacked under the tail and carry one current, so their two VGS add up to VDD less the tail's drop. With the drawn widths that fixes both gm/IDs and the current, and the supply, not a free choice, sets the latch's gm/ID. A target of 10 would need the VGS sum in the third column at gm/ID 10 to stay under VDD, which it does not at tt and ss_cold. The last three columns solve the stack from the tables for the drawn widths under the full VDD.
+At the metastable point the NMOS and PMOS of a latch branch are stacked under the tail and carry one current, so their two VGS add up to VDD less the tail's drop. With the drawn widths that fixes both gm/IDs and the current, and the supply, not a free choice, sets the latch's gm/ID. A target of 10 for both would need more VGS than VDD at tt and ss_cold. The third column gives the sum at the design targets, and the last three columns solve the stack from the tables for the drawn widths under the full VDD.
 
 | Corner | VDD (V) | VGS of NMOS at 14.5 + PMOS at 11 (V) | NMOS gm/ID | PMOS gm/ID | Branch current (uA) |
 |---|---|---|---|---|---|
