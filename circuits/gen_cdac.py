@@ -138,6 +138,7 @@ def netlist(range_units):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    # the smallest count that keeps range_spare at or above zero at every corner
     parser.add_argument("-b", "--range-units", type=int, default=14)
     parser.add_argument("-o", "--output", type=Path, default=Path(__file__).with_name("cdac.sp"))
     args = parser.parse_args(argv)

@@ -11,8 +11,8 @@ XM3 out gate in vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 
 XM4 out sample_b in vdda sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bootstrap capacitor, c0 on the boosted side. 9 x 9 um puts the gate 0.75 to 0.85 vdda above
-* the input, which holds the resistance change to 31 Ohm at ss_cold (350 ps on the cap-high array)
-* and keeps the discharge cascode within 1.98 V. It also charges stack at every turn-on.
+* the input, which holds the resistance change to 31 Ohm at ss_cold (350 ps on the cap-high array).
+* It also charges stack at every turn-on.
 * It charges only while sample is low, so sample must be low for a few ns after power-up.
 XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 

@@ -137,7 +137,9 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - The switch missed its 1.98 V terminal row at ff_hot (2.035 V), and the fast, cold,
        high-supply crossing is worse (2.052 V with the first cut).
      - medium
-     - The device and terminal pair that the switch bench names is protected.
+     - The switch bench names the closest device and terminal pair, and four changes protected
+       the pairs it named (doc/failures.md). What is left is edge overshoot of the control nodes,
+       about 35 mV past vdda, so both rows still miss and stay in signoff/pending.
      - rows switch_stress and its crossing row
    * - R14
      - The unit values applied the kit's area and edge terms to a side of exactly 2 um, while the
