@@ -13,6 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.optimize import brentq
 from scipy.stats import chi2
 
 from stoke import gmid, gmid_sweep
@@ -138,22 +139,6 @@ def _valid_range(lookup, low, high, step=0.05):
     return low, high
 
 
-def _bisect(function, low, high, steps=60):
-    """Root of a function that changes sign between low and high."""
-    start = function(low)
-    if start == 0:
-        return low
-    if start * function(high) > 0:
-        raise ValueError("no sign change")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if (function(middle) > 0) == (start > 0):
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
 def stack_point(corner, length, widths, supply, tables=None, low=3.0, high=30.0):
     """Return (gm/ID of the NMOS, gm/ID of the PMOS, current) of a stacked latch branch.
 
@@ -172,7 +157,7 @@ def stack_point(corner, length, widths, supply, tables=None, low=3.0, high=30.0)
     p_range = _valid_range(lambda g: point("pfet", g), low, high)
 
     def pmos_gm_id(vgs):
-        return _bisect(lambda g: point("pfet", g).vgs - vgs, *p_range)
+        return brentq(lambda g: point("pfet", g).vgs - vgs, *p_range)
 
     def imbalance(gm_id):
         pmos = pmos_gm_id(supply - point("nfet", gm_id).vgs)
@@ -190,7 +175,7 @@ def stack_point(corner, length, widths, supply, tables=None, low=3.0, high=30.0)
             previous = None
             continue
         if previous is not None and (value > 0) != (previous[1] > 0):
-            nmos = _bisect(imbalance, previous[0], gm_id)
+            nmos = brentq(imbalance, previous[0], gm_id)
             pmos = pmos_gm_id(supply - point("nfet", nmos).vgs)
             return nmos, pmos, width_n / length * point("nfet", nmos).current_density
         previous = (gm_id, value)
