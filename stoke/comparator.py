@@ -150,7 +150,9 @@ def report_delay(folder, supply):
     print(f"hold_droop_mv = {hold_droop(time, clock, output, supply) * 1e3:.3f}")
 
 
-def report_noise(folder, supply):
+def noise_estimate(folder, supply):
+    """Input-referred noise of the comparator from the noise deck's tables: {name: value} in volts,
+    seconds and V/V."""
     time, (clock, positive, negative, _, _, difference) = read_table(folder / "noise_tran.txt", 6)
     threshold = read_threshold(folder / "run.log")
     window, handover = integration_window(time, clock, (positive + negative) / 2, supply, threshold)
@@ -159,13 +161,18 @@ def report_noise(folder, supply):
     latch_frequency, (latch_density,) = read_table(folder / "latch_psd.txt", 1)
     preamp = integrated_noise(frequency, density, window)
     latch = integrated_noise(latch_frequency, latch_density, window) / gain
+    return {"window": window, "gain": gain, "preamp": preamp, "latch": latch, "total": float(np.hypot(preamp, latch))}
+
+
+def report_noise(folder, supply):
+    noise = noise_estimate(folder, supply)
     # an estimate: ngspice has no periodic noise analysis, so the frozen phase stands in
     print("note: input noise is an estimate from .noise on the frozen integration phase and the frozen latch")
-    print(f"integration_ns = {window * 1e9:.4f}")
-    print(f"preamp_gain = {gain:.3f}")
-    print(f"preamp_noise_mv = {preamp * 1e3:.4f}")
-    print(f"latch_noise_mv = {latch * 1e3:.4f}")
-    print(f"input_noise_mv = {np.hypot(preamp, latch) * 1e3:.4f}")
+    print(f"integration_ns = {noise['window'] * 1e9:.4f}")
+    print(f"preamp_gain = {noise['gain']:.3f}")
+    print(f"preamp_noise_mv = {noise['preamp'] * 1e3:.4f}")
+    print(f"latch_noise_mv = {noise['latch'] * 1e3:.4f}")
+    print(f"input_noise_mv = {noise['total'] * 1e3:.4f}")
 
 
 def report_offset(folder, supply):

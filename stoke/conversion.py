@@ -121,19 +121,5 @@ def report_sine(folder, supply):
     print(f"analog_uw = {analog_power(charge, volts, seconds) * 1e6:.4f}")
 
 
-def report_dc(folder, supply):
-    kind, *levels = pattern(folder / "run.log")
-    if kind != "dc":
-        raise ValueError(f"the bench names a {kind} pattern, not dc")
-    inputs = np.array([float(level) for level in levels])
-    _, codes = read_codes(folder, supply)
-    if len(codes) != len(inputs):
-        raise ValueError(f"{len(inputs)} conversions expected after the warm-up, found {len(codes)}")
-    fitted, residual = fit_line(inputs, codes)
-    for index, code in enumerate(codes):
-        print(f"code_{index} = {code}")
-    print(f"error_lsb = {np.max(np.abs(residual)):.4f}")
-
-
 if __name__ == "__main__":
-    run("stoke.conversion", {"sine": report_sine, "dc": report_dc})
+    run("stoke.conversion", {"sine": report_sine})

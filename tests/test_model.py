@@ -1,0 +1,156 @@
+import copy
+
+import numpy as np
+import pytest
+
+from stoke import model
+
+POINTS, CYCLES = 4096, 2039
+IDEAL_DB = 6.02 * model.BITS + 1.76
+LSB = 2.0 / model.CODES
+
+
+def sndr(converter, seed=None, amplitude=1.0):
+    return model.spectrum(model.sine_record(converter, amplitude, CYCLES, POINTS, seed=seed), CYCLES)["sndr_db"]
+
+
+def test_ideal_converter_reaches_the_quantization_limit():
+    assert sndr(model.ideal()) == pytest.approx(IDEAL_DB, abs=0.1)
+
+
+def test_ideal_codes_follow_the_input():
+    converter = model.ideal()
+    inputs = np.array([-1.1, -0.999, -0.5 + 0.3 * LSB, 0.25 * LSB, 0.7 * LSB, 0.5 + 0.6 * LSB, 0.9991, 1.1])
+    codes = converter.convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    assert codes.tolist() == [0, 0, 256, 512, 512, 768, 1023, 1023]
+
+
+@pytest.mark.parametrize("noise_lsb", [0.25, 0.5])
+def test_comparator_noise_costs_what_its_power_says(noise_lsb):
+    converter = model.ideal()
+    converter.comparator.noise = noise_lsb * LSB
+    expected = IDEAL_DB - 10 * np.log10(1 + 12 * noise_lsb ** 2)
+    assert sndr(converter, seed=3) == pytest.approx(expected, abs=0.4)
+
+
+def test_doubled_noise_moves_the_result_by_the_right_amount():
+    # below about half an LSB the comparator's noise acts as input noise
+    converter = model.ideal()
+    converter.comparator.noise = 0.25 * LSB
+    once = sndr(converter, seed=5)
+    converter.comparator.noise = 0.5 * LSB
+    twice = sndr(converter, seed=5)
+    assert once - twice == pytest.approx(10 * np.log10((1 + 3) / (1 + 0.75)), abs=0.4)
+
+
+def test_one_unit_missing_from_a_bit_of_both_arrays():
+    converter = model.ideal()
+    unit = converter.p.bits[0]
+    converter.p.bits[5] -= unit
+    converter.n.bits[5] -= unit
+    # a square wave of half an LSB either way rides on the quantization noise
+    assert sndr(converter) == pytest.approx(IDEAL_DB - 10 * np.log10(1 + 3), abs=0.3)
+
+
+def test_swapped_bit_weights_move_the_codes():
+    converter = model.ideal()
+    for array in (converter.p, converter.n):
+        array.bits[[4, 5]] = array.bits[[5, 4]]
+    # Bit 5 now weighs 16 LSB and bit 4 weighs 32 LSB. Above mid-scale the thresholds run
+    # 0, 256, 128, 64, then 48 for bit 5 and 16 or 64 for bit 4.
+    inputs = np.array([16.5, 47.5, 48.5, 64.5]) * LSB
+    codes = converter.convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    assert codes.tolist() == [512 + 16, 512 + 31, 512 + 48, 512 + 64]
+    assert sndr(converter) < 45
+
+
+def test_offset_shifts_the_codes_down():
+    converter = model.ideal()
+    converter.comparator.offset = 3 * LSB
+    inputs = np.array([-0.3, 0.1 + 0.5 * LSB, 0.6])
+    shifted = converter.convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    plain = model.ideal().convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    assert (plain - shifted).tolist() == [3, 3, 3]
+
+
+def test_parasitic_shrinks_every_weight_alike():
+    converter = model.ideal()
+    for array in (converter.p, converter.n):
+        array.parasitic += array.total
+    # the arrays now span half the input, so half scale reads as full scale
+    codes = converter.convert(0.9 + np.array([0.25, -0.25]), 0.9 - np.array([0.25, -0.25]))
+    assert codes.tolist() == [1023, 0]
+
+
+def test_range_units_extend_the_range_by_their_share():
+    converter = model.ideal()
+    unit = converter.p.bits[0]
+    for array in (converter.p, converter.n):
+        array.range_units[[9, 8]] = 16 * unit
+    # the input reaches the top plates with a gain of 1 - 32/1024, and the offsets that the two
+    # groups bring cancel since they sit on opposite bits of the sampling state
+    inputs = np.array([0.5 + LSB / 2, -0.5 + LSB / 2]) / (1 - 32 / 1024)
+    codes = converter.convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    assert codes.tolist() == [768, 256]
+
+
+def test_late_decisions_hold_the_previous_one():
+    comparator = model.Comparator(offset=0.0, noise=0.0, intercept=2e-9, tau=1e-9, available=10e-9)
+    # 2 ns - 1 ns ln(v) exceeds 10 ns below 0.34 mV
+    difference = np.array([1e-3, -1e-3, 1e-4, -1e-4, 1e-4, -1e-4])
+    previous = np.array([False, True, False, False, True, True])
+    decision, late = comparator.decide(difference, previous)
+    assert late.tolist() == [False, False, True, True, True, True]
+    assert decision.tolist() == [True, False, False, False, True, True]
+
+
+def test_switch_lag_follows_its_time_constant():
+    switch = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12)
+    assert switch.time_constant(np.array([0.4, 0.9, 1.4])) == pytest.approx([12e-9, 13e-9, 14e-9])
+    assert switch.track(0.4, 1e6) == pytest.approx(0.4 - 12e-3)
+    assert switch.track(1.4, -1e6) == pytest.approx(1.4 + 14e-3)
+
+
+def test_slow_drivers_leave_a_residue():
+    converter = model.ideal()
+    level = 255.5 * LSB
+    assert converter.convert(0.9 + level / 2, 0.9 - level / 2) == 767
+    for array in (converter.p, converter.n):
+        array.time_constants[:] = 28e-9 / np.log(2)
+    # Half of every step is still to come. Bit 8 then sees half of the 256 LSB step to its
+    # threshold, 127.5 LSB above it where -0.5 LSB is due, and decides 1.
+    assert converter.residue(converter.p, 5) == pytest.approx(0.5)
+    assert converter.convert(0.9 + level / 2, 0.9 - level / 2) == 768
+
+
+def test_spectrum_of_a_known_sine():
+    time = np.arange(POINTS)
+    signal = 400 * np.sin(2 * np.pi * CYCLES * time / POINTS + 0.2)
+    third = 4 * np.sin(2 * np.pi * ((3 * CYCLES) % POINTS) * time / POINTS)
+    noise = np.random.default_rng(1).normal(0, 1.0, POINTS)
+    figures = model.spectrum(512 + signal + third + noise, CYCLES)
+    assert figures["sfdr_db"] == pytest.approx(40.0, abs=0.5)
+    expected_snr = 10 * np.log10(400 ** 2 / 2 / 1.0)
+    assert figures["snr_db"] == pytest.approx(expected_snr, abs=0.3)
+    assert figures["sndr_db"] < figures["snr_db"]
+    assert figures["enob"] == pytest.approx((figures["sndr_db"] - 1.76) / 6.02)
+
+
+def test_spectrum_refuses_bad_records():
+    with pytest.raises(ValueError):
+        model.spectrum(np.full(POINTS, 512.0), CYCLES)
+    with pytest.raises(ValueError):
+        model.spectrum(np.arange(8.0), 3)
+    with pytest.raises(ValueError):
+        model.spectrum(np.arange(POINTS, dtype=float), POINTS)
+
+
+def test_arrays_refuse_missing_values():
+    with pytest.raises(ValueError):
+        model.Array(bits=np.ones(9), range_units=np.zeros(10), parasitic=0, time_constants=np.ones(10),
+                    sampling=model.SAMPLING_P)
+    with pytest.raises(ValueError):
+        model.Array(bits=-np.ones(10), range_units=np.zeros(10), parasitic=0, time_constants=np.ones(10),
+                    sampling=model.SAMPLING_P)
+    with pytest.raises(ValueError):
+        model.Switch([1.0, 0.5], [100, 100], 1e-12)
