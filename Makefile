@@ -6,7 +6,7 @@ CONFIG := signoff/sar_adc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic gmid generated sizing layout picture convert test pytest signoff crossings crossing-adc clean
+.PHONY: all logic gmid generated sizing layout picture convert flow test pytest signoff crossings crossing-adc clean
 
 all: logic gmid generated layout
 
@@ -65,6 +65,10 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 # the bench pattern converted at typical on transistors
 convert: logic layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
+
+# the logic through the stock OpenROAD flow, with slack at the slow and fast corners
+flow:
+	$(PYTHON) -m stoke.flow build/flow
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc
