@@ -83,6 +83,7 @@ The project needs these tools on the machine, which no package registry provides
 | Verilator, g++ | the logic as a d_cosim library |
 | Icarus Verilog | the logic's own testbench |
 | Magic, Netgen, KLayout | the comparator layout, its extraction, LVS and DRC; the layout picture |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and Yosys | the logic's synthesis, placement and routing on sky130_fd_sc_hd, and its timing at the slow and fast corners |
 | the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and standard cells |
 
 Python 3.11 needs numpy, scipy and pytest (`.ci/run` installs them with pip). Then two commands do
@@ -96,11 +97,12 @@ make test      # pytest, then signoff run on each configuration in signoff/
 `make convert` builds the logic library and the comparator layout, and runs the conversion bench at
 tt through `signoff sim`.
 It prints the eight codes of a 125 kHz sine at 0.9 of full scale, the worst error against a best-fit
-sine, and the analog power from vdda, vref and vcm. Other targets are `make logic`, `make gmid` (the
-gm/ID tables), `make sizing` (doc/sizing.md), `make generated` (the netlists that scripts type
-out and the sizing report, which signoff compares with the committed copies), `make layout` (the
-comparator's GDS in build/layout), `make picture` (doc/comparator_layout.png), and `make crossings`
-and `make crossing-adc` (the runs at the crossings of the ranges, outside CI).
+sine, and the analog power from vdda, vref and vcm. Other targets are `make logic`, `make flow` (the
+logic through the stock OpenROAD flow, in build/flow), `make gmid` (the gm/ID tables), `make sizing`
+(doc/sizing.md), `make generated` (the netlists that scripts type out and the sizing report, which
+signoff compares with the committed copies), `make layout` (the comparator's GDS in build/layout),
+`make picture` (doc/comparator_layout.png), and `make crossings` and `make crossing-adc` (the runs at
+the crossings of the ranges, outside CI).
 
 ## How a conversion runs
 
@@ -187,6 +189,7 @@ code have their own tests in tests/.
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
 | range | the input gain and the arrays' whole span | spare_mv |
 | array | each bit of both arrays stepped alone for one mismatch draw, 20 draws | every bit's weight, dnl_lsb, inl_lsb |
+| flow | sar_logic through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It includes the
 preamp (input pair, tail and resets) from .noise on the frozen integration phase, integrated with
@@ -196,6 +199,22 @@ preamp gain. The window is the time the integration nodes of a clocked copy take
 latch pull-down's threshold, at their mean slope, and the gain is read from the same copy at that
 moment. The noise bench stays on the schematic and carries the drawn comparator's wire loads itself.
 The kT/C noise of the array and the noise of the sampling switch are not part of this figure.
+
+The flow bench takes rtl/sar_logic.sv through the stock OpenROAD-flow-scripts on sky130hd (Yosys
+reads it through its slang frontend) with the constraints in rtl/sar_logic.sdc: a 62.5 ns clock,
+5% early and late derates, the comparator's decision arriving 37 ns after the rising edge, and the
+array controls due 2.5 ns after it, because the arrays must start settling at once. Port budgets
+count from the clk port, where the comparator clock is taken too. The flow repairs timing at two
+corners, the kit's nearest to the specification's ranges: slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C), with margins of 0.3 ns for setup and 0.1 ns for hold. Its final report gives one
+worst slack over both corners, so the script times the routed design again in OpenSTA once per
+corner, with that corner's Liberty alone, the SPEF that the flow extracted and the committed SDC,
+and checks that the lower figure agrees with the flow's own. The violation count is read from the
+detailed router's report and checked against its metrics. A failed step, a missing report or an
+unreadable line ends the script with an error and no figures. `signoff sim signoff/sar_adc.toml flow
+--corner tt` on this tree routed the 38 flip-flops with no violation, with setup slack of 0.250 ns
+(slow) and 1.633 ns (fast) and hold slack of 0.818 ns (slow) and 0.229 ns (fast), in 1 min 26 s of
+wall time on two threads. The tightest path runs from a flip-flop to an array control.
 
 The rows switch_*, tracking, range_spare, settling, decision_hold and array_dnl are the project's
 own, from the design review (doc/design_review.rst). Two planted faults live in tests/faults/: the
@@ -208,5 +227,5 @@ Each block's shortest bench was also run once at the crossings of the supply and
 The results are in doc/crossings.md.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints: the switch's
-terminal-voltage rows, the behavioural model and its rows, the logic bench and the OpenROAD flow, the
-remaining planted faults, and the datasheet.
+terminal-voltage rows, the behavioural model and its rows, the logic bench, the remaining planted
+faults, and the datasheet.
