@@ -103,7 +103,9 @@ def write_run_folder(run_dir, libs):
 
 def run_flow(run_dir, config):
     home = flow_home()
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(THREADS), OPENROAD_NUM_THREADS=str(THREADS))
+    # Yosys's abc hangs under a long TMPDIR. make runs from the run folder, so that a file that a
+    # tool drops in its working directory stays out of the flow's own installation.
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(THREADS))
     command = ["make", "-C", str(run_dir), "-f", str(home / "Makefile"), f"DESIGN_CONFIG={config}",
                f"WORK_HOME={run_dir}", f"FLOW_HOME={home}", "finish"]
     with open(run_dir / "flow.log", "w") as log:
