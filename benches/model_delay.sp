@@ -32,7 +32,7 @@ xbq q vss vss vddd vddd q_buf sky130_fd_sc_hd__buf_1
 xbqb qb vss vss vddd vddd qb_buf sky130_fd_sc_hd__buf_1
 
 * Decision time is from the comparator clock's edge to the latch outputs parting by half the
-* supply. A run in which they never part prints a time of zero, which the model refuses.
+* supply. If they never part, the measure fails and so does the model bench.
 .control
 set num_threads=1
 save clk_cmp xcmp.outp xcmp.outn
@@ -41,8 +41,6 @@ foreach probe 20u -20u 100u -100u 1m -1m 10m -10m 40m -40m
   reset
   tran 20p 39n 0 20p
   let split = abs(v(xcmp.outp) - v(xcmp.outn))
-  let evaluate = 0
-  let parted = 0
   meas tran evaluate when v(clk_cmp)=half rise=1
   meas tran parted when split=half rise=1
   echo "delay overdrive $probe $&evaluate $&parted"

@@ -44,7 +44,7 @@ def assemble(deck, header, netlist, root=ROOT):
     lines = deck.read_text().splitlines()
     if not lines:
         raise ValueError(f"{deck}: empty deck")
-    out = [lines[0], Path(header).read_text(), f".include {netlist}"]
+    out = [lines[0], Path(header).read_text().rstrip("\n"), f".include {netlist}"]
     for line in lines[1:]:
         found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if found and (deck.parent / found.group(1)).exists():
@@ -98,7 +98,11 @@ def array_units(netlist, subcircuit="cdac"):
 def read_array(log):
     """{(array, bit, frequency): complex top-plate response} and the two top-plate impedances."""
     responses, impedance = {}, None
-    for line in Path(log).read_text().splitlines():
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ValueError(f"{log}: cannot read ({error.strerror})") from None
+    for line in text.splitlines():
         fields = line.split()
         if line.startswith("bit ") or line.startswith("impedance "):
             try:
@@ -141,7 +145,7 @@ def arrays(log, netlist):
             raise ValueError(f"{log}: a bit of the {array.upper()} array moves its top plate the wrong way")
         bits = low.real * total
         range_units = np.array([bits[bit] * extra.get(bit, 0) / (main[bit] + extra.get(bit, 0)) for bit in range(model.BITS)])
-        lag = np.maximum(-np.angle(high / low), 0.0)
+        lag = np.maximum(-np.angle(high), 0.0)
         found[array] = model.Array(bits=bits, range_units=range_units, parasitic=total - bits.sum(),
                                    time_constants=np.maximum(np.tan(lag) / (2 * np.pi * ARRAY_FREQUENCIES[1]), 1e-12),
                                    sampling=sampling)
@@ -151,7 +155,11 @@ def arrays(log, netlist):
 def read_delays(log):
     """[(overdrive, decision time)] that the delay deck echoes."""
     found = []
-    for line in Path(log).read_text().splitlines():
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ValueError(f"{log}: cannot read ({error.strerror})") from None
+    for line in text.splitlines():
         if not line.startswith("delay overdrive"):
             continue
         fields = line.split()

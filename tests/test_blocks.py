@@ -1,0 +1,141 @@
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from stoke import blocks, model
+
+CASES = blocks.ROOT / "tests" / "cases"
+UNIT = 10e-15
+TOTAL = 1024 * UNIT + 30e-15
+
+
+def test_arrays_from_a_known_response():
+    positive, negative = blocks.arrays(CASES / "model_array_log.txt", CASES / "model_cdac.spice")
+    for array in (positive, negative):
+        assert array.total == pytest.approx(TOTAL, rel=1e-6)
+        assert array.bits == pytest.approx(UNIT * 2.0 ** np.arange(10), rel=1e-6)
+        assert array.parasitic == pytest.approx(30e-15, rel=1e-3)
+        # bit 9 has three units on its driver and one range unit, bit 8 one of each
+        assert array.range_units[9] == pytest.approx(array.bits[9] / 4)
+        assert array.range_units[8] == pytest.approx(array.bits[8] / 2)
+        assert not array.range_units[:8].any()
+    assert positive.time_constants[9] == pytest.approx(0.5e-9, rel=1e-3)
+    assert negative.time_constants[9] == pytest.approx(0.1e-9, rel=1e-3)
+    assert positive.sampling.tolist() == model.SAMPLING_P.tolist()
+    assert negative.sampling.tolist() == model.SAMPLING_N.tolist()
+
+
+def test_array_log_garbled_or_short_fails(tmp_path):
+    lines = (CASES / "model_array_log.txt").read_text().splitlines()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(line.replace("0.0009", "0.0o09") for line in lines))
+    with pytest.raises(ValueError, match="garbled"):
+        blocks.read_array(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(line for line in lines if "vdacn3 " not in line))
+    with pytest.raises(ValueError, match="missing"):
+        blocks.read_array(short)
+    with pytest.raises(ValueError):
+        blocks.read_array(tmp_path / "absent.txt")
+
+
+def test_unit_count_needs_the_array():
+    assert blocks.array_units(CASES / "model_cdac.spice") == {
+        "bottom9": 3, "rngh": 1, "bottom8": 1, "rngl": 1, **{f"bottom{bit}": 1 for bit in range(8)}, "vss": 1}
+    with pytest.raises(ValueError, match="no subcircuit"):
+        blocks.array_units(CASES / "model_array_log.txt")
+
+
+def delay_log(tmp_path, pairs):
+    path = tmp_path / "run.log"
+    path.write_text("".join(f"delay overdrive {probe} 2.0e-08 {2.0e-08 + time:.6e}\n" for probe, time in pairs))
+    return path
+
+
+def test_regeneration_fit_known_answer(tmp_path):
+    # t = 1 ns - 150 ps ln|v|
+    probes = ["20u", "-20u", "100u", "-1m", "10m", "-40m"]
+    values = [20e-6, 20e-6, 100e-6, 1e-3, 10e-3, 40e-3]
+    pairs = [(probe, 1e-9 - 150e-12 * np.log(value)) for probe, value in zip(probes, values)]
+    delays = blocks.read_delays(delay_log(tmp_path, pairs))
+    assert [v for v, _ in delays] == pytest.approx([20e-6, -20e-6, 100e-6, -1e-3, 10e-3, -40e-3])
+    intercept, tau = blocks.regeneration(delays)
+    assert tau == pytest.approx(150e-12, rel=1e-3)
+    assert intercept == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_regeneration_refuses_bad_decisions(tmp_path):
+    # faster at smaller overdrive: not a latch
+    pairs = [(probe, 3e-9 + 150e-12 * np.log(value)) for probe, value in
+             (("20u", 20e-6), ("1m", 1e-3), ("10m", 10e-3), ("40m", 40e-3))]
+    with pytest.raises(ValueError, match="does not grow"):
+        blocks.regeneration(blocks.read_delays(delay_log(tmp_path, pairs)))
+    path = tmp_path / "never.log"
+    path.write_text("delay overdrive 20u 2.0e-08 0\n" * 4)
+    with pytest.raises(ValueError, match="no decision"):
+        blocks.read_delays(path)
+    path.write_text("delay overdrive 20u 2.0e-08 x\n")
+    with pytest.raises(ValueError, match="garbled"):
+        blocks.read_delays(path)
+    path.write_text("delay overdrive 20u 2.0e-08 2.2e-08\n")
+    with pytest.raises(ValueError, match="too few"):
+        blocks.read_delays(path)
+
+
+def test_assemble_drops_supplied_cells_and_inlines_the_rest(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "cell.sp").write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "circuits" / "top.sp").write_text(".subckt top a\nxc a 0 cell\n.ends\n")
+    (tmp_path / "benches" / "io.sp").write_text("* library at $ROOT/build/lib.so\n")
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text("title\n.include ../circuits/cell.sp\n.include ../circuits/top.sp\n.include io.sp\n"
+                    ".include local.spice\nx1 n top\n.end\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text(".subckt CELL a b\nr1 a b 2k\n.ends\n")
+    text = blocks.assemble(deck, header, netlist, root=tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "title"
+    assert lines[1] == ".param vdd=1.8"
+    assert lines[2] == f".include {netlist}"
+    assert "r1 a b 1k" not in text
+    assert ".subckt top a" in text
+    assert f"* library at {tmp_path}/build/lib.so" in text
+    assert ".include local.spice" in text
+
+
+def test_simulate_needs_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(ValueError, match="SIGNOFF_HEADER is not set"):
+        blocks.simulate(blocks.BENCHES / "model_delay.sp", tmp_path / "run")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_simulate_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* no models\n")
+    netlist.write_text("* no cells\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("broken deck\nv1 a 0 1\nm1 a a 0 0 nomodel w=1 l=1\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(ValueError, match="run.log"):
+        blocks.simulate(deck, tmp_path / "run")
+
+
+def test_parameters_round_trip(tmp_path):
+    converter = model.ideal()
+    converter.comparator.offset = 3e-3
+    converter.p.parasitic = 70e-15
+    blocks.save(converter, tmp_path / "parameters.json")
+    again = blocks.restore(tmp_path / "parameters.json")
+    assert again.comparator.offset == 3e-3
+    assert again.p.parasitic == 70e-15
+    assert again.n.sampling.tolist() == model.SAMPLING_N.tolist()
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(ValueError, match="cannot read"):
+        blocks.restore(tmp_path / "bad.json")
