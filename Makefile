@@ -8,7 +8,15 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all logic gmid generated sizing layout picture convert flow test pytest signoff crossings crossing-adc clean
 
-all: logic gmid generated layout
+all: packages logic gmid generated layout
+
+# Python packages that the scripts and tests import
+packages: build/.packages
+
+build/.packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	mkdir -p build
+	touch $@
 
 # SAR logic for d_cosim; vlnggen names the library after a .v source only, so it is moved
 logic: build/logic/sar_logic_cosim.so
@@ -22,7 +30,7 @@ build/logic/sar_logic_cosim.so: rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 # gm/ID tables from the kit
 gmid: build/gmid/.done
 
-build/gmid/.done: stoke/gmid.py stoke/gmid_sweep.py
+build/gmid/.done: build/.packages stoke/gmid.py stoke/gmid_sweep.py
 	$(PYTHON) -m stoke.gmid build --out build/gmid
 	touch $@
 
@@ -63,7 +71,7 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds $@
 
 # the bench pattern converted at typical on transistors
-convert: logic layout
+convert: packages logic layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
 # the logic through the stock OpenROAD flow, with slack at the slow and fast corners
@@ -81,6 +89,19 @@ crossings: logic layout
 # the whole converter at one crossing, for the worst one that `make crossings` finds
 crossing-adc: logic layout
 	$(SIGNOFF) sim benches/crossings.toml adc_dc --corner $(CROSSING) -j 1 --out build/crossings-adc
+
+# long records on the model, outside CI: the model bench at every corner and draw, then the ramp
+# histogram and the SNDR sweeps on the parameters that each run recorded
+RECORDS := build/records
+
+records: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(RECORDS)
+	$(PYTHON) -m stoke.records $(RECORDS)/spec/model --out doc/records.md --curves $(RECORDS)/curves.json
+
+# datasheet plots from the long records
+plots: records picture
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(RECORDS) doc
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 ARRAY_FREQUENCIES = (1e6, 5e7)
 LOW_OVERDRIVE = 50e-6
+REGENERATION_OVERDRIVE = 1.5e-3
 
 # full-scale sine near Nyquist: 2039 is prime, so every code phase is visited once
 SINE_POINTS = 4096
@@ -176,10 +177,13 @@ def read_delays(log):
     return found
 
 
-def regeneration(delays):
-    """(intercept, tau) of t = intercept - tau ln|v| fitted to the decision times."""
-    overdrive = np.array([abs(v) for v, _ in delays])
-    time = np.array([t for _, t in delays])
+def regeneration(delays, largest=REGENERATION_OVERDRIVE):
+    """(intercept, tau) of t = intercept - tau ln|v| fitted to the decision times at overdrives up to
+    `largest`. Above that the preamp's integration shortens the delay faster than regeneration
+    does, and a fit across it would put tau low where metastability is decided."""
+    kept = [(v, t) for v, t in delays if abs(v) <= largest]
+    overdrive = np.array([abs(v) for v, _ in kept])
+    time = np.array([t for _, t in kept])
     if len(set(np.round(np.log10(overdrive), 3))) < 2:
         raise ValueError("decision times at one overdrive only")
     slope, intercept = np.polyfit(np.log(overdrive), time, 1)

@@ -66,6 +66,17 @@ def test_regeneration_fit_known_answer(tmp_path):
     assert intercept == pytest.approx(1e-9, rel=1e-3)
 
 
+def test_regeneration_fit_keeps_to_small_overdrives():
+    # 400 ps per e-fold up to 1 mV, then 100 ps
+    small = [(v, 1e-9 - 400e-12 * np.log(v)) for v in (20e-6, 100e-6, 1e-3)]
+    knee = small[-1][1] + 100e-12 * np.log(1e-3)
+    large = [(v, knee - 100e-12 * np.log(v)) for v in (10e-3, 40e-3)]
+    _, tau = blocks.regeneration(small + large)
+    assert tau == pytest.approx(400e-12, rel=1e-3)
+    with pytest.raises(ValueError, match="one overdrive"):
+        blocks.regeneration([(20e-6, 3e-9), (-20e-6, 3.1e-9), (10e-3, 1e-9)])
+
+
 def test_regeneration_refuses_bad_decisions(tmp_path):
     # faster at smaller overdrive: not a latch
     pairs = [(probe, 3e-9 + 150e-12 * np.log(value)) for probe, value in

@@ -86,8 +86,9 @@ The project needs these tools on the machine, which no package registry provides
 | OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and Yosys | the logic's synthesis, placement and routing on sky130_fd_sc_hd, and its timing at the slow and fast corners |
 | the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and standard cells |
 
-Python 3.11 needs numpy, scipy and pytest (`.ci/run` installs them with pip). Then two commands do
-the work on a fresh clone:
+The scripts run on Python 3.11 with numpy, scipy and pytest, which the Makefile installs with pip
+the first time it needs them (matplotlib too, for the datasheet plots). Two commands do the work on
+a fresh clone:
 
 ```
 make convert   # converts the bench pattern at typical on transistors and prints the codes
@@ -183,12 +184,13 @@ code have their own tests in tests/.
 | noise | .noise on the frozen integration phase and on the frozen latch, with a clocked copy for the window and gain | input_noise_mv (an estimate) |
 | offset | bisection on the differential input, 40 mismatch draws | offset_mv |
 | conversion | whole converter and logic, eight conversions of a 125 kHz sine at 0.9 of full scale through 1 kOhm | error_lsb, analog_uw |
-| adc_dc | whole converter and logic, five DC inputs from -0.9 V to 0.9 V | error_lsb |
+| adc_dc | command: whole converter and logic for five DC inputs from -0.9 V to 0.9 V, then the model with its noise off for the same inputs | error_lsb, model_error_lsb |
 | switch | one switch into an array, from power-up | ron_array_ps, array_pf, terminal_max_v (and the device and pair closest to it), first_track_error_mv |
 | settling | every bit's worst transition in both directions | error_lsb |
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
 | range | the input gain and the arrays' whole span | spare_mv |
 | array | each bit of both arrays stepped alone for one mismatch draw, 20 draws | every bit's weight, dnl_lsb, inl_lsb |
+| model | command: the model's block benches at the corner and draw, then a full-scale 497.8 kHz sine of 4096 points through the model | sndr_db, snr_db, sfdr_db, enob and the parameters it used |
 | flow | sar_logic through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It includes the
@@ -199,6 +201,30 @@ preamp gain. The window is the time the integration nodes of a clocked copy take
 latch pull-down's threshold, at their mean slope, and the gain is read from the same copy at that
 moment. The noise bench stays on the schematic and carries the drawn comparator's wire loads itself.
 The kT/C noise of the array and the noise of the sampling switch are not part of this figure.
+
+The behavioural model (stoke/model.py) converts with the equations of the circuit. Each side
+tracks through 1 kOhm and the switch's resistance at the input level into the capacitance that
+the switch charges, so a moving input is held one local time constant late, and kT/C noise of the
+whole top-plate capacitance is added. The held charge is then shared on the array as the
+capacitors say: the top plate sits at the held charge plus vref times the capacitance of the bits
+at vref, over the total, with the range units holding no charge from sampling and the parasitic in
+the total. The comparator decides on the top-plate difference less its offset plus Gaussian noise
+(seeded by the mismatch draw). Its decision time is t0 - tau ln|v|, and a decision not made by
+1.25 ns before the next rising edge leaves the output latch on the previous decision. Each
+decision sees the residue of the last array step, from the driver's time constant over the 28 ns
+that the settling row allows. The SAR loop is the logic's own: conventional switching, D9 first.
+
+The model bench (stoke/blocks.py) simulates its blocks through the header and netlist that signoff
+gives it, at the same corner and draw, and takes nothing from other benches: the arrays by small
+signal with vref as the stimulus (every bit's capacitance on both arrays, the top-plate total and
+parasitic, and each driver's time constant), the switch on a ramp (benches/model_switch.sp), the
+offset by the offset bench's bisection, the decision time at ten overdrives around that trip point
+(benches/model_delay.sp), and the noise bench's estimate. It takes about 30 s of one core. The
+range units' share of bits 9 and 8 is read from the array's unit count in the netlist. adc_dc runs
+the whole converter and then the same blocks and the model with its noise off for the same five
+inputs, and prints the largest code difference. Longer records on the model (a ramp histogram
+with at least 64 hits a code, SNDR against frequency and amplitude) are `make records`, outside CI,
+with the results in doc/records.md.
 
 The flow bench takes rtl/sar_logic.sv through the stock OpenROAD-flow-scripts on sky130hd (Yosys
 reads it through its slang frontend) with the constraints in rtl/sar_logic.sdc: a 62.5 ns clock,
