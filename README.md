@@ -81,7 +81,7 @@ The project needs these tools on the machine, which no package registry provides
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | ngspice 45 with `vlnggen` | every simulation, and the d_cosim library of the logic |
 | Verilator, g++ | the logic as a d_cosim library |
-| Icarus Verilog | the logic's own testbench |
+| Icarus Verilog (iverilog and vvp) | the logic's testbench and reset test |
 | Magic, Netgen, KLayout | the comparator layout, its extraction, LVS and DRC; the layout picture |
 | the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and standard cells |
 
@@ -187,6 +187,7 @@ code have their own tests in tests/.
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
 | range | the input gain and the arrays' whole span | spare_mv |
 | array | each bit of both arrays stepped alone for one mismatch draw, 20 draws | every bit's weight, dnl_lsb, inl_lsb |
+| logic | sar_logic in Icarus: 4711 conversions through an ideal comparator and ideal arrays (every code, both sides of every code edge, beyond full scale, seeded random inputs), and 12 reset cases from unknown registers | failures (with wrong reset values), unknown_outputs, and the counts of checks |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It includes the
 preamp (input pair, tail and resets) from .noise on the frozen integration phase, integrated with

@@ -44,6 +44,8 @@ Each entry below is from building layout/comparator.tcl (`make layout`, Magic's 
 
 **Transient stalls with the interface buffers at fine steps.** With the logic, its bridges and four or more kit buffers in a deck, maximum steps of 10 ps or 20 ps stopped at a source breakpoint with a timestep near 1e-23 s. Steps of 25 ps to 1 ns ran clean, so the whole-converter benches keep the step at 25 ps or more.
 
+**$isunknown wrong in Icarus 13.** In the first cut of the logic testbench, the comparator model gave an X decision whenever `$isunknown({dacp, dacn})` returned 1. Run with vvp, the clean RTL passed, but the same bench with one more task call at time zero, or with a probe module beside it, returned 1 for arrays that printed as known 0s and 1s. Every later decision and code was then X (about 320,000 failed checks). The bench now tests the arrays with a reduction XOR against X, and gives 0 failures with and without the probes.
+
 ## Sampling switch
 
 **Bootstrap discharge dragged the capacitor.** In the first cut the bottom-plate and gate discharges both fired on sample_b, and discharging the gate pulled the capacitor through the pass PMOS. The input was kicked by about 70 mV, the sample was 5.7 mV off, and at turn-on the bottom plate went negative, putting 2.17 V on XM9 and on the cascode. A second bottom-plate pull-down that lets go only after a short delay, a wide cascode with a weak pull-down, and a smaller capacitor fixed it.
