@@ -24,10 +24,11 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - high
      - The NMOS gate of every sampling switch is bootstrapped to the input plus vdda while
        tracking. The switch bench measures resistance against input and the largest terminal
-       voltage, and writes the resistance table for the model.
+       voltage. The model bench measures the resistance against input on a short ramp of its own
+       at the same corner, and the model holds each sample one local time constant late.
      - rows switch_ron_array, switch_stress, switch_power_up and
        tracking (a full-scale 484 kHz sine through 1 kOhm into the loaded arrays, held-value error
-       against a best-fit sine)
+       against a best-fit sine), and row sndr on the model
    * - R2
      - With 16 range units the range falls 0.8 mV short at ff_hot (1.98 fF unit against about
        65 fF of top-plate parasitic). The comparator offset shifts the window, so a few mV of
@@ -35,7 +36,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - high
      - 32 range units a side, sampled through their own bootstrapped switches and tied to the
        bit 9 and bit 8 drivers through isolation gates after sampling.
-     - row range_spare (half range less 1 V, the 15 mV offset limit and half an LSB)
+     - row range_spare (half range less 1 V, the 15 mV offset limit and half an LSB), and row
+       sndr, whose model takes each draw's offset, parasitic and range units
    * - R3
      - The PMOS half of each array driver has only vref of gate drive. Sized for a 3 ns time
        constant it gives about 38 uA, and the MSB step into 0.9 pF slews for 20 ns and settles
@@ -72,7 +74,9 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - low
      - Fingered drivers are one instance each with nf, and the whole-converter benches bound the
        step at 100 ps, the largest that still resolves a 1 mV decision with margin. The measured
-       time is in the README and is over the minute.
+       time is in the README and is over the minute. The model's block benches are kept short
+       (the arrays by small signal, about 30 s of one core a run), and the whole ``make signoff``
+       with every row, the model and three planted faults took 12 minutes on 8 cores.
      - README, simulation time of one conversion
    * - S1
      - Drivers scaled by bit weight from the MSB are too slow for bit 8. After D9 = 1 the P

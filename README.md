@@ -27,12 +27,15 @@ differential peak to peak, so one LSB is 1.953 mV.
 
 ## Results
 
-The figures are from one `make signoff` of this tree on 2026-12-25 (`signoff run` of
-signoff/comparator.toml and signoff/sar_adc.toml, their spec/values.csv). They are schematic runs
-with junction areas and estimated wire loads, except that every bench holding the comparator
-simulates its drawn layout, extracted with capacitance only (marked "extracted comparator"). The
-noise estimate stays on the schematic as the specification asks, with the drawn comparator's wire
-loads in its bench. The behavioural model is not built yet, so no figure comes from it.
+The datasheet (doc/datasheet.md) gives the pins, the conversion timing and every characteristic
+with its source. The figures here are from one `make signoff` of commit b34b29e on 2026-12-25
+(`signoff run` of signoff/comparator.toml and signoff/sar_adc.toml, their spec/values.csv), and
+the logic rows from `signoff sim signoff/sar_adc.toml logic --corner tt` on commit fb92a3c. They
+are schematic runs with junction areas and estimated wire loads, except that every bench holding
+the comparator simulates its drawn layout, extracted with capacitance only (marked "extracted
+comparator"). The noise estimate stays on the schematic as the specification asks, with the drawn
+comparator's wire loads in its bench. The sndr row comes from the behavioural model, with its
+parameters simulated at the same corner and draw.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -42,8 +45,13 @@ loads in its bench. The behavioural model is not built yet, so no figure comes f
 | conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.59 | - | - | whole converter, extracted comparator |
 | dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted comparator |
 | analog_power | Analog power at 1 MS/s (uW) | at most 80 | 28.4 | - | - | whole converter, extracted comparator |
-| sndr | SNDR near Nyquist (dB) | at least 56 (stretch 59) | - | - | - | model, not built yet |
-| model_agreement | Model codes against transistors (LSB) | at most 1 | - | - | - | model, not built yet |
+| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.51 | 60.71 | 60.09 | model |
+| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 1 | 1 | model and whole converter, extracted comparator |
+| logic_bench | Failures of the self-checking logic testbench | 0 | 0 | - | - | RTL in Icarus |
+| logic_reset | Outputs unknown after reset | 0 | 0 | - | - | RTL in Icarus |
+| route_violations | Violations after detailed routing | 0 | 0 | - | - | routed logic |
+| setup_slack_slow, hold_slack_slow | Slow-corner slack, 5% derate (ns) | at least 0 | 0.250, 0.818 | - | - | routed logic, OpenSTA |
+| setup_slack_fast, hold_slack_fast | Fast-corner slack, 5% derate (ns) | at least 0 | 1.633, 0.229 | - | - | routed logic, OpenSTA |
 | switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 182 | 355 | 211 | schematic |
 | switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.839 | 1.734 | 2.014 (open) | schematic |
 | switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.015 (open) | schematic |
@@ -70,7 +78,9 @@ One conversion simulates in about 27 s on one core. The conversion bench (9.5 us
 warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator) took
 4 min 13 s of wall time for `signoff sim signoff/sar_adc.toml conversion --corner tt -j 1` on this
 machine, with five other simulations running beside it. The whole CI run must fit in 30 minutes
-on 8 cores.
+on 8 cores. The `make signoff` of commit b34b29e (both configurations, three planted faults) took
+12 min 0 s of wall time and 74 CPU-minutes on this machine, and one run of the model bench takes
+about 30 s of one core.
 
 ## Getting started
 
@@ -244,15 +254,20 @@ unreadable line ends the script with an error and no figures. `signoff sim signo
 wall time on two threads. The tightest path runs from a flip-flop to an array control.
 
 The rows switch_*, tracking, range_spare, settling, decision_hold and array_dnl are the project's
-own, from the design review (doc/design_review.rst). Two planted faults live in tests/faults/: the
-latch inputs swapped in the comparator's schematic and layout alike, which the extracted delay row
-must catch at every corner, and a dropped via under the integration capacitors' straps, which LVS
-must catch. Design failures met on the way are in doc/failures.md.
+own, from the design review (doc/design_review.rst). Four planted faults live in tests/faults/:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| latch_inputs_swapped | the integration nodes reach the latch swapped, in the schematic and the layout alike | decision_delay, extracted, at every corner |
+| cap_via_dropped | a via3 missing under the integration capacitors' straps | LVS of the comparator |
+| cdac_bits_swapped | the array's port list names d4 before d5, so bits 5 and 4 swap weights | sndr, through the model (34 dB at tt) |
+| data_lsb_dropped | data takes dacn alone, so the last decision is lost | logic_bench |
+
+Design failures met on the way are in doc/failures.md.
 
 Each block's shortest bench was also run once at the crossings of the supply and temperature ranges
 (`make crossings`, outside CI), and the whole converter at the worst of them (`make crossing-adc`).
 The results are in doc/crossings.md.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints: the switch's
-terminal-voltage rows, the behavioural model and its rows, the logic bench, the remaining planted
-faults, and the datasheet.
+What is not met is listed in signoff/pending, which CI prints: the switch's two terminal-voltage
+rows (switch_stress and switch_stress_cold), each with its best figure.

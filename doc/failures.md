@@ -91,3 +91,11 @@ What is left is edge feedthrough that no resizing removes. The kit buffer that d
 ## Whole converter
 
 **Conversion far too slow to simulate.** The first whole-converter run took 143 s for 1.2 us of a 9.5 us bench (about 19 min for the bench). The drivers were written as hundreds of separate 1 um fingers, and the step was bound to 50 ps everywhere. Each driver is now one instance with nf (the same narrow-width model bin, within 8% of the fingered current at ss_cold), and a source on a node of its own holds the step to 100 ps only through the first 5 ns of each low clock phase, where the latch regenerates. The bench now takes about 4 min on one core, about 27 s a conversion, and the whole CI run stays within its 30 minutes.
+
+## Model
+
+**Regeneration fitted across the preamp's range.** The first fit of t = t0 - tau ln|v| took every overdrive of the delay deck, 20 uV to 40 mV, and gave 470 ps at ss_cold. Above about 1 mV the preamp's integration shortens the decision faster than regeneration does, so the slope there is shallower, and the fit put tau low where metastability is decided. The decision times at 20 uV and 100 uV at ss_cold sit 0.5 ns above that line. The fit now keeps to overdrives up to 1.5 mV and gives 725 ps to 801 ps at ss_cold.
+
+**The two arrays of the ideal converter shared one list of capacitors.** The model's arrays kept the list they were given, and the ideal converter gave both arrays the same one, so a unit taken from bit 5 of one array left both arrays two units short. The test of one missing unit read 51.2 dB where 55.9 dB was due. Each array now copies its lists.
+
+**Ramp records too narrow for the range.** The first ramp ran from -1.02 V to +1.02 V, and at ss_cold the end codes 1, 2 and 1022 got no hits (DNL of -1), because the range units and the offset take the conversion range out to about 1.026 V there. The ramp now runs to 1.06 V either side, and no run has a DNL beyond 0.19 LSB.

@@ -1,0 +1,171 @@
+# stoke-latch datasheet
+
+stoke-latch is a 10-bit, 1 MS/s fully differential successive-approximation ADC in SKY130 (sky130A,
+1.8 V devices). It is the shared converter of a 32-channel wearable biopotential front end, where it
+serves each channel at 31.25 kS/s for ECG, EMG and spike-band recording. The input is sampled on the
+top plates of two binary MIM capacitor arrays through bootstrapped switches, the arrays switch
+conventionally, and a double-tail dynamic comparator sized by gm/ID resolves one bit per cycle of
+the 16 MHz clock. It reaches about 60 dB SNDR near Nyquist on its behavioural model, with under
+30 uW of analog power.
+
+## Block diagram
+
+```
+              1 kOhm (source)
+   vinp --/\/\/--+--[sample_switch]----------- topp ----------+
+                 +--[sample_switch x2]-- range units          |
+                         [cdac P] <-- dacp[9:0]               v
+                                                        [comparator] --> cmp
+                         [cdac N] <-- dacn[9:0]          preamp, latch,
+                 +--[sample_switch x2]-- range units     sr_latch
+   vinn --/\/\/--+--[sample_switch]----------- topn ----------+    ^ clk_cmp = ~clk & cmp_en
+              1 kOhm (source)
+                                                                   |
+   clk (16 MHz), rst_n --> [sar_logic] --> sample, cmp_en, dacp, dacn --+
+                                  ^ cmp            --> data[9:0], valid
+```
+
+Each array has 1024 units of 2 um by 2 um (9.3 fF at typical). Fourteen units of bit 9 and fourteen
+of bit 8 are range units, which sample the input on both plates and join their bit's driver after
+sampling, so that the conversion range still covers full scale with the top-plate parasitic and the
+comparator's offset. Each bit has its own inverter driver from vref.
+
+## Pins
+
+| Pin | Direction | Supply | Description |
+|---|---|---|---|
+| vinp, vinn | analog input | vdda | Differential input, 0.4 V to 1.4 V on each pin around a 0.9 V common mode, from a source of up to 1 kOhm |
+| vref | analog input | | 1.0 V reference for the array drivers; it carries the array's switching charge |
+| clk | input | vddd | 16 MHz conversion clock, 50% duty |
+| rst_n | input | vddd | Reset, active low, asynchronous assertion; release it from a register on clk |
+| data[9:0] | output | vddd | Code of the last conversion, offset binary (0 at -1 V, 1023 at +1 V differential) |
+| valid | output | vddd | High for one clock cycle when data takes a new code |
+| vdda | supply | | Analog supply, 1.62 V to 1.98 V |
+| vddd | supply | | Logic supply, 1.62 V to 1.98 V |
+| vss | ground | | Analog and logic ground |
+
+Full scale is 2 V differential peak to peak, so one LSB is 1.953 mV. The specification covers -20 C
+to 85 C.
+
+## Conversion timing
+
+A conversion takes 16 cycles of clk, one every microsecond. The logic acts on the rising edge only.
+The comparator evaluates while clk is low, so the arrays settle while it is high.
+
+| Cycle | Sampling switches | Comparator | At the rising edge that starts the cycle |
+|---|---|---|---|
+| 0 | on | reset | data takes D9 to D0 of the last conversion and valid rises for one cycle; both arrays return to the sampling state |
+| 1 to 5 | on | reset | nothing (375 ns of tracking in all) |
+| 6 | open at the edge (sampling instant) | evaluates D9 | sample falls, cmp_en rises |
+| 7 to 15 | off | evaluates D8 to D0 | the last decision is registered and the next bit is tried |
+
+The code of a sample appears at the tenth rising edge after its sampling instant (625 ns). The
+first conversion after reset gives no valid pulse, because the bootstrap capacitors of the sampling
+switches charge only once sample has fallen. The array controls must leave the logic within 2.5 ns
+of the rising edge, which the routed logic meets at both timing corners (see below).
+
+## Electrical characteristics
+
+Conditions are the three corners of the specification: tt (typical devices and passives, 1.8 V,
+27 C), ss_cold (slow devices, high resistance and capacitance, 1.62 V, -20 C) and ff_hot (fast
+devices, low resistance and capacitance, 1.98 V, 85 C), with vref = 1.0 V, a 0.9 V input common
+mode, a 16 MHz clock and 1 kOhm in series with each input. Every transistor-level figure was
+simulated in ngspice with the kit's models. The comparator is simulated from its extracted layout
+(capacitance only) in every bench that holds it, except the noise estimate, and the rest of the
+converter from its schematic with junction areas and estimated wire loads. Model figures come from
+the behavioural model with its parameters simulated at the same corner and mismatch draw.
+
+The figures are from one `make signoff` of commit b34b29e on 2026-12-25 (`signoff run` of
+signoff/comparator.toml and signoff/sar_adc.toml), except the logic bench, which ran after it with
+`signoff sim signoff/sar_adc.toml logic --corner tt` on commit fb92a3c.
+
+### Converter
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.51 | 60.71 | 60.09 | model |
+| SNR, same records (dB) | | 60.62 to 60.76 | 61.09 to 61.20 | 60.14 to 60.38 | model |
+| SFDR, same records (dB) | | 75.9 to 77.6 | 72.1 to 73.0 | 80.1 to 81.7 | model |
+| ENOB, worst draw (bits) | | 9.76 | 9.79 | 9.69 | model |
+| Five DC inputs over 90% of full scale, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | schematic, extracted comparator |
+| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 1 | 1 | model and schematic |
+| Bench pattern (eight codes of a 125 kHz sine at 0.9 of full scale), worst error against a best-fit sine (LSB) | at most 1 | 0.59 | | | schematic, extracted comparator |
+| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 28.4 | | | schematic, extracted comparator |
+| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.144 | | | schematic |
+| Near-Nyquist sine through 1 kOhm into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.048 | 0.054 | 0.036 | schematic, extracted comparator |
+| Half range less 1 V, the 15 mV offset limit and half an LSB (mV) | at least 0 | 4.10 | 5.17 | 1.85 | schematic, extracted comparator |
+| Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.011 | 0.014 | 0.009 | schematic |
+
+The analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.77 uW from vcm. The five
+DC inputs convert to the same codes at every corner within one LSB (60, 286, 511, 737 and 963 at
+ss_cold). The model puts the positive inputs about 0.2 to 0.3 LSB lower than the transistors do at
+ss_cold and ff_hot, which is enough to land on the neighbouring code at two of the five inputs. The
+range bench shows the cause: the sampled input reaches the top plates with about 0.1% more gain than
+the capacitor ratios give, which we take to be the switch's input-dependent charge injection, which
+the model leaves out.
+
+### Comparator
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Decision at 1 mV overdrive, either polarity (ns) | at most 5 | 2.21 | 2.94 | 1.91 | extracted layout (signoff/comparator.toml) |
+| Input-referred noise, rms (mV) | at most 0.6 (stretch 0.4) | 0.292 | 0.229 | 0.380 | schematic, estimate from .noise on the frozen integration phase |
+| Offset, worst of 40 mismatch draws (mV) | at most 15 | 6.77 | 6.67 | 7.01 | extracted layout, kit mismatch models |
+| Output departure from its held level while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted layout |
+| Regeneration time constant, 5 draws (ps) | | 166 to 175 | 725 to 801 | 87 to 89 | extracted layout, model bench |
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It covers the
+preamp and the latch, not the kT/C noise of the arrays, which the model adds (21 uV rms a side at
+tt). The regeneration time constant is fitted to the decision times at 20 uV, 100 uV and 1 mV
+beyond the offset. A decision that is not made 1.25 ns before the next rising edge would leave the
+output latch on the previous decision. With these constants that takes an input within about
+1e-19 V of the trip point at ss_cold, and no model run has met one.
+
+### Sampling switch
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Resistance change over the input range times the capacitance it charges (ps) | at most 630 | 182 | 355 | 211 | schematic |
+| Largest voltage across any two terminals of a switch device (V) | at most 1.98 | 1.839 | 1.734 | 2.014 (missed) | schematic |
+| The same at ff, 1.98 V and -20 C (V) | at most 1.98 | | | 2.015 (missed) | schematic |
+| Top-plate error after the first tracking phase from power-up (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0019 | schematic |
+
+The terminal-voltage rows are not met. Every supply-referred node of the switch overshoots its rail
+by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whenever vdda is at its
+1.98 V maximum. The attempts so far are in doc/failures.md.
+
+### Logic
+
+| Parameter | Limit | Figure | Source |
+|---|---|---|---|
+| Failures of the self-checking testbench, 4711 conversions covering all 1024 codes | 0 | 0 | RTL in Icarus |
+| Outputs unknown after one clock of reset, 12 reset cases | 0 | 0 | RTL in Icarus |
+| Violations after detailed routing | 0 | 0 | routed logic, stock OpenROAD flow on sky130hd |
+| Setup slack, slow corner (ss, 1.60 V, 100 C), 5% derate (ns) | at least 0 | 0.250 | routed logic, OpenSTA |
+| Hold slack, slow corner (ns) | at least 0 | 0.818 | routed logic, OpenSTA |
+| Setup slack, fast corner (ff, 1.95 V, -40 C), 5% derate (ns) | at least 0 | 1.633 | routed logic, OpenSTA |
+| Hold slack, fast corner (ns) | at least 0 | 0.229 | routed logic, OpenSTA |
+
+## Typical performance
+
+The model's output spectrum for the worst of the fifteen sndr records (ff_hot, draw 5):
+
+![Model output spectrum](model_spectrum.png)
+
+DNL and INL from a ramp's code histogram with at least 64 hits a code, for the run with the largest
+DNL of all corners and draws (`make records`, model). Every run stays within 0.19 LSB of DNL and
+0.23 LSB of INL, and doc/records.md has the table and the SNDR against frequency and amplitude:
+
+![Model DNL and INL](model_linearity.png)
+
+The comparator's decision time against overdrive, from the model bench's delay deck on the
+extracted comparator (draw 1 at each corner), with the fitted regeneration lines:
+
+![Decision time against overdrive](decision_time.png)
+
+The comparator layout (22.5 um by 34.8 um), clean in DRC and matched in LVS:
+
+![Comparator layout](comparator_layout.png)
+
+The plots come from `make plots` (doc/plots.py, which installs matplotlib) and `make picture`
+(layout/picture.py).
