@@ -96,7 +96,8 @@ RECORDS := build/records
 
 records: all
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(RECORDS)
-	$(PYTHON) -m stoke.records $(RECORDS)/spec/model --out doc/records.md --curves $(RECORDS)/curves.json
+	$(PYTHON) -m stoke.records $(RECORDS)/spec/model --out doc/records.md --curves $(RECORDS)/curves.json \
+		--command "make records, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
 # datasheet plots from the long records
 plots: records picture

@@ -112,8 +112,9 @@ sine, and the analog power from vdda, vref and vcm. Other targets are `make logi
 logic through the stock OpenROAD flow, in build/flow), `make gmid` (the gm/ID tables), `make sizing`
 (doc/sizing.md), `make generated` (the netlists that scripts type out and the sizing report, which
 signoff compares with the committed copies), `make layout` (the comparator's GDS in build/layout),
-`make picture` (doc/comparator_layout.png), and `make crossings` and `make crossing-adc` (the runs at
-the crossings of the ranges, outside CI).
+`make picture` (doc/comparator_layout.png), `make crossings` and `make crossing-adc` (the runs at
+the crossings of the ranges, outside CI), `make records` (the long records on the model, written to
+doc/records.md) and `make plots` (the datasheet's plots, after the records).
 
 ## How a conversion runs
 
