@@ -192,7 +192,22 @@ def regeneration(delays, largest=REGENERATION_OVERDRIVE):
     return intercept, -slope
 
 
-def parameters(folder, netlist, vref, temperature, supply):
+def hold_gain(log, positive, negative):
+    """Input gain of the whole front end from the range deck's two samples, over the gain that the
+    capacitors alone give (1 less the range units' share), less one. What is left is the charge
+    that the switches leave on the top plates as they open, which moves with the input."""
+    kind, step = conversion.pattern(log)
+    if kind != "range":
+        raise ValueError(f"{log}: the bench names a {kind} pattern, not a range")
+    held = conversion.logged_values(log, ["held_plus", "held_minus"])
+    measured = (held["held_plus"] - held["held_minus"]) / (2 * float(step))
+    capacitors = 1 - 0.5 * sum(array.range_units.sum() / array.total for array in (positive, negative))
+    if not 0.5 < measured / capacitors < 1.5:
+        raise ValueError(f"{log}: input gain {measured:.4f} is far from the capacitors' {capacitors:.4f}")
+    return measured / capacitors - 1
+
+
+def parameters(folder, netlist, vref, temperature, supply, vcm):
     """Simulate every block into folder and build the converter's model."""
     folder = Path(folder)
     array_log = simulate(BENCHES / "model_array.sp", folder / "array")
@@ -200,7 +215,9 @@ def parameters(folder, netlist, vref, temperature, supply):
 
     switch_log = simulate(BENCHES / "model_switch.sp", folder / "switch")
     table = load(switch_log.parent / "switch.txt", switch.COLUMNS)
-    sampling_switch = model.Switch(switch.LEVELS, switch.resistance(table), switch.load_capacitance(table))
+    range_log = simulate(BENCHES / "range.sp", folder / "range")
+    sampling_switch = model.Switch(switch.LEVELS, switch.resistance(table), switch.load_capacitance(table),
+                                   hold_gain=hold_gain(range_log, positive, negative), common_mode=vcm)
 
     offset_log = simulate(BENCHES / "offset.sp", folder / "offset")
     offset = comparator.trip_point(comparator.read_trials(offset_log))
@@ -231,6 +248,7 @@ def describe(converter):
         "driver_tau_ps": max(p.time_constants.max(), n.time_constants.max()) * 1e12,
         "switch_ron_max_ohm": converter.switch.resistance.max(),
         "switch_load_pf": converter.switch.load * 1e12,
+        "hold_gain_ppm": converter.switch.hold_gain * 1e6,
     }
 
 
@@ -268,7 +286,8 @@ def environment():
 def bench_sndr():
     """The model bench: a full-scale sine near Nyquist, with noise seeded by the mismatch draw."""
     folder, netlist = environment()
-    converter = parameters(folder, netlist, setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), setting("SIGNOFF_VDD"))
+    converter = parameters(folder, netlist, setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), setting("SIGNOFF_VDD"),
+                           setting("SIGNOFF_VCM"))
     save(converter, folder / "parameters.json")
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     codes = model.sine_record(converter, SINE_AMPLITUDE, SINE_CYCLES, SINE_POINTS, setting("SIGNOFF_VCM"), seed=seed)
@@ -296,8 +315,8 @@ def bench_dc():
         raise ValueError(f"{len(inputs)} conversions expected after the warm-up, found {len(codes)}")
     _, residual = conversion.fit_line(inputs, codes)
 
-    converter = parameters(folder / "model", netlist, setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply)
     vcm = setting("SIGNOFF_VCM")
+    converter = parameters(folder / "model", netlist, setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply, vcm)
     predicted = converter.convert(vcm + inputs / 2, vcm - inputs / 2)
     for index, (code, guess) in enumerate(zip(codes, predicted)):
         print(f"code_{index} = {code}")

@@ -54,11 +54,14 @@ class Array:
 
 @dataclass
 class Switch:
-    """Sampling switch: on resistance against input level, and the capacitance it charges."""
+    """Sampling switch: on resistance against input level, the capacitance it charges, and the
+    charge it leaves as it opens, as a gain on the held input's distance from the common mode."""
 
     levels: np.ndarray
     resistance: np.ndarray
     load: float
+    hold_gain: float = 0.0
+    common_mode: float = 0.9
 
     def __post_init__(self):
         self.levels = np.asarray(self.levels, float)
@@ -72,8 +75,10 @@ class Switch:
         return (SOURCE_RESISTANCE + np.interp(level, self.levels, self.resistance)) * self.load
 
     def track(self, level, slope):
-        """Held value of an input moving at `slope`: a first-order lag by the local time constant."""
-        return level - self.time_constant(level) * slope
+        """Held value of an input moving at `slope`: a first-order lag by the local time constant,
+        then the charge the switch leaves as it opens."""
+        lagged = level - self.time_constant(level) * slope
+        return self.common_mode + (1 + self.hold_gain) * (lagged - self.common_mode)
 
 
 @dataclass

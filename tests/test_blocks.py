@@ -150,3 +150,34 @@ def test_parameters_round_trip(tmp_path):
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(ValueError, match="cannot read"):
         blocks.restore(tmp_path / "bad.json")
+
+
+def range_log(tmp_path, plus, minus, kind="range"):
+    path = tmp_path / "run.log"
+    path.write_text(f"held_plus           =  {plus:.6e}\nheld_minus          =  {minus:.6e}\npattern {kind} 0.5\n")
+    return path
+
+
+def test_hold_gain_is_the_gain_beyond_the_capacitors(tmp_path):
+    converter = model.ideal()
+    unit = converter.p.bits[0]
+    for array in (converter.p, converter.n):
+        array.range_units[[9, 8]] = 16 * unit
+    capacitors = 1 - 32 / 1024
+    # 0.1% more gain than the capacitors give, with an offset that must not count
+    log = range_log(tmp_path, 0.5 * capacitors * 1.001 + 3e-3, -0.5 * capacitors * 1.001 + 3e-3)
+    assert blocks.hold_gain(log, converter.p, converter.n) == pytest.approx(1e-3, rel=1e-4)
+    log = range_log(tmp_path, 0.5 * capacitors * 0.998, -0.5 * capacitors * 0.998)
+    assert blocks.hold_gain(log, converter.p, converter.n) == pytest.approx(-2e-3, rel=1e-4)
+
+
+def test_hold_gain_refuses_a_wrong_or_broken_log(tmp_path):
+    converter = model.ideal()
+    with pytest.raises(ValueError, match="not a range"):
+        blocks.hold_gain(range_log(tmp_path, 0.5, -0.5, kind="dc"), converter.p, converter.n)
+    with pytest.raises(ValueError, match="far from"):
+        blocks.hold_gain(range_log(tmp_path, -0.5, 0.5), converter.p, converter.n)
+    path = tmp_path / "short.log"
+    path.write_text("held_plus = 0.5\npattern range 0.5\n")
+    with pytest.raises(ValueError, match="held_minus"):
+        blocks.hold_gain(path, converter.p, converter.n)

@@ -154,3 +154,13 @@ def test_arrays_refuse_missing_values():
                     sampling=model.SAMPLING_P)
     with pytest.raises(ValueError):
         model.Switch([1.0, 0.5], [100, 100], 1e-12)
+
+
+def test_hold_gain_scales_the_distance_from_the_common_mode():
+    switch = model.Switch([0.4, 1.4], [1e-9, 1e-9], 1e-30, hold_gain=0.01, common_mode=0.9)
+    assert switch.track(np.array([1.0, 0.8, 0.9]), 0.0) == pytest.approx([1.001, 0.799, 0.9])
+    converter = model.ideal()
+    converter.switch.hold_gain = 0.01
+    # 200.5 LSB held 1% larger reads as 202.5
+    level = 200.5 * LSB
+    assert converter.convert(0.9 + level / 2, 0.9 - level / 2) == 512 + 202

@@ -217,7 +217,8 @@ The kT/C noise of the array and the noise of the sampling switch are not part of
 The behavioural model (stoke/model.py) converts with the equations of the circuit. Each side
 tracks through 1 kOhm and the switch's resistance at the input level into the capacitance that
 the switch charges, so a moving input is held one local time constant late, and kT/C noise of the
-whole top-plate capacitance is added. The held charge is then shared on the array as the
+whole top-plate capacitance is added. The charge that the switch leaves as it opens moves with the
+input, and the model takes it as a small gain on the held input's distance from the common mode. The held charge is then shared on the array as the
 capacitors say: the top plate sits at the held charge plus vref times the capacitance of the bits
 at vref, over the total, with the range units holding no charge from sampling and the parasitic in
 the total. The comparator decides on the top-plate difference less its offset plus Gaussian noise
@@ -231,7 +232,9 @@ gives it, at the same corner and draw, and takes nothing from other benches: the
 signal with vref as the stimulus (every bit's capacitance on both arrays, the top-plate total and
 parasitic, and each driver's time constant), the switch on a ramp (benches/model_switch.sp), the
 offset by the offset bench's bisection, the decision time at ten overdrives around that trip point
-(benches/model_delay.sp), and the noise bench's estimate. It takes about 30 s of one core. The
+(benches/model_delay.sp), the noise bench's estimate, and the front end's input gain from the range
+bench's two samples, which gives the switch's hold gain as the gain beyond the capacitor ratios
+(about 0.1%). It takes about a minute of one core. The
 range units' share of bits 9 and 8 is read from the array's unit count in the netlist. adc_dc runs
 the whole converter and then the same blocks and the model with its noise off for the same five
 inputs, and prints the largest code difference. Longer records on the model (a ramp histogram
