@@ -75,8 +75,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - Fingered drivers are one instance each with nf, and the whole-converter benches bound the
        step at 100 ps, the largest that still resolves a 1 mV decision with margin. The measured
        time is in the README and is over the minute. The model's block benches are kept short
-       (the arrays by small signal, about 30 s of one core a run), and the whole ``make signoff``
-       with every row, the model and three planted faults took 12 minutes on 8 cores.
+       (the arrays by small signal, about a minute of one core a run), and the whole ``make signoff``
+       with every row, the model and the four planted faults took 13 minutes on 8 cores.
      - README, simulation time of one conversion
    * - S1
      - Drivers scaled by bit weight from the MSB are too slow for bit 8. After D9 = 1 the P

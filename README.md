@@ -28,9 +28,8 @@ differential peak to peak, so one LSB is 1.953 mV.
 ## Results
 
 The datasheet (doc/datasheet.md) gives the pins, the conversion timing and every characteristic
-with its source. The figures here are from one `make signoff` of commit b34b29e on 2026-12-25
-(`signoff run` of signoff/comparator.toml and signoff/sar_adc.toml, their spec/values.csv), and
-the logic rows from `signoff sim signoff/sar_adc.toml logic --corner tt` on commit fb92a3c. They
+with its source. The figures here are from one `make signoff` of commit 964b4cc on 2026-12-25
+(`signoff run` of signoff/comparator.toml and signoff/sar_adc.toml, their spec/values.csv). They
 are schematic runs with junction areas and estimated wire loads, except that every bench holding
 the comparator simulates its drawn layout, extracted with capacitance only (marked "extracted
 comparator"). The noise estimate stays on the schematic as the specification asks, with the drawn
@@ -45,8 +44,8 @@ parameters simulated at the same corner and draw.
 | conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.59 | - | - | whole converter, extracted comparator |
 | dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted comparator |
 | analog_power | Analog power at 1 MS/s (uW) | at most 80 | 28.4 | - | - | whole converter, extracted comparator |
-| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.51 | 60.71 | 60.09 | model |
-| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 1 | 1 | model and whole converter, extracted comparator |
+| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.61 | 60.76 | 60.05 | model |
+| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 0 | 0 | model and whole converter, extracted comparator |
 | logic_bench | Failures of the self-checking logic testbench | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset | Outputs unknown after reset | 0 | 0 | - | - | RTL in Icarus |
 | route_violations | Violations after detailed routing | 0 | 0 | - | - | routed logic |
@@ -78,9 +77,9 @@ One conversion simulates in about 27 s on one core. The conversion bench (9.5 us
 warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator) took
 4 min 13 s of wall time for `signoff sim signoff/sar_adc.toml conversion --corner tt -j 1` on this
 machine, with five other simulations running beside it. The whole CI run must fit in 30 minutes
-on 8 cores. The `make signoff` of commit b34b29e (both configurations, three planted faults) took
-12 min 0 s of wall time and 74 CPU-minutes on this machine, and one run of the model bench takes
-about 30 s of one core.
+on 8 cores. The `make signoff` of commit 964b4cc (both configurations, every row and the four
+planted faults) took 12 min 55 s of wall time and 69 CPU-minutes on this machine, and one run of
+the model bench takes about a minute of one core.
 
 ## Getting started
 

@@ -75,20 +75,19 @@ simulated in ngspice with the kit's models. The comparator is simulated from its
 converter from its schematic with junction areas and estimated wire loads. Model figures come from
 the behavioural model with its parameters simulated at the same corner and mismatch draw.
 
-The figures are from one `make signoff` of commit b34b29e on 2026-12-25 (`signoff run` of
-signoff/comparator.toml and signoff/sar_adc.toml), except the logic bench, which ran after it with
-`signoff sim signoff/sar_adc.toml logic --corner tt` on commit fb92a3c.
+The figures are from one `make signoff` of commit 964b4cc on 2026-12-25 (`signoff run` of
+signoff/comparator.toml and signoff/sar_adc.toml).
 
 ### Converter
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.51 | 60.71 | 60.09 | model |
-| SNR, same records (dB) | | 60.62 to 60.76 | 61.09 to 61.20 | 60.14 to 60.38 | model |
-| SFDR, same records (dB) | | 75.9 to 77.6 | 72.1 to 73.0 | 80.1 to 81.7 | model |
-| ENOB, worst draw (bits) | | 9.76 | 9.79 | 9.69 | model |
+| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.61 | 60.76 | 60.05 | model |
+| SNR, same records (dB) | | 60.73 to 60.89 | 61.06 to 61.13 | 60.14 to 60.32 | model |
+| SFDR, same records (dB) | | 75.3 to 77.6 | 72.2 to 72.7 | 78.1 to 82.6 | model |
+| ENOB, worst draw (bits) | | 9.78 | 9.80 | 9.68 | model |
 | Five DC inputs over 90% of full scale, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | schematic, extracted comparator |
-| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 1 | 1 | model and schematic |
+| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 0 | 0 | model and schematic, extracted comparator |
 | Bench pattern (eight codes of a 125 kHz sine at 0.9 of full scale), worst error against a best-fit sine (LSB) | at most 1 | 0.59 | | | schematic, extracted comparator |
 | Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 28.4 | | | schematic, extracted comparator |
 | Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.144 | | | schematic |
@@ -97,12 +96,12 @@ signoff/comparator.toml and signoff/sar_adc.toml), except the logic bench, which
 | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.011 | 0.014 | 0.009 | schematic |
 
 The analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.77 uW from vcm. The five
-DC inputs convert to the same codes at every corner within one LSB (60, 286, 511, 737 and 963 at
-ss_cold). The model puts the positive inputs about 0.2 to 0.3 LSB lower than the transistors do at
-ss_cold and ff_hot, which is enough to land on the neighbouring code at two of the five inputs. The
-range bench shows the cause: the sampled input reaches the top plates with about 0.1% more gain than
-the capacitor ratios give, which we take to be the switch's input-dependent charge injection, which
-the model leaves out.
+DC inputs (-0.9 V to 0.9 V) convert to 60, 286, 511, 737 and 963 at tt and ss_cold and to 59, 285,
+511, 738 and 964 at ff_hot, on the transistors and on the model alike. The model owes that to its
+hold gain: the sampled input reaches the top plates with 0.04% to 0.17% more gain than the
+capacitor ratios give, which we take to be the switches' input-dependent charge as they open.
+Without it the model read 0.2 to 0.3 LSB low at the ends and missed two of the codes by one at
+ss_cold and ff_hot.
 
 ### Comparator
 

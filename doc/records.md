@@ -2,7 +2,7 @@
 
 These records run the behavioural model, whose parameters come from the model bench's block
 simulations at each corner and mismatch draw. They are too long for CI. The figures below are
-from `make records`, and every figure on this page comes from the model.
+from `make records, commit 441aedf, 2026-12-25`, and every figure on this page comes from the model.
 
 The ramp has at least 64 hits a code. DNL and INL are read from its code histogram
 over codes 1 to 1022, with the INL taken against the end points. A miss is a DNL beyond 1 LSB or
