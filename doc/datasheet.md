@@ -147,13 +147,15 @@ by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whene
 
 ## Typical performance
 
-The model's output spectrum for the worst of the fifteen sndr records (ff_hot, draw 5):
+The model's output spectrum for the worst of the fifteen sndr records (ff_hot, draw 5, from the
+same `make records`):
 
 ![Model output spectrum](model_spectrum.png)
 
 DNL and INL from a ramp's code histogram with at least 64 hits a code, for the run with the largest
-DNL of all corners and draws (`make records`, model). Every run stays within 0.19 LSB of DNL and
-0.23 LSB of INL, and doc/records.md has the table and the SNDR against frequency and amplitude:
+DNL of all corners and draws (`make records` of commit 62a7369, model). Every run stays within
+0.23 LSB of DNL and 0.23 LSB of INL, and doc/records.md has the table and the SNDR against
+frequency and amplitude:
 
 ![Model DNL and INL](model_linearity.png)
 

@@ -98,4 +98,4 @@ What is left is edge feedthrough that no resizing removes. The kit buffer that d
 
 **The two arrays of the ideal converter shared one list of capacitors.** The model's arrays kept the list they were given, and the ideal converter gave both arrays the same one, so a unit taken from bit 5 of one array left both arrays two units short. The test of one missing unit read 51.2 dB where 55.9 dB was due. Each array now copies its lists.
 
-**Ramp records too narrow for the range.** The first ramp ran from -1.02 V to +1.02 V, and at ss_cold the end codes 1, 2 and 1022 got no hits (DNL of -1), because the range units and the offset take the conversion range out to about 1.026 V there. The ramp now runs to 1.06 V either side, and no run has a DNL beyond 0.19 LSB.
+**Ramp records too narrow for the range.** The first ramp ran from -1.02 V to +1.02 V, and at ss_cold the end codes 1, 2 and 1022 got no hits (DNL of -1), because the range units and the offset take the conversion range out to about 1.026 V there. The ramp now runs to 1.06 V either side, and no run has a DNL beyond 0.23 LSB.
