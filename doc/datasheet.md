@@ -118,7 +118,7 @@ preamp and the latch, not the kT/C noise of the arrays, which the model adds (21
 tt). The regeneration time constant is fitted to the decision times at 20 uV, 100 uV and 1 mV
 beyond the offset. A decision that is not made 1.25 ns before the next rising edge would leave the
 output latch on the previous decision. With these constants that takes an input within about
-1e-19 V of the trip point at ss_cold, and no model run has met one.
+1e-18 V of the trip point at ss_cold, and no model run has met one.
 
 ### Sampling switch
 
