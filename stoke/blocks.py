@@ -4,13 +4,12 @@ import json
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from stoke import comparator, conversion, model, switch
-from stoke.post import setting
+from stoke.post import run, setting
 from stoke.settling import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,11 +98,7 @@ def array_units(netlist, subcircuit="cdac"):
 def read_array(log):
     """{(array, bit, frequency): complex top-plate response} and the two top-plate impedances."""
     responses, impedance = {}, None
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise ValueError(f"{log}: cannot read ({error.strerror})") from None
-    for line in text.splitlines():
+    for line in conversion.log_text(log).splitlines():
         fields = line.split()
         if line.startswith("bit ") or line.startswith("impedance "):
             try:
@@ -156,11 +151,7 @@ def arrays(log, netlist):
 def read_delays(log):
     """[(overdrive, decision time)] that the delay deck echoes."""
     found = []
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise ValueError(f"{log}: cannot read ({error.strerror})") from None
-    for line in text.splitlines():
+    for line in conversion.log_text(log).splitlines():
         if not line.startswith("delay overdrive"):
             continue
         fields = line.split()
@@ -275,21 +266,19 @@ def restore(path):
                            vref=record["vref"], temperature=record["temperature"])
 
 
-def environment():
-    folder = os.environ.get("SIGNOFF_DIR")
+def netlist_path():
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not folder or not netlist:
-        raise ValueError("SIGNOFF_DIR and SIGNOFF_NETLIST must be set")
-    return Path(folder), Path(netlist)
+    if not netlist:
+        raise ValueError("SIGNOFF_NETLIST is not set")
+    return Path(netlist)
 
 
-def bench_sndr():
+def bench_sndr(folder, supply):
     """The model bench: a full-scale sine near Nyquist, with noise seeded by the mismatch draw."""
-    folder, netlist = environment()
-    converter = parameters(folder, netlist, setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), setting("SIGNOFF_VDD"),
+    seed = int(setting("SIGNOFF_SEED"))
+    converter = parameters(folder, netlist_path(), setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply,
                            setting("SIGNOFF_VCM"))
     save(converter, folder / "parameters.json")
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     codes = model.sine_record(converter, SINE_AMPLITUDE, SINE_CYCLES, SINE_POINTS, setting("SIGNOFF_VCM"), seed=seed)
     figures = model.spectrum(codes, SINE_CYCLES)
     for name, value in describe(converter).items():
@@ -300,11 +289,9 @@ def bench_sndr():
         print(f"{name} = {value:.4f}")
 
 
-def bench_dc():
+def bench_dc(folder, supply):
     """The DC bench: the whole converter on transistors for five inputs, then the model with its
     noise off for the same inputs at the same corner."""
-    folder, netlist = environment()
-    supply = setting("SIGNOFF_VDD")
     log = simulate(BENCHES / "adc_dc.sp", folder / "adc")
     kind, *levels = conversion.pattern(log)
     if kind != "dc":
@@ -316,7 +303,8 @@ def bench_dc():
     _, residual = conversion.fit_line(inputs, codes)
 
     vcm = setting("SIGNOFF_VCM")
-    converter = parameters(folder / "model", netlist, setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply, vcm)
+    converter = parameters(folder / "model", netlist_path(), setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply,
+                           vcm)
     predicted = converter.convert(vcm + inputs / 2, vcm - inputs / 2)
     for index, (code, guess) in enumerate(zip(codes, predicted)):
         print(f"code_{index} = {code}")
@@ -326,11 +314,6 @@ def bench_dc():
         print(f"{name} = {value:.6g}")
     print(f"model_error_lsb = {np.max(np.abs(predicted - codes)):.4f}")
 
+
 if __name__ == "__main__":
-    benches = {"sndr": bench_sndr, "dc": bench_dc}
-    if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        raise SystemExit(f"usage: python3 -m stoke.blocks {{{'|'.join(benches)}}}")
-    try:
-        benches[sys.argv[1]]()
-    except ValueError as error:
-        raise SystemExit(f"stoke.blocks {sys.argv[1]}: {error}")
+    run("stoke.blocks", {"sndr": bench_sndr, "dc": bench_dc})

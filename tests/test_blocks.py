@@ -181,3 +181,9 @@ def test_hold_gain_refuses_a_wrong_or_broken_log(tmp_path):
     path.write_text("held_plus = 0.5\npattern range 0.5\n")
     with pytest.raises(ValueError, match="held_minus"):
         blocks.hold_gain(path, converter.p, converter.n)
+
+
+def test_model_bench_needs_its_seed(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    with pytest.raises(ValueError, match="SIGNOFF_SEED is not set"):
+        blocks.bench_sndr(tmp_path, 1.8)
