@@ -1,0 +1,126 @@
+# Geometry helpers shared by the layout scripts (um)
+
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Generated devices
+#
+# A generator cell is written out once and its rectangles read back, so the wiring
+# finds the contacts wherever the generator put them.
+
+proc mag_rects {path} {
+    set layers [dict create]
+    set layer ""
+    set bbox {}
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set bbox [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    dict set layers bbox $bbox
+    return $layers
+}
+
+proc layer_rects {rects names} {
+    set found {}
+    foreach name $names {
+        if {[dict exists $rects $name]} {
+            lappend found {*}[dict get $rects $name]
+        }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# Make a device cell and return {cell geometry}. A device faces up (gate contacts on
+# top, sources and drains left free at the bottom) or down. A mixed device asks for
+# its contacts at the bottom and takes those that the generator puts on top as well.
+# extra holds more generator parameters.
+proc make_device {parent kind w l nf facing {extra {}}} {
+    global out
+    set params [sky130::sky130_fd_pr__${kind}_01v8_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params topc [expr {$facing eq "up"}]
+    dict set params botc [expr {$facing ne "up"}]
+    set params [dict merge $params $extra]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 {*}$params]
+    load $cell
+    save $out/cells/$cell
+    set rects [mag_rects $out/cells/$cell.mag]
+    load $parent
+    set diff [expr {$kind eq "nfet" ? "ndiffc" : "pdiffc"}]
+    set tap [expr {$kind eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]
+    set strips [layer_rects $rects $diff]
+    set gates [layer_rects $rects polycont]
+
+    # At the shortest lengths the generator alternates gate contacts top and bottom
+    # on multi-finger devices, which single-sided wiring cannot reach
+    set strip_low [tcl::mathfunc::min {*}[lmap contact $strips {lindex $contact 1}]]
+    set strip_high [tcl::mathfunc::max {*}[lmap contact $strips {lindex $contact 3}]]
+    foreach contact $gates {
+        if {($facing eq "up" && [lindex $contact 1] < $strip_high)
+                || ($facing eq "down" && [lindex $contact 3] > $strip_low)} {
+            error "$kind w=$w l=$l nf=$nf has a gate contact on the wrong side"
+        }
+    }
+
+    # The ring segment that the source and drain stubs cross
+    set taps [lsort -real -index 1 [layer_rects $rects $tap]]
+    set crossed [expr {$facing eq "up" ? [lindex $taps 0] : [lindex $taps end]}]
+    return [list $cell [dict create bbox [dict get $rects bbox] strips $strips gates $gates \
+        ring $crossed rects $rects]]
+}
+
+# Port label on a small square of metal
+proc port_label {net layer x y index} {
+    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make $index
+}
+
+# Magic's full DRC over the top cell; prints each rule and the total
+proc full_drc {} {
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        puts "drc: $why ([llength $boxes])"
+    }
+    puts "magic_drc_errors = $count"
+}
