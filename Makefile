@@ -52,15 +52,18 @@ build/generated/sizing.md: build/gmid/.done stoke/sizing.py circuits/preamp.sp c
 sizing: gmid
 	$(PYTHON) -m stoke.sizing --out doc/sizing.md
 
-# comparator layout, drawn by script from the kit's device generators
+# comparator and array layouts, drawn by script from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/comparator.gds
+layout: build/layout/comparator.gds build/layout/cdac.gds
 
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout/comparator.log 2>&1 || (tail -20 build/layout/comparator.log; exit 1)
-	grep -q "^magic_drc_errors = 0$$" build/layout/comparator.log || (grep "^drc" build/layout/comparator.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	grep -q "^magic_drc_errors = 0$$" build/layout/$*.log || (grep "^drc" build/layout/$*.log; exit 1)
+
+# the array reads its unit counts and device sizes from its schematic
+build/layout/cdac.gds: circuits/cdac.sp
 
 # picture of the layout for the documents
 PYTHON_EXE ?= python3
