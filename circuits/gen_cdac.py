@@ -28,11 +28,6 @@ NMOS_SHARE = 0.2
 ISOLATION_FINGER_FF = 14
 ISOLATION_NMOS_FF_PER_UM = 55
 
-# Estimated routing per net, for a unit pitch of about 3.2 um
-TOP_WIRE_FF = 30
-BOTTOM_WIRE_FF_PER_UNIT = 0.15
-BOTTOM_WIRE_FF_BASE = 1
-
 
 def mos(name, drain, gate, source, bulk, kind, width, length=0.15, fingers=1):
     """One device; fingers of the given width are drawn as one instance with nf, which keeps the
@@ -47,10 +42,6 @@ def mos(name, drain, gate, source, bulk, kind, width, length=0.15, fingers=1):
 
 def unit(name, bottom):
     return f"{name} top {bottom} sky130_fd_pr__cap_mim_m3_1 W={UNIT_SIDE} L={UNIT_SIDE}"
-
-
-def wire(name, net, units):
-    return f"{name} {net} vss {BOTTOM_WIRE_FF_BASE + BOTTOM_WIRE_FF_PER_UNIT * units:g}f"
 
 
 def charge(bit):
@@ -125,13 +116,6 @@ def netlist(range_units):
             lines += [unit(f"XR{bit}_{index}", port) for index in range(ranged)]
         lines.append("")
     lines += ["* dummy unit", unit("XCD", "vss"), ""]
-
-    lines.append(f"* estimated wire loads, {BOTTOM_WIRE_FF_PER_UNIT:g} fF per unit on the bottom plates")
-    lines.append(f"CT top vss {TOP_WIRE_FF}f")
-    for bit in reversed(range(BITS)):
-        lines.append(wire(f"CB{bit}", f"bottom{bit}", (1 << bit) - (range_units if bit >= BITS - 2 else 0)))
-    lines.append(wire("CRH", "rngh", range_units))
-    lines.append(wire("CRL", "rngl", range_units))
     lines += [".ends cdac", ""]
     return "\n".join(lines)
 
