@@ -68,10 +68,13 @@ build/layout/cdac.gds: circuits/cdac.sp
 # picture of the layout for the documents
 PYTHON_EXE ?= python3
 
-picture: doc/comparator_layout.png
+picture: doc/comparator_layout.png doc/cdac_layout.png
 
 doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds $@
+	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds $@ --cell comparator
+
+doc/cdac_layout.png: build/layout/cdac.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/cdac.gds $@ --cell cdac --width 900 --height 520
 
 # the bench pattern converted at typical on transistors
 convert: packages logic layout

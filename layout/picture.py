@@ -1,4 +1,4 @@
-"""Render the comparator layout to a small PNG with the kit's layer colours."""
+"""Render a cell of a GDS file to a small PNG with the kit's layer colours."""
 
 import argparse
 import os
@@ -23,12 +23,17 @@ SHOWN = {
 }
 
 
-def render(gds, out, width, height, layers):
+def render(gds, out, width, height, layers, cell=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(gds), True)
+    index = view.load_layout(str(gds), True)
+    if cell is not None:
+        layout = view.cellview(index).layout()
+        if not layout.has_cell(cell):
+            raise ValueError(f"{gds}: no cell {cell}")
+        view.select_cell(layout.cell_by_name(cell), index)
     view.load_layer_props(str(layers))
     view.max_hier()
 
@@ -48,6 +53,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python layout/picture.py")
     parser.add_argument("gds")
     parser.add_argument("out")
+    parser.add_argument("--cell", help="cell to show (default: the top cell)")
     parser.add_argument("--width", type=int, default=560)
     parser.add_argument("--height", type=int, default=860)
     arguments = parser.parse_args(argv)
@@ -57,7 +63,11 @@ def main(argv=None):
     if not Path(arguments.gds).is_file():
         print(f"error: {arguments.gds} does not exist; run make layout first", file=sys.stderr)
         return 1
-    render(arguments.gds, arguments.out, arguments.width, arguments.height, layers)
+    try:
+        render(arguments.gds, arguments.out, arguments.width, arguments.height, layers, arguments.cell)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {arguments.out} ({Path(arguments.out).stat().st_size} bytes)")
     return 0
 
