@@ -8,9 +8,12 @@ whole converter: five DC inputs spanning 90% of full scale
 .include ../circuits/sar_adc.sp
 .include sar_logic_io.sp
 
+* vddd may sit up to 100 mV off vdda, which rows of our own set
+.param vddd_offset=0
+
 * supplies
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vdd+vddd_offset}
 vref vref 0 {vref}
 vss vss 0 0
 

@@ -8,9 +8,12 @@ whole converter: eight conversions of a 125 kHz sine at 0.9 of full scale
 .include ../circuits/sar_adc.sp
 .include sar_logic_io.sp
 
+* vddd may sit up to 100 mV off vdda, which rows of our own set
+.param vddd_offset=0
+
 * supplies; vcm only sets the input common mode, and its charge is measured
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vdd+vddd_offset}
 vref vref 0 {vref}
 vcm cm 0 {vcm}
 vss vss 0 0

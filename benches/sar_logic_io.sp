@@ -33,7 +33,7 @@ aoutputs [sample_d cmp_en_d
 * at the falling edge of valid.
 adata [valid_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d]
 + [valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0] logic_level
-.model logic_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=100p t_fall=100p
+.model logic_level dac_bridge out_low=0 out_high={vdd+vddd_offset} out_undef={(vdd+vddd_offset)/2} input_load=0 t_rise=100p t_fall=100p
 
 * Control buffers
 xsample_buffer sample_drive vss vss vddd vddd sample sky130_fd_sc_hd__buf_4

@@ -44,7 +44,8 @@ def assemble(deck, header, netlist, root=ROOT):
     lines = deck.read_text().splitlines()
     if not lines:
         raise ValueError(f"{deck}: empty deck")
-    out = [lines[0], Path(header).read_text().rstrip("\n"), f".include {netlist}"]
+    header_text = Path(header).read_text().rstrip("\n")
+    out = [lines[0], header_text, f".include {netlist}"]
     for line in lines[1:]:
         found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if found and (deck.parent / found.group(1)).exists():
@@ -55,6 +56,11 @@ def assemble(deck, header, netlist, root=ROOT):
             out.append(path.read_text().replace("$ROOT", str(root)))
         else:
             out.append(line.replace("$ROOT", str(root)))
+
+    # The last .param wins, so the corner's own go after the deck's defaults
+    settings = [line for line in header_text.splitlines() if re.match(r"\s*\.param\s", line, re.I)]
+    end = next((index for index in range(len(out) - 1, 0, -1) if re.match(r"\s*\.end\s*$", out[index], re.I)), len(out))
+    out[end:end] = settings
     return "\n".join(out) + "\n"
 
 

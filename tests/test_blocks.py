@@ -116,6 +116,19 @@ def test_assemble_drops_supplied_cells_and_inlines_the_rest(tmp_path):
     assert ".subckt top a" in text
     assert f"* library at {tmp_path}/build/lib.so" in text
     assert ".include local.spice" in text
+    assert lines[-2:] == [".param vdd=1.8", ".end"]
+
+
+def test_assemble_puts_the_corner_parameters_after_the_deck_defaults(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param vddd_offset=0\nv1 a 0 {vdd+vddd_offset}\n.control\nop\n.endc\n.end\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n.param vdd=1.98\n.param vddd_offset=-0.1\n.option seed=1\n")
+    netlist.write_text("* no cells\n")
+    lines = blocks.assemble(deck, header, netlist, root=tmp_path).splitlines()
+    assert lines.index(".param vddd_offset=0") < len(lines) - 3
+    assert lines[-3:] == [".param vdd=1.98", ".param vddd_offset=-0.1", ".end"]
+    assert lines.count(".option seed=1") == 1
 
 
 def test_simulate_needs_the_header(tmp_path, monkeypatch):

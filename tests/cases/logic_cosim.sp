@@ -5,6 +5,7 @@ SAR logic through its interface with a fake comparator
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include sar_logic_io.sp
 .param vdd=1.8
+.param vddd_offset=0
 .temp 27
 
 * Supplies and stimulus
