@@ -95,6 +95,18 @@ def array_units(netlist, subcircuit="cdac"):
     return counts
 
 
+def bit_units(netlist):
+    """Units of each bit, bit 0 first: those on its driver and its range units (bits 9 and 8)."""
+    units = array_units(netlist)
+    main = np.array([units.get(f"bottom{bit}", 0) for bit in range(model.BITS)])
+    extra = np.zeros(model.BITS, int)
+    extra[9], extra[8] = units.get("rngh", 0), units.get("rngl", 0)
+    empty = [bit for bit in range(model.BITS) if main[bit] + extra[bit] == 0]
+    if empty:
+        raise ValueError(f"{netlist}: no unit capacitors on bits {', '.join(map(str, empty))}")
+    return main, extra
+
+
 def read_array(log):
     """{(array, bit, frequency): complex top-plate response} and the two top-plate impedances."""
     responses, impedance = {}, None
@@ -127,9 +139,7 @@ def arrays(log, netlist):
     the top-plate impedance, range units by their share of unit count, driver time constants from
     the phase at the higher frequency."""
     responses, (impedance_p, impedance_n, frequency) = read_array(log)
-    units = array_units(netlist)
-    main = [units.get(f"bottom{bit}", 0) for bit in range(model.BITS)]
-    extra = {9: units.get("rngh", 0), 8: units.get("rngl", 0)}
+    main, extra = bit_units(netlist)
     found = {}
     for array, impedance, sampling in (("p", impedance_p, model.SAMPLING_P), ("n", impedance_n, model.SAMPLING_N)):
         total = (1 / impedance).imag / (2 * np.pi * frequency)
@@ -140,7 +150,7 @@ def arrays(log, netlist):
         if np.any(low.real <= 0):
             raise ValueError(f"{log}: a bit of the {array.upper()} array moves its top plate the wrong way")
         bits = low.real * total
-        range_units = np.array([bits[bit] * extra.get(bit, 0) / (main[bit] + extra.get(bit, 0)) for bit in range(model.BITS)])
+        range_units = bits * extra / (main + extra)
         lag = np.maximum(-np.angle(high), 0.0)
         found[array] = model.Array(bits=bits, range_units=range_units, parasitic=total - bits.sum(),
                                    time_constants=np.maximum(np.tan(lag) / (2 * np.pi * ARRAY_FREQUENCIES[1]), 1e-12),
