@@ -34,6 +34,14 @@ def histogram_linearity(codes, codes_total=model.CODES):
     return dnl, inl
 
 
+def met(result):
+    """A run misses on a code with no hits (DNL of -1), a DNL beyond the limit or an SNDR below it."""
+    dnl = np.asarray(result["dnl"], float)
+    lowest = min(sndr for _, sndr in result["by_frequency"])
+    return bool(dnl.min() > -1 and np.abs(dnl).max() <= DNL_LIMIT
+                and min(result["spectrum"]["sndr_db"], lowest) >= SNDR_LIMIT)
+
+
 def ramp_codes(converter, seed, vcm=0.9, span=RAMP_SPAN):
     """Codes of a slow differential ramp across the range and a little beyond, with noise."""
     points = int(np.ceil(HITS_PER_CODE * model.CODES * span / 2 * 1.05))
@@ -100,8 +108,8 @@ def table(results, command):
         f"from `{command}`, and every figure on this page comes from the model.",
         "",
         f"The ramp has at least {HITS_PER_CODE} hits a code. DNL and INL are read from its code histogram",
-        "over codes 1 to 1022, with the INL taken against the end points. A miss is a DNL beyond 1 LSB or",
-        f"an SNDR below {SNDR_LIMIT:g} dB.",
+        "over codes 1 to 1022, with the INL taken against the end points. A miss is a code with no hits,",
+        f"a DNL beyond 1 LSB or an SNDR below {SNDR_LIMIT:g} dB.",
         "",
         "| Corner | Draw | SNDR near Nyquist (dB) | SFDR (dB) | Worst DNL (LSB) | Worst INL (LSB) | "
         "Lowest SNDR, 10 kHz to Nyquist (dB) | Result |",
@@ -112,7 +120,7 @@ def table(results, command):
         inl = max(abs(value) for value in result["inl"])
         lowest = min(sndr for _, sndr in result["by_frequency"])
         sndr = result["spectrum"]["sndr_db"]
-        verdict = "met" if dnl <= DNL_LIMIT and min(sndr, lowest) >= SNDR_LIMIT else "missed"
+        verdict = "met" if met(result) else "missed"
         lines.append(f"| {result['corner']} | {result['sample']} | {sndr:.2f} | {result['spectrum']['sfdr_db']:.1f} | "
                      f"{dnl:.3f} | {inl:.3f} | {lowest:.2f} | {verdict} |")
     worst = min(results, key=lambda result: result["spectrum"]["sndr_db"])

@@ -77,3 +77,40 @@ def test_table_marks_a_miss(tmp_path):
     row = [line for line in out.read_text().splitlines() if line.startswith("| tt | 1 |")][0]
     assert row.endswith("| missed |")
     assert len(json.loads(curves.read_text())[0]["dnl"]) == model.CODES - 2
+
+
+def test_code_with_no_hits_is_a_miss(tmp_path):
+    (tmp_path / "tt_sample_1").mkdir()
+    # noise off, one unit out of bit 9 on both arrays: the MSB is light by exactly one LSB, so
+    # code 512 gets no hits while every other code and the SNDR stay within their limits
+    converter = model.ideal(temperature=0.0)
+    unit = converter.p.bits[0]
+    converter.p.bits[9] -= unit
+    converter.n.bits[9] -= unit
+    blocks.save(converter, tmp_path / "tt_sample_1" / "parameters.json")
+    out, curves = tmp_path / "records.md", tmp_path / "curves.json"
+    records.main([str(tmp_path), "--out", str(out), "--curves", str(curves)])
+    result = json.loads(curves.read_text())[0]
+    dnl = np.array(result["dnl"])
+    assert (np.flatnonzero(dnl == -1.0) + 1).tolist() == [512]
+    assert np.abs(np.delete(dnl, 512 - 1)).max() < 0.05
+    assert min(result["spectrum"]["sndr_db"], *(sndr for _, sndr in result["by_frequency"])) > records.SNDR_LIMIT
+    row = [line for line in out.read_text().splitlines() if line.startswith("| tt | 1 |")][0]
+    assert row.endswith("| missed |")
+
+
+def result_of(dnl, sndr=60.0, lowest=60.0):
+    return {"dnl": dnl, "spectrum": {"sndr_db": sndr}, "by_frequency": [(1e4, 61.0), (4.9e5, lowest)]}
+
+
+@pytest.mark.parametrize("dnl, sndr, lowest, expected", [
+    ([0.0, 0.3, -0.3], 60.0, 60.0, True),
+    ([0.0, -1.0, 0.3], 60.0, 60.0, False),
+    ([0.3, -0.999, 0.0], 60.0, 60.0, True),
+    ([1.0, -0.5, 0.0], 60.0, 60.0, True),
+    ([1.01, -0.5, 0.0], 60.0, 60.0, False),
+    ([0.0, 0.1, 0.0], 55.9, 60.0, False),
+    ([0.0, 0.1, 0.0], 60.0, 55.9, False),
+])
+def test_verdict(dnl, sndr, lowest, expected):
+    assert records.met(result_of(dnl, sndr, lowest)) is expected
