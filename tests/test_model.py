@@ -33,6 +33,26 @@ def test_comparator_noise_costs_what_its_power_says(noise_lsb):
     assert sndr(converter, seed=3) == pytest.approx(expected, abs=0.4)
 
 
+def ktc_snr(converter, amplitude, seeds=4):
+    """SNR (dB) from the noise power averaged over a few seeded records."""
+    noise = []
+    for seed in range(seeds):
+        codes = model.sine_record(converter, amplitude, CYCLES, POINTS, seed=seed)
+        noise.append(10 ** (-model.spectrum(codes, CYCLES)["snr_db"] / 10))
+    return -10 * np.log10(np.mean(noise))
+
+
+@pytest.mark.parametrize("unit, kelvin", [(1e-18, 300.15), (4e-18, 350.0)])
+def test_ktc_noise_of_a_small_array(unit, kelvin):
+    # a few aF a unit: kT/C of both top plates outweighs the quantization
+    converter = model.ideal(unit=unit, temperature=kelvin)
+    total = converter.p.total
+    lsb = 2 * converter.vref * converter.p.bits.sum() / total / model.CODES
+    amplitude = 0.95
+    expected = 10 * np.log10(amplitude ** 2 / 2 / (2 * model.BOLTZMANN * kelvin / total + lsb ** 2 / 12))
+    assert ktc_snr(converter, amplitude) == pytest.approx(expected, abs=0.2)
+
+
 def test_doubled_noise_moves_the_result_by_the_right_amount():
     # below about half an LSB the comparator's noise acts as input noise
     converter = model.ideal()
