@@ -74,7 +74,7 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 convert: packages logic layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
-# the logic through the stock OpenROAD flow, with slack at the slow and fast corners
+# the logic through the stock OpenROAD flow, with slack at both slow and both fast corners
 flow:
 	$(PYTHON) -m stoke.flow build/flow
 

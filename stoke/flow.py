@@ -1,4 +1,4 @@
-"""sar_logic through the stock OpenROAD flow on sky130hd, with slack at the slow and fast corners."""
+"""sar_logic through the stock OpenROAD flow on sky130hd, with slack at two slow and two fast corners."""
 
 import json
 import os
@@ -14,17 +14,32 @@ DESIGN = "sar_logic"
 PLATFORM = "sky130hd"
 THREADS = 2
 
-# slow: low supply and hot; fast: high supply and cold, the shortest hold paths
+# The kit's slow cells are slower cold than hot at 1.60 V, so both temperatures are timed at each
+# supply, and the slow and fast figures take the worse corner of their pair.
 CORNER_LIBS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "ss_n40C_1v60": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "ss_100C_1v60": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "ff_n40C_1v95": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "ff_100C_1v95": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+}
+PAIRS = {
+    "slow": ("ss_n40C_1v60", "ss_100C_1v60"),
+    "fast": ("ff_n40C_1v95", "ff_100C_1v95"),
 }
 
-# The flow times both corners in one session, so its worst slack may differ a little from ours
+# The flow times every corner in one session, so its worst slack may differ a little from ours
 SLACK_AGREEMENT = 0.05
 
-FIGURES = ("drc_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-           "hold_slack_fast_ns")
+
+def slack_name(kind, corner):
+    # signoff records figure names in lower case, so they are printed that way
+    return f"{kind}_slack_{corner.lower()}_ns"
+
+
+# The pairs' figures are the locked rows, and each corner's own follow for the datasheet.
+FIGURES = (("drc_violations",)
+           + tuple(slack_name(kind, pair) for pair in PAIRS for kind in ("setup", "hold"))
+           + tuple(slack_name(kind, corner) for corner in CORNER_LIBS for kind in ("setup", "hold")))
 
 
 class FlowError(Exception):
@@ -68,6 +83,8 @@ def hook_scripts():
 
 
 def config_text(run_dir, libs):
+    # The flow reads each corner's Liberty from <CORNER>_LIB_FILES, the name in capitals.
+    corners = "".join(f"export {corner.upper()}_LIB_FILES = {libs / lib}\n" for corner, lib in CORNER_LIBS.items())
     hooks = "".join(f"export {name} = {run_dir / 'hooks' / name.lower()}.tcl\n" for name in hook_scripts())
     return f"""\
 export DESIGN_NAME = {DESIGN}
@@ -80,10 +97,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-export CORNERS = slow fast
-export SLOW_LIB_FILES = {libs / CORNER_LIBS['slow']}
-export FAST_LIB_FILES = {libs / CORNER_LIBS['fast']}
-export HOLD_SLACK_MARGIN = 0.1
+export CORNERS = {' '.join(CORNER_LIBS)}
+{corners}export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.3
 
 {hooks}"""
@@ -139,9 +154,9 @@ sta::redirect_file_end
 
 
 def run_timing(run_dir, libs):
-    # The flow's final report gives one worst slack over both corners, so each corner is timed
+    # The flow's final report gives one worst slack over all corners, so each corner is timed
     # again here on the routed design with the SPEF that the flow extracted (one nominal
-    # extraction serves both corners) and the committed SDC with its derates.
+    # extraction serves every corner) and the committed SDC with its derates.
     results, _, _ = flow_dirs(run_dir)
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
@@ -233,8 +248,22 @@ def read_drc(report, metrics):
     return count
 
 
+def worse_of_pair(values, pair):
+    """Setup and hold figures of a pair of corners, each the lower of the two."""
+    if pair not in PAIRS:
+        raise FlowError(f"no corner pair named {pair}")
+    picked = {}
+    for kind in ("setup", "hold"):
+        names = [slack_name(kind, corner) for corner in PAIRS[pair]]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise FlowError(f"no {missing[0]} for the {pair} pair")
+        picked[slack_name(kind, pair)] = min(values[name] for name in names)
+    return picked
+
+
 def check_flow_slack(values, metrics):
-    """The flow's own worst slack over both corners must be the lower of the two corners' figures."""
+    """The flow's own worst slack over all corners must be the lowest of the corners' figures."""
     metrics = Path(metrics)
     if not metrics.is_file():
         raise FlowError(f"missing final metrics {metrics}")
@@ -246,7 +275,7 @@ def check_flow_slack(values, metrics):
         key = f"finish__timing__{kind}__ws"
         if not isinstance(flow, dict) or not isinstance(flow.get(key), (int, float)):
             raise FlowError(f"{metrics} has no number under {key}")
-        worst = min(values[f"{kind}_slack_{corner}_ns"] for corner in CORNER_LIBS)
+        worst = min(values[slack_name(kind, corner)] for corner in CORNER_LIBS)
         if abs(worst - flow[key]) > SLACK_AGREEMENT:
             raise FlowError(f"the flow's worst {kind} slack is {flow[key]:.3f} ns and the corners give {worst:.3f} ns")
 
@@ -256,10 +285,20 @@ def figures(run_dir):
     values = {"drc_violations": read_drc(reports / "5_route_drc.rpt", logs / "5_2_route.json")}
     for corner in CORNER_LIBS:
         setup, hold = read_slacks(run_dir / "timing" / f"{corner}.rpt", corner)
-        values[f"setup_slack_{corner}_ns"] = setup
-        values[f"hold_slack_{corner}_ns"] = hold
+        values[slack_name("setup", corner)] = setup
+        values[slack_name("hold", corner)] = hold
+    for pair in PAIRS:
+        values.update(worse_of_pair(values, pair))
     check_flow_slack(values, logs / "6_report.json")
     return values
+
+
+def figure_lines(values):
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise FlowError(f"no figure {missing[0]}")
+    return [f"{name} = {values[name]:d}" if name == "drc_violations" else f"{name} = {values[name]:.3f}"
+            for name in FIGURES]
 
 
 def main(argv):
@@ -280,12 +319,12 @@ def main(argv):
         config = write_run_folder(run_dir, libs)
         run_flow(run_dir, config)
         run_timing(run_dir, libs)
-        values = figures(run_dir)
+        lines = figure_lines(figures(run_dir))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {values[name]:d}" if name == "drc_violations" else f"{name} = {values[name]:.3f}")
+    for line in lines:
+        print(line)
     print(f"flow and timing took {(time.monotonic() - start) / 60:.1f} min in {run_dir}")
     return 0
 

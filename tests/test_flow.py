@@ -4,9 +4,19 @@ from pathlib import Path
 import pytest
 
 from stoke import flow
-from stoke.flow import FlowError, check_flow_slack, config_text, figures, read_drc, read_slacks
+from stoke.flow import (FlowError, check_flow_slack, config_text, figure_lines, figures, read_drc, read_slacks,
+                        worse_of_pair)
 
 CASES = Path(__file__).parent / "cases"
+CORNERS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
+
+# slack of each corner in the typed-in reports, from a routed run
+CORNER_SLACKS = {
+    "setup_slack_ss_n40c_1v60_ns": 0.376, "hold_slack_ss_n40c_1v60_ns": 0.865,
+    "setup_slack_ss_100c_1v60_ns": 0.470, "hold_slack_ss_100c_1v60_ns": 0.827,
+    "setup_slack_ff_n40c_1v95_ns": 1.655, "hold_slack_ff_n40c_1v95_ns": 0.232,
+    "setup_slack_ff_100c_1v95_ns": 1.630, "hold_slack_ff_100c_1v95_ns": 0.244,
+}
 
 
 def flow_folder(tmp_path):
@@ -17,56 +27,88 @@ def flow_folder(tmp_path):
     shutil.copy(CASES / "flow_route_drc.rpt", reports / "5_route_drc.rpt")
     shutil.copy(CASES / "flow_route.json", logs / "5_2_route.json")
     shutil.copy(CASES / "flow_final.json", logs / "6_report.json")
-    shutil.copy(CASES / "flow_slow.rpt", tmp_path / "timing" / "slow.rpt")
-    shutil.copy(CASES / "flow_fast.rpt", tmp_path / "timing" / "fast.rpt")
+    for corner in CORNERS:
+        shutil.copy(CASES / f"flow_{corner}.rpt", tmp_path / "timing" / f"{corner}.rpt")
     return tmp_path
 
 
 # Timing reports
 def test_slacks_of_each_corner():
-    assert read_slacks(CASES / "flow_slow.rpt", "slow") == (0.250, 0.818)
-    assert read_slacks(CASES / "flow_fast.rpt", "fast") == (1.633, 0.229)
+    assert read_slacks(CASES / "flow_ss_n40C_1v60.rpt", "ss_n40C_1v60") == (0.376, 0.865)
+    assert read_slacks(CASES / "flow_ss_100C_1v60.rpt", "ss_100C_1v60") == (0.470, 0.827)
+    assert read_slacks(CASES / "flow_ff_n40C_1v95.rpt", "ff_n40C_1v95") == (1.655, 0.232)
+    assert read_slacks(CASES / "flow_ff_100C_1v95.rpt", "ff_100C_1v95") == (1.630, 0.244)
 
 
 def test_report_of_the_other_corner_fails():
-    with pytest.raises(FlowError, match="not the fast corner"):
-        read_slacks(CASES / "flow_slow.rpt", "fast")
-    with pytest.raises(FlowError, match="not the slow corner"):
-        read_slacks(CASES / "flow_fast.rpt", "slow")
+    with pytest.raises(FlowError, match="not the ss_n40C_1v60 corner"):
+        read_slacks(CASES / "flow_ss_100C_1v60.rpt", "ss_n40C_1v60")
+    with pytest.raises(FlowError, match="not the ss_100C_1v60 corner"):
+        read_slacks(CASES / "flow_ss_n40C_1v60.rpt", "ss_100C_1v60")
+    with pytest.raises(FlowError, match="not the ff_100C_1v95 corner"):
+        read_slacks(CASES / "flow_ff_n40C_1v95.rpt", "ff_100C_1v95")
 
 
 def test_missing_hold_slack_fails():
     with pytest.raises(FlowError, match="no worst min slack"):
-        read_slacks(CASES / "flow_no_hold.rpt", "slow")
+        read_slacks(CASES / "flow_no_hold.rpt", "ss_n40C_1v60")
 
 
 def test_missing_check_setup_fails():
     with pytest.raises(FlowError, match="no check_setup"):
-        read_slacks(CASES / "flow_no_check_setup.rpt", "slow")
+        read_slacks(CASES / "flow_no_check_setup.rpt", "ss_n40C_1v60")
 
 
 def test_unconstrained_input_fails():
     with pytest.raises(FlowError, match="missing set_input_delay"):
-        read_slacks(CASES / "flow_unconstrained.rpt", "slow")
+        read_slacks(CASES / "flow_unconstrained.rpt", "ss_n40C_1v60")
 
 
 def test_garbled_slack_fails():
     with pytest.raises(FlowError, match="not a number"):
-        read_slacks(CASES / "flow_garbled_slack.rpt", "slow")
+        read_slacks(CASES / "flow_garbled_slack.rpt", "ss_n40C_1v60")
 
 
 def test_infinite_slack_fails(tmp_path):
     with pytest.raises(FlowError, match="not a finite slack"):
-        read_slacks(CASES / "flow_untimed.rpt", "slow")
-    report = tmp_path / "slow.rpt"
-    report.write_text("corner slow\ncheck_setup begin\ncheck_setup end\nworst slack max 1e+30\nworst slack min 0.5\n")
+        read_slacks(CASES / "flow_untimed.rpt", "ss_n40C_1v60")
+    report = tmp_path / "ss_n40C_1v60.rpt"
+    report.write_text("corner ss_n40C_1v60\ncheck_setup begin\ncheck_setup end\n"
+                      "worst slack max 1e+30\nworst slack min 0.5\n")
     with pytest.raises(FlowError, match="not a finite slack"):
-        read_slacks(report, "slow")
+        read_slacks(report, "ss_n40C_1v60")
 
 
 def test_missing_timing_report_fails(tmp_path):
     with pytest.raises(FlowError, match="missing timing report"):
-        read_slacks(tmp_path / "slow.rpt", "slow")
+        read_slacks(tmp_path / "ss_n40C_1v60.rpt", "ss_n40C_1v60")
+
+
+# Worse corner of each pair
+def pair_values(cold_setup, hot_setup, cold_hold, hot_hold):
+    return {
+        "setup_slack_ss_n40c_1v60_ns": cold_setup, "setup_slack_ss_100c_1v60_ns": hot_setup,
+        "hold_slack_ss_n40c_1v60_ns": cold_hold, "hold_slack_ss_100c_1v60_ns": hot_hold,
+        "setup_slack_ff_n40c_1v95_ns": cold_setup + 1, "setup_slack_ff_100c_1v95_ns": hot_setup + 1,
+        "hold_slack_ff_n40c_1v95_ns": cold_hold + 1, "hold_slack_ff_100c_1v95_ns": hot_hold + 1,
+    }
+
+
+def test_pair_takes_the_lower_slack_in_either_order():
+    values = pair_values(cold_setup=-0.020, hot_setup=0.250, cold_hold=0.818, hot_hold=0.400)
+    assert worse_of_pair(values, "slow") == {"setup_slack_slow_ns": -0.020, "hold_slack_slow_ns": 0.400}
+    assert worse_of_pair(values, "fast") == {"setup_slack_fast_ns": 0.980, "hold_slack_fast_ns": 1.400}
+    values = pair_values(cold_setup=0.250, hot_setup=-0.020, cold_hold=0.400, hot_hold=0.818)
+    assert worse_of_pair(values, "slow") == {"setup_slack_slow_ns": -0.020, "hold_slack_slow_ns": 0.400}
+    assert worse_of_pair(values, "fast") == {"setup_slack_fast_ns": 0.980, "hold_slack_fast_ns": 1.400}
+
+
+def test_pair_without_one_corner_fails():
+    values = pair_values(cold_setup=0.1, hot_setup=0.2, cold_hold=0.3, hot_hold=0.4)
+    del values["hold_slack_ff_100c_1v95_ns"]
+    worse_of_pair(values, "slow")
+    with pytest.raises(FlowError, match="no hold_slack_ff_100c_1v95_ns for the fast pair"):
+        worse_of_pair(values, "fast")
 
 
 # Route DRC
@@ -107,55 +149,98 @@ def test_missing_drc_report_fails(tmp_path):
 # Whole run folder
 def test_figures_name_each_corner(tmp_path):
     values = figures(flow_folder(tmp_path))
-    assert values == {
-        "drc_violations": 3,
-        "setup_slack_slow_ns": 0.250,
-        "hold_slack_slow_ns": 0.818,
-        "setup_slack_fast_ns": 1.633,
-        "hold_slack_fast_ns": 0.229,
-    }
+    # the slow pair's setup comes from the cold corner and its hold from the hot one, the fast
+    # pair's the other way round
+    assert values == dict(
+        CORNER_SLACKS,
+        drc_violations=3,
+        setup_slack_slow_ns=0.376,
+        hold_slack_slow_ns=0.827,
+        setup_slack_fast_ns=1.630,
+        hold_slack_fast_ns=0.232,
+    )
+
+
+def test_printed_figures(tmp_path):
+    lines = figure_lines(figures(flow_folder(tmp_path)))
+    # the locked rows' names come first and never change
+    assert lines[:5] == ["drc_violations = 3", "setup_slack_slow_ns = 0.376", "hold_slack_slow_ns = 0.827",
+                         "setup_slack_fast_ns = 1.630", "hold_slack_fast_ns = 0.232"]
+    assert "setup_slack_ss_n40c_1v60_ns = 0.376" in lines
+    assert "hold_slack_ff_100c_1v95_ns = 0.244" in lines
+    assert len(lines) == 13
+
+
+def test_printed_figures_need_every_corner():
+    values = dict(CORNER_SLACKS, drc_violations=0, setup_slack_slow_ns=0.376, hold_slack_slow_ns=0.827,
+                  setup_slack_fast_ns=1.630, hold_slack_fast_ns=0.232)
+    del values["setup_slack_ss_100c_1v60_ns"]
+    with pytest.raises(FlowError, match="no figure setup_slack_ss_100c_1v60_ns"):
+        figure_lines(values)
 
 
 def test_swapped_corner_reports_fail(tmp_path):
     folder = flow_folder(tmp_path)
-    shutil.copy(CASES / "flow_fast.rpt", folder / "timing" / "slow.rpt")
-    shutil.copy(CASES / "flow_slow.rpt", folder / "timing" / "fast.rpt")
-    with pytest.raises(FlowError, match="not the slow corner"):
+    shutil.copy(CASES / "flow_ss_100C_1v60.rpt", folder / "timing" / "ss_n40C_1v60.rpt")
+    shutil.copy(CASES / "flow_ss_n40C_1v60.rpt", folder / "timing" / "ss_100C_1v60.rpt")
+    with pytest.raises(FlowError, match="not the ss_n40C_1v60 corner"):
         figures(folder)
 
 
-def test_missing_corner_report_fails(tmp_path):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_missing_corner_report_fails(tmp_path, corner):
     folder = flow_folder(tmp_path)
-    (folder / "timing" / "fast.rpt").unlink()
-    with pytest.raises(FlowError, match="missing timing report"):
+    (folder / "timing" / f"{corner}.rpt").unlink()
+    with pytest.raises(FlowError, match=f"missing timing report .*{corner}.rpt"):
+        figures(folder)
+
+
+def test_garbled_slack_in_one_corner_fails(tmp_path):
+    folder = flow_folder(tmp_path)
+    shutil.copy(CASES / "flow_garbled_slack.rpt", folder / "timing" / "ss_n40C_1v60.rpt")
+    with pytest.raises(FlowError, match="not a number"):
+        figures(folder)
+
+
+def test_unreadable_slack_line_fails(tmp_path):
+    folder = flow_folder(tmp_path)
+    report = folder / "timing" / "ff_100C_1v95.rpt"
+    report.write_text(report.read_text().replace("worst slack min 0.244", "worst slack min 0.244 ns"))
+    with pytest.raises(FlowError, match="unreadable line 'worst slack min 0.244 ns'"):
         figures(folder)
 
 
 def test_flow_slack_must_agree():
-    values = {"setup_slack_slow_ns": 0.250, "hold_slack_slow_ns": 0.818,
-              "setup_slack_fast_ns": 1.633, "hold_slack_fast_ns": 0.229}
-    check_flow_slack(values, CASES / "flow_final.json")
+    check_flow_slack(CORNER_SLACKS, CASES / "flow_final.json")
     # the flow's setup slack read as the corners' hold slack and the other way round
-    swapped = dict(values, setup_slack_slow_ns=0.818, hold_slack_slow_ns=0.250)
+    swapped = dict(CORNER_SLACKS, setup_slack_ss_n40c_1v60_ns=0.865, hold_slack_ss_n40c_1v60_ns=0.376)
     with pytest.raises(FlowError, match="worst setup slack"):
         check_flow_slack(swapped, CASES / "flow_final.json")
 
 
+def test_flow_slack_counts_every_corner(tmp_path):
+    # a flow that saw only the hot slow corner and the cold fast one
+    metrics = tmp_path / "6_report.json"
+    metrics.write_text('{"finish__timing__setup__ws": 0.470, "finish__timing__hold__ws": 0.232}')
+    with pytest.raises(FlowError, match="worst setup slack is 0.470 ns and the corners give 0.376 ns"):
+        check_flow_slack(CORNER_SLACKS, metrics)
+
+
 def test_final_metrics_without_slack_fail(tmp_path):
     metrics = tmp_path / "6_report.json"
-    metrics.write_text('{"finish__timing__setup__ws": 0.25}')
-    values = {"setup_slack_slow_ns": 0.250, "hold_slack_slow_ns": 0.818,
-              "setup_slack_fast_ns": 1.633, "hold_slack_fast_ns": 0.229}
+    metrics.write_text('{"finish__timing__setup__ws": 0.376}')
     with pytest.raises(FlowError, match="finish__timing__hold__ws"):
-        check_flow_slack(values, metrics)
+        check_flow_slack(CORNER_SLACKS, metrics)
 
 
 # Configuration
 def test_corner_libraries_not_swapped(tmp_path):
     text = config_text(tmp_path, Path("/kit/lib"))
-    assert "export CORNERS = slow fast\n" in text
-    assert "export SLOW_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ss_100C_1v60.lib\n" in text
-    assert "export FAST_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib\n" in text
+    assert "export CORNERS = ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95\n" in text
+    assert "export SS_N40C_1V60_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib\n" in text
+    assert "export SS_100C_1V60_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ss_100C_1v60.lib\n" in text
+    assert "export FF_N40C_1V95_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib\n" in text
+    assert "export FF_100C_1V95_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ff_100C_1v95.lib\n" in text
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
