@@ -27,6 +27,13 @@ PAIRS = {
     "fast": ("ff_n40C_1v95", "ff_100C_1v95"),
 }
 
+# The kit's flip-flops with a set pin take 1.2 ns to 1.9 ns from clock to a rising Q into 8 fF at
+# ss_n40C_1v60, and dfrbp's inverted output 1.1 ns, against 0.8 ns for dfrtp. That is too much for
+# the 2.5 ns budget of the array controls, so these are kept out and synthesis builds a register
+# that resets to 1 from dfrtp and two inverters.
+SLOW_FLIP_FLOPS = tuple(f"sky130_fd_sc_hd__{name}" for name in (
+    "dfstp_1", "dfstp_2", "dfstp_4", "dfsbp_1", "dfsbp_2", "dfbbp_1", "dfbbn_1", "dfbbn_2", "dfrbp_1", "dfrbp_2"))
+
 # The flow times every corner in one session, so its worst slack may differ a little from ours
 SLACK_AGREEMENT = 0.05
 
@@ -96,6 +103,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+export DONT_USE_CELLS += {' '.join(SLOW_FLIP_FLOPS)}
 
 export CORNERS = {' '.join(CORNER_LIBS)}
 {corners}export HOLD_SLACK_MARGIN = 0.1

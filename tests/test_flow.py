@@ -243,6 +243,14 @@ def test_corner_libraries_not_swapped(tmp_path):
     assert "export FF_100C_1V95_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ff_100C_1v95.lib\n" in text
 
 
+def test_set_flip_flops_kept_out(tmp_path):
+    line = next(line for line in config_text(tmp_path, Path("/kit/lib")).splitlines()
+                if line.startswith("export DONT_USE_CELLS += "))
+    cells = line.split("+= ")[1].split()
+    assert {"sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__dfsbp_1", "sky130_fd_sc_hd__dfbbp_1"} <= set(cells)
+    assert "sky130_fd_sc_hd__dfrtp_1" not in cells
+
+
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert flow.main([str(tmp_path / "run")]) == 1
