@@ -19,13 +19,13 @@ rinput source in 1k
 * the range switches get their own 1 kOhm, so that the current in rinput is the switch current
 rrange source in_range 1k
 
-* sample from a kit buffer: first pulse straight after power-up, three more at 1 MS/s,
+* sample from the converter's kit buffer: first pulse straight after power-up, three more at 1 MS/s,
 * then a long one for the ramp. Sample stays low until 5 ns after the supplies are up, because
 * the bootstrap capacitor charges only while it is low.
 vsample sample_source 0 pwl(0 0 25n 0 25.1n {vdd} 400n {vdd} 400.1n 0 1025n 0 1025.1n {vdd}
 + 1400n {vdd} 1400.1n 0 2025n 0 2025.1n {vdd} 2400n {vdd} 2400.1n 0 3025n 0 3025.1n {vdd}
 + 3400n {vdd} 3400.1n 0 4025n 0 4025.1n {vdd} 4875n {vdd} 4875.1n 0)
-xbuffer sample_source vss vss vddd vddd sample sky130_fd_sc_hd__buf_2
+xbuffer sample_source vss vss vddd vddd sample sky130_fd_sc_hd__buf_4
 
 * The default truncation tolerance lets the trapezoidal rule take 50 ps steps across the sample
 * edges and ring 50 mV past the rails. A tolerance of 1 and reltol of 1e-4 agree within 3 mV

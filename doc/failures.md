@@ -72,7 +72,9 @@ Each entry below is from building layout/comparator.tcl (`make layout`, Magic's 
 
 The last step is the one kept. It adds 0.13 uW a switch at tt, where each switch now draws 0.44 uW.
 
-What is left is edge feedthrough that no resizing removes. The kit buffer that drives sample overshoots its own rail by 10 mV at ff_hot and 15 mV at -20 C on each edge, and that overshoot sits across the gate and source of XM2 (2.009 V and 2.015 V). Every other inverter output in the switch does the same by 5 mV to 20 mV. With vdda at 1.98 V, any such overshoot puts a device above the 1.98 V row, so switch_stress and switch_stress_cold stay open. Passing them would need the switch's control nodes to swing inside the rails, which the switch does not do yet.
+What is left is edge feedthrough that no resizing removes. With the buf_2 that the switch bench used then, sample peaked at 2.009 V at ff_hot and 2.015 V at ff, 1.98 V and -20 C, which is 29 mV and 35 mV over the 1.98 V rail (an earlier version of this note said 10 mV and 15 mV, measured against the wrong level). That overshoot sits across the gate and source of XM2. Every other inverter output in the switch does the same by 5 mV to 20 mV. With vdda at 1.98 V, any such overshoot puts a device above the 1.98 V row.
+
+**Switch bench driven from the wrong buffer.** The switch bench drove sample from a buf_2, while the converter drives it from a buf_4. With the buf_4 the faster edge couples more through XM2, and the same switch reads 2.026 V at ff_hot (XM2 drain sample_b to source vss, at the first turn-on, with sample peaking at 2.022 V) and 2.030 V at ff, 1.98 V and -20 C (`signoff sim signoff/sar_adc.toml switch`, and the ff_hot deck again with a 10 ps maximum step, which gave 2.026 V). The bench now uses the buf_4. No pair stays above 2.0 V for more than 70 ps. switch_stress and switch_stress_cold are recorded as out of reach, with the five attempts above and the analysis in doc/out_of_reach, and keep their limit.
 
 **Stack node kicked below vss at slow, cold and high supply.** `make crossings` ran the switch bench with slow devices at 1.98 V and -20 C, a pairing that no signoff corner has, and it read 2.025 V on XM12 (gate vdda to source stack), above the 2.015 V of the fast, cold crossing. With XM14 gone, the falling edge of sample_b couples through XM13's overlap and takes stack 45 mV below vss as the switch turns on. It is the same edge feedthrough as above and is not mended. The switch_stress_cold row names it in signoff/pending.
 
@@ -99,3 +101,11 @@ What is left is edge feedthrough that no resizing removes. The kit buffer that d
 **The two arrays of the ideal converter shared one list of capacitors.** The model's arrays kept the list they were given, and the ideal converter gave both arrays the same one, so a unit taken from bit 5 of one array left both arrays two units short. The test of one missing unit read 51.2 dB where 55.9 dB was due. Each array now copies its lists.
 
 **Ramp records too narrow for the range.** The first ramp ran from -1.02 V to +1.02 V, and at ss_cold the end codes 1, 2 and 1022 got no hits (DNL of -1), because the range units and the offset take the conversion range out to about 1.026 V there. The ramp now runs to 1.06 V either side, and no run has a DNL beyond 0.23 LSB.
+
+**Missing code passed the long records.** The records took a |DNL| of at most 1 LSB as met, and a code with no hits has a DNL of exactly -1, so a missing code next to a wide one passed. A code with no hits is now a miss. The test takes one unit from bit 9 of both arrays with the noise off, which leaves code 512 empty. A unit taken from bit 5 of one array, the first case tried, is only half an LSB differentially and misses no code.
+
+## Logic timing
+
+**Cold slow corner not repaired.** The flow repaired timing only at ss_100C_1v60, but the kit's slow cells are slower at -40 C than at 100 C at 1.60 V, so a dacp9 flip-flop to its port had -0.020 ns of setup slack at ss_n40C_1v60. The flow now repairs and times all four Liberty corners (both slow, both fast), and each slack figure takes the worse of its pair.
+
+**Set flip-flops too slow for the array-control budget.** With repair at all four corners the same kind of path still had -0.051 ns at ss_n40C_1v60. The registers that reset to 1 were dfstp, which take 1.2 ns to 1.9 ns from clock to a rising Q into 8 fF there, against 0.8 ns for dfrtp, and the repair upsized them to dfstp_2, which is slower at that load. Leaving out only dfstp and dfsbp made synthesis pick dfbbp_1 (1.1 ns), for +0.097 ns, below the 0.3 ns margin. The dont-use list now holds dfstp, dfsbp, dfbbp, dfbbn and dfrbp, so every register is a dfrtp, with inverters where it resets to 1. The worst setup slack is now 0.376 ns at ss_n40C_1v60.
