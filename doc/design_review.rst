@@ -143,7 +143,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - medium
      - The switch bench names the closest device and terminal pair, and four changes protected
        the pairs it named (doc/failures.md). What is left is edge overshoot of the control nodes,
-       about 35 mV past vdda, so both rows still miss and stay in signoff/pending.
+       about 30 mV to 46 mV past vdda, so both rows still miss. They are recorded as out of
+       reach (R17) and stay in signoff/pending.
      - rows switch_stress and its crossing row
    * - R14
      - The unit values applied the kit's area and edge terms to a side of exactly 2 um, while the
@@ -161,3 +162,92 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        comparator), where b = 13 leaves -0.20 mV. The plan's b = 16 assumed 90 fF of top-plate
        parasitic, and today's is about 70 fF.
      - row range_spare
+   * - R16
+     - vdda and vddd are separate pins, but every logic output drives vdda gates at vddd levels.
+       With vdda at 1.98 V and vddd at 1.80 V the static vdda power rose from 5 uW to 34 uW, and
+       every bench tied the two pins together.
+     - high
+     - The pins are one rail, at most 100 mV apart, and the datasheet's pin table says so. The
+       conversion and DC benches take the offset of vddd from vdda as a parameter.
+     - rows supply_skew_low_codes and supply_skew_low_power (ff_hot, vddd 100 mV below vdda) and
+       supply_skew_high_codes (ss_cold, vddd 100 mV above)
+   * - R17
+     - The switch's terminal rows hold an instantaneous limit equal to the highest supply, which
+       no node switched by a CMOS gate at 1.98 V holds. The failure notes put the overshoot of
+       sample at 10 mV and 15 mV, where it is 29 mV and 35 mV over the rail, and the switch bench
+       drove sample from a buf_2 where the converter has a buf_4.
+     - medium
+     - The switch bench drives sample from a buf_4. The failure notes give the measured figures,
+       and both rows keep their limit with out_of_reach records (five attempts and the analysis
+       in doc/out_of_reach). They stay in signoff/pending, printed with their best figure.
+     - rows switch_stress and switch_stress_cold
+   * - R18
+     - array_dnl runs on the kit's combined MIM model (0.22% for a 2 um unit), so it cannot see
+       the libs.ref figure (1.4%) that the unit was chosen for. The rejected 1 um array passed it.
+     - medium
+     - A model row draws every unit of both arrays at 1.4% around the nominal weights that the
+       array's small-signal bench measures at tt, 200 fixed-seed draws.
+     - row array_mismatch (bench mismatch), which prints the count, the 99th percentile of the
+       worst |DNL| and the median SNDR
+   * - R19
+     - The flow timed its slow corner at ss_100C_1v60, but the kit's slow cells are slower cold at
+       1.60 V, and the routed logic had -0.020 ns of setup slack at ss_n40C_1v60.
+     - medium
+     - The flow repairs and times both slow and both fast Liberty corners, each slack row takes the
+       worse of its pair, and the registers that reset to 1 are built from dfrtp flip-flops,
+       because the kit's set flip-flops were too slow for the 2.5 ns port budget at ss_n40C_1v60.
+     - rows setup_slack_slow, hold_slack_slow, setup_slack_fast and hold_slack_fast
+   * - R20
+     - The long records counted a |DNL| of at most 1 LSB as met, so a missing code (DNL of -1)
+       next to a wide one passed.
+     - low
+     - A code with no hits is a miss.
+     - tests/test_records.py, with one unit taken from bit 9 of both arrays and the noise off
+   * - R21
+     - No test exercised the model's kT/C term, so dropping its square root or passing the
+       temperature in C left every test passing.
+     - low
+     - None needed in the design.
+     - tests/test_model.py, arrays of 1 aF and 4 aF units against the SNR of 2kT/C noise
+   * - R22
+     - range_spare had 1.85 mV at ff_hot, which covers about 14 fF of top-plate capacitance
+       beyond the estimate, before the array was drawn.
+     - low
+     - The arrays are drawn and every bench that holds them simulates the extracted layout. The
+       range units are re-chosen on the extracted arrays.
+     - row range_spare on the extracted arrays at every corner, and the crossings in
+       doc/crossings.md
+   * - R23
+     - A calibration at power-up would sample the zero channel before any bootstrap capacitor has
+       charged, and take the unfinished settling as offset.
+     - high
+     - Calibration only on request and after one whole conversion since reset, with a whole
+       sampling phase on the zero channel.
+     - step 6 of the plan (offset trim): a calibration from ramped supplies at ss_cold, and the
+       reset test on sample and every select (step 5)
+   * - R24
+     - A capacitor trim on the preamp outputs is referred to the input through the pair's ID/gm,
+       which moves by 2 to 2.6 times across the corners, so five bits cannot give both the range
+       and the step.
+     - high
+     - The trim is a bank of MIM units on the top plates, a ratio of like capacitors.
+     - step 6 of the plan: step and range rows at every corner and crossing
+   * - R25
+     - The multiplexer adds about 1,200 transistors, and a nine-conversion multiplexed bench would
+       not fit in CI.
+     - high
+     - The locked benches stay on the core, a multiplexed conversion is measured before the CI
+       plan is set, and the long multiplexed records are make targets.
+     - step 5 of the plan (input multiplexer): the CI wall time of the run that lands it
+   * - R26
+     - A trim inside the comparator would fail the offset and delay rows by construction at its
+       extreme codes.
+     - medium
+     - The trim acts on the top plates, and the comparator and its rows are unchanged.
+     - step 6 of the plan: the offset and delay rows as they are
+   * - R27
+     - At 1.4% units one draw in about 600 reaches 1 LSB of DNL, so a row asking every one of 200
+       draws to stay under 1 LSB fails a correct array about a quarter of the time.
+     - medium
+     - The row holds the count: at most 2 of 200 draws reach 1 LSB (0.32 expected).
+     - row array_mismatch
