@@ -55,7 +55,7 @@ sizing: gmid
 # comparator and array layouts, drawn by script from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/comparator.gds build/layout/cdac.gds
+layout: build/layout/comparator.gds build/layout/cdac.gds build/layout/cdac.spice
 
 build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
@@ -64,6 +64,16 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 
 # the array reads its unit counts and device sizes from its schematic
 build/layout/cdac.gds: circuits/cdac.sp
+
+# The array's netlist for the benches: Magic's capacitance-only extraction of the flattened array,
+# with no coupling capacitance dropped, then each transistor's fingers merged into one instance
+# with m, which keeps every MIM unit its own device. The merge makes the whole-converter benches
+# several times faster (see README).
+build/layout/cdac.spice: build/layout/cdac.gds layout/extract.tcl stoke/fingers.py
+	rm -f build/layout/cdac_fingers.spice $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl cdac > build/layout/cdac_extract.log 2>&1 || (tail -20 build/layout/cdac_extract.log; exit 1)
+	grep -q "^extracted build/layout/cdac_fingers.spice$$" build/layout/cdac_extract.log || (tail -20 build/layout/cdac_extract.log; exit 1)
+	$(PYTHON) -m stoke.fingers build/layout/cdac_fingers.spice -o $@
 
 # picture of the layout for the documents
 PYTHON_EXE ?= python3

@@ -122,8 +122,9 @@ def netlist(range_units):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    # the smallest count that keeps range_spare at or above zero at every corner
-    parser.add_argument("-b", "--range-units", type=int, default=14)
+    # the smallest count that keeps range_spare at or above zero at every corner and crossing on
+    # the extracted array (15 left about -1 mV at ff_hot)
+    parser.add_argument("-b", "--range-units", type=int, default=16)
     parser.add_argument("-o", "--output", type=Path, default=Path(__file__).with_name("cdac.sp"))
     args = parser.parse_args(argv)
     try:

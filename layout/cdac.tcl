@@ -497,8 +497,9 @@ foreach left [lrange $devices 0 end-1] right [lrange $devices 1 end] {
 }
 
 # Ports, in the schematic's order
+set ports {top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda vss}
 set index 1
-foreach net {top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda vss} {
+foreach net $ports {
     if {$net eq "top"} {
         port_label top metal4 $exit_x [expr {$exit_top - 0.2}] $index
     } elseif {[dict exists $bus_y $net]} {
@@ -509,6 +510,23 @@ foreach net {top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda vss} {
         port_label $net metal2 [expr {[lindex [dict get $lower_lines $net] 1] - 0.06}] [lower_y $net] $index
     }
     incr index
+}
+
+# Labels on the inner nets: each bit's bottom plates on its bus line, the rest on their channel line
+set labelled $ports
+foreach net $bus_nets {
+    if {$net ni $labelled} {
+        net_label $net metal3 [expr {[tcl::mathfunc::max {*}[dict get $bus_extra $net]] + 0.1}] [dict get $bus_y $net]
+        lappend labelled $net
+    }
+}
+foreach {lines layer proc_name} [list $upper_lines metal3 upper_y $lower_lines metal2 lower_y] {
+    dict for {net line} $lines {
+        if {$net ni $labelled} {
+            net_label $net $layer [expr {[lindex $line 2] + 0.06}] [$proc_name $net]
+            lappend labelled $net
+        }
+    }
 }
 
 # Checks and output

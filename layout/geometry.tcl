@@ -106,9 +106,14 @@ proc make_device {parent kind w l nf facing {extra {}}} {
 
 # Port label on a small square of metal
 proc port_label {net layer x y index} {
+    net_label $net $layer $x $y
+    port make $index
+}
+
+# A label that names an inner net, so that an extraction names it as the schematic does
+proc net_label {net layer x y} {
     box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
     label $net c $layer
-    port make $index
 }
 
 # Magic's full DRC over the top cell; prints each rule and the total
