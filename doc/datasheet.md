@@ -25,7 +25,7 @@ the 16 MHz clock. It reaches about 60 dB SNDR near Nyquist on its behavioural mo
                                   ^ cmp            --> data[9:0], valid
 ```
 
-Each array has 1024 units of 2 um by 2 um (9.3 fF at typical). Fourteen units of bit 9 and fourteen
+Each array has 1024 units of 2 um by 2 um (9.3 fF at typical). Sixteen units of bit 9 and sixteen
 of bit 8 are range units, which sample the input on both plates and join their bit's driver after
 sampling, so that the conversion range still covers full scale with the top-plate parasitic and the
 comparator's offset. Each bit has its own inverter driver from vref.
@@ -41,11 +41,16 @@ comparator's offset. Each bit has its own inverter driver from vref.
 | data[9:0] | output | vddd | Code of the last conversion, offset binary (0 at -1 V, 1023 at +1 V differential) |
 | valid | output | vddd | High for one clock cycle when data takes a new code |
 | vdda | supply | | Analog supply, 1.62 V to 1.98 V |
-| vddd | supply | | Logic supply, 1.62 V to 1.98 V |
+| vddd | supply | | Logic supply, 1.62 V to 1.98 V. vdda and vddd are one rail: they may be separate nets for noise, but vddd stays within 100 mV of vdda |
 | vss | ground | | Analog and logic ground |
 
 Full scale is 2 V differential peak to peak, so one LSB is 1.953 mV. The specification covers -20 C
 to 85 C.
+
+Every logic output drives gates on vdda at vddd's levels. With vddd below vdda those gates are left
+partly on and draw static current from vdda, most at fast and hot. The converter's own rows hold its codes and its analog power with vddd 100 mV below vdda at ff_hot,
+and its codes with vddd 100 mV above vdda at ss_cold (see Converter below). A larger difference is
+outside what was simulated.
 
 ## Conversion timing
 
