@@ -213,8 +213,10 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - range_spare had 1.85 mV at ff_hot, which covers about 14 fF of top-plate capacitance
        beyond the estimate, before the array was drawn.
      - low
-     - The arrays are drawn and every bench that holds them simulates the extracted layout. The
-       range units are re-chosen on the extracted arrays.
+     - The arrays are drawn and every bench that holds them simulates the extracted layout. Its
+       top plate carries 76.7 fF to vss against the 30 fF estimated, and 14 range units left
+       -0.03 mV at tt, so each group now has 16, the fewest that keep range_spare at or above
+       zero everywhere: 0.98 mV at the least of the crossings (ff_low_hot, `make crossings`).
      - row range_spare on the extracted arrays at every corner, and the crossings in
        doc/crossings.md
    * - R23

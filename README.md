@@ -151,13 +151,13 @@ The sampling switch is a transmission gate whose NMOS gate is bootstrapped to th
 
 Each array has 1024 unit MIM capacitors of 2 x 2 um (9.25 fF at tt, 11.24 fF at ss_cold and
 7.52 fF at ff_hot, about 9.5 pF a side at tt). We use 2 um units rather than 1 um units so that the
-array holds its DNL row under the kit's larger MIM mismatch figure too (doc/failures.md, Array). 14
-units of bit 9 and 14 of bit 8 are range units. They sample the input on both plates through
+array holds its DNL row under the kit's larger MIM mismatch figure too (doc/failures.md, Array). 16
+units of bit 9 and 16 of bit 8 are range units. They sample the input on both plates through
 switches of their own and join their bit's driver after sampling, which gives back the range that
-the top-plate parasitic takes. 14 is the smallest count that keeps the spare half range at or above
-zero at every corner, because range beyond that costs SNR: it leaves 1.85 mV at ff_hot, where 13
-would leave -0.20 mV. Each unit added to a group buys about 2 mV of spare, so the count must be
-checked again once the array is drawn and its top plate carries wiring. Each bit's driver is an inverter from vref, sized for
+the top-plate parasitic takes. 16 is the smallest count that keeps the spare half range at or above
+zero at every corner and crossing on the extracted arrays, because range beyond that costs SNR:
+15 would leave about -1 mV at ff_hot, and each unit added to a group buys about 2 mV of spare. The
+schematic's estimate of 30 fF of top-plate wiring had allowed 14; the drawn array has 76.7 fF. Each bit's driver is an inverter from vref, sized for
 its own worst rising step at ss_cold (bit k rising while bit k+1 falls), not scaled by weight from
 the MSB.
 
@@ -175,17 +175,33 @@ described in doc/comparator_layout.md.
 
 ![Comparator layout](doc/comparator_layout.png)
 
+Each array is one Magic cell too, drawn by layout/cdac.tcl and held twice by the converter: a
+32 by 32 grid of 2 um units with every bit's centroid on the array's centre, a ring of dummy units
+on vss, each bit's bottom plates joined on metal3 and metal2 tracks down to its driver, a metal4
+top-plate mesh, and the drivers and range isolation gates in one row under the grid in bit order.
+The two layout scripts share their geometry helpers in layout/geometry.tcl. The cell is 299.9 um by
+169.7 um, most of its width the driver row. doc/cdac_layout.md describes it. Every bench that holds
+an array simulates build/layout/cdac.spice: Magic's capacitance-only extraction of the flattened
+array with no coupling threshold (layout/extract.tcl), with each transistor's fingers merged into one
+instance with m by stoke/fingers.py, which keeps each net's junction area and every MIM unit as its
+own device. Without the merge the two arrays hold 760 transistors instead of 116, and a conversion
+simulates about four and a half times slower.
+
+![Array layout](doc/cdac_layout.png)
+
 The logic runs inside the transient through d_cosim, built with Verilator. Every logic output
 reaches the analog blocks through a bridge with explicit edges and a transistor-level
 sky130_fd_sc_hd buffer on vddd (benches/sar_logic_io.sp).
 
 ## Verification
 
-Two signoff configurations judge the design. signoff/sar_adc.toml (kind models) holds every row of
-the specification and our own rows, and simulates the drawn comparator from its extracted netlist
-(capacitance only) in every bench that holds it, except the noise bench, which the specification
-asks for on the schematic. signoff/comparator.toml (kind analog) checks the comparator's DRC and LVS
-and its extracted decision delay. Each bench is a plain ngspice deck in benches/ with a Python post
+Three signoff configurations judge the design. signoff/sar_adc.toml (kind models) holds every row
+of the specification and our own rows, and simulates the drawn comparator and both drawn arrays
+from their extracted netlists (capacitance only) in every bench that holds them, except the noise
+bench, which the specification asks for on the schematic. signoff/comparator.toml (kind analog)
+checks the comparator's DRC and LVS and its extracted decision delay. signoff/cdac.toml (kind
+analog) checks the array's DRC and LVS, checks that the netlist the benches simulate matches the
+schematic, and judges array_dnl on two extracted arrays alone (benches/cdac.sp, 20 draws at tt). Each bench is a plain ngspice deck in benches/ with a Python post
 script in stoke/ that reads the deck's tables and prints the figures. The post scripts and the gm/ID
 code have their own tests in tests/.
 
@@ -200,7 +216,8 @@ code have their own tests in tests/.
 | settling | every bit's worst transition in both directions | error_lsb |
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
 | range | the input gain and the arrays' whole span | spare_mv |
-| array | each bit of both arrays stepped alone for one mismatch draw, 20 draws | every bit's weight, dnl_lsb, inl_lsb |
+| array | each bit of both arrays stepped alone for one mismatch draw, 20 draws, in the converter (benches/array.sp) and alone (benches/cdac.sp) | every bit's weight, dnl_lsb, inl_lsb |
+| mismatch | command: the arrays' weights by small signal as in the model bench, then 200 fixed-seed draws of every unit of both arrays at 1.4% around them, each through the ramp DNL and the model's SNDR with an ideal switch, comparator and drivers | dnl_1lsb_draws, dnl_p99_lsb, sndr_median_db, sndr_min_db |
 | model | command: the model's block benches at the corner and draw, then a full-scale 497.8 kHz sine of 4096 points through the model | sndr_db, snr_db, sfdr_db, enob and the parameters it used |
 | flow | sar_logic through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 | logic | sar_logic in Icarus: 4711 conversions through an ideal comparator and ideal arrays (every code, both sides of every code edge, beyond full scale, seeded random inputs), and 12 reset cases from unknown registers | failures (with wrong reset values), unknown_outputs, and the counts of checks |
@@ -245,26 +262,36 @@ The flow bench takes rtl/sar_logic.sv through the stock OpenROAD-flow-scripts on
 reads it through its slang frontend) with the constraints in rtl/sar_logic.sdc: a 62.5 ns clock,
 5% early and late derates, the comparator's decision arriving 37 ns after the rising edge, and the
 array controls due 2.5 ns after it, because the arrays must start settling at once. Port budgets
-count from the clk port, where the comparator clock is taken too. The flow repairs timing at two
-corners, the kit's nearest to the specification's ranges: slow (ss, 1.60 V, 100 C) and fast (ff,
-1.95 V, -40 C), with margins of 0.3 ns for setup and 0.1 ns for hold. Its final report gives one
-worst slack over both corners, so the script times the routed design again in OpenSTA once per
-corner, with that corner's Liberty alone, the SPEF that the flow extracted and the committed SDC,
-and checks that the lower figure agrees with the flow's own. The violation count is read from the
+count from the clk port, where the comparator clock is taken too. The flow repairs timing at four
+corners, the kit's nearest to the specification's ranges: both slow ones (ss, 1.60 V, -40 C and
+100 C) and both fast ones (ff, 1.95 V, -40 C and 100 C), with margins of 0.3 ns for setup and 0.1 ns
+for hold, because the kit's slow cells are slower cold than hot at 1.60 V. The registers that reset
+to 1 are dfrtp flip-flops with inverters: the set flip-flops were too slow for the 2.5 ns budget
+(doc/failures.md, Logic timing). Its final report gives one worst slack over all corners, so the
+script times the routed design again in OpenSTA once per corner, with that corner's Liberty alone,
+the SPEF that the flow extracted and the committed SDC, and checks that the lowest figure agrees
+with the flow's own. Each slack row takes the worse of its pair of corners. The violation count is read from the
 detailed router's report and checked against its metrics. A failed step, a missing report or an
 unreadable line ends the script with an error and no figures. `signoff sim signoff/sar_adc.toml flow
---corner tt` on this tree routed the 38 flip-flops with no violation, with setup slack of 0.250 ns
-(slow) and 1.633 ns (fast) and hold slack of 0.818 ns (slow) and 0.229 ns (fast), in 1 min 26 s of
-wall time on two threads. The tightest path runs from a flip-flop to an array control.
+--corner tt` routed the logic with no violation, with setup and hold slack (ns) of 0.376 and 0.865
+at ss_n40C_1v60, 0.470 and 0.827 at ss_100C_1v60, 1.655 and 0.232 at ff_n40C_1v95, and 1.630 and
+0.244 at ff_100C_1v95, in 1 min 17 s of wall time. The tightest path runs from a flip-flop to an
+array control.
 
-The rows switch_*, tracking, range_spare, settling, decision_hold and array_dnl are the project's
-own, from the design review (doc/design_review.rst). Four planted faults live in tests/faults/:
+The rows switch_*, tracking, range_spare, settling, decision_hold, array_dnl, array_mismatch and
+supply_skew_* are the project's own, from the design review (doc/design_review.rst). The supply
+rows run the converter with vddd 100 mV below vdda at ff_hot (codes and analog power) and 100 mV
+above it at ss_cold (codes), through the benches' vddd_offset parameter. array_mismatch is a model
+figure: signoff's device models draw each 2 um MIM unit at 0.22%, and the kit's libs.ref model at
+1.4%, the figure the unit was chosen for, which the mismatch bench draws on the model. Five
+planted faults live in tests/faults/:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | latch_inputs_swapped | the integration nodes reach the latch swapped, in the schematic and the layout alike | decision_delay, extracted, at every corner |
 | cap_via_dropped | a via3 missing under the integration capacitors' straps | LVS of the comparator |
-| cdac_bits_swapped | the array's port list names d4 before d5, so bits 5 and 4 swap weights | sndr, through the model (34 dB at tt) |
+| cdac_lsb_via_dropped | bit 0's unit loses the via from its bottom plate to its track, so the plate floats | LVS of the array |
+| cdac_bits_swapped | the array's port list names d4 before d5, in the schematic and the layout alike, so bits 5 and 4 swap weights | sndr, through the model |
 | data_lsb_dropped | data takes dacn alone, so the last decision is lost | logic_bench |
 
 Design failures met on the way are in doc/failures.md.

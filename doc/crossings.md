@@ -20,20 +20,24 @@ crossing's devices and passives.
 
 ## Results
 
-Schematic runs, with the drawn comparator simulated from its extracted netlist (capacitance only)
-wherever a bench holds it, except the noise bench, which stays on the schematic. The block benches
-come from one run of `make crossings` on 2026-12-25 with 14 range units a group, which is
+The comparator and both arrays are simulated from their extracted layouts (capacitance only)
+wherever a bench holds them, except the noise bench, which stays on the schematic; the sampling
+switches and the kit's cells are schematics. The benches that hold the arrays (switch, settling,
+tracking, range and array) come from one run of `make crossings` on 2026-12-25 with 16 range units
+a group, on the extracted arrays, which is
 
 ```
-signoff sim benches/crossings.toml switch settling tracking range delay noise offset array \
-    --corner ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc --samples 5 -j 4 --out build/crossings
+signoff sim benches/crossings.toml switch settling tracking range array \
+    --corner ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc --samples 5 -j 6 --out build/crossings
 ```
 
-It took 47 min of wall time on 4 cores. With `--samples 5` every bench ran once without mismatch
-and five times with the kit's mismatch models. Offset and array_dnl give the worst of the five
-draws. The other figures give the run without mismatch, and their draws stayed within the limits
-too (range_spare down to 1.36 mV at ff_high_cold), except the decision delay, for which see the
-note below the table.
+It took 34 min of wall time on 6 cores. The comparator's benches (delay, noise and offset) hold no
+array and come from the earlier run of the same command with those benches added, on the drawn
+comparator and the schematic arrays, which took 47 min on 4 cores. With `--samples 5` every bench
+ran once without mismatch and five times with the kit's mismatch models. Offset and array_dnl give
+the worst of the five draws. The other figures give the run without mismatch, and their draws
+stayed within the limits too (range_spare down to 0.95 mV at ff_low_hot), except the decision delay
+and the switch's terminal voltage, for which see the notes below the table.
 
 | Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
@@ -41,30 +45,35 @@ note below the table.
 | decision_hold (mV) | at most 100 | 19.7 | 19.1 | 25.7 | 25.3 | 20.5 |
 | input_noise (mV, estimate) | at most 0.6 | 0.322 | 0.366 | 0.270 | 0.240 | 0.360 |
 | offset, worst of 5 draws (mV) | at most 15 | 5.55 | 5.36 | 4.35 | 4.82 | 5.03 |
-| switch_ron_array (ps) | at most 630 | 444 | 346 | 46 | 340 | 299 |
-| switch_stress (V) | at most 1.98 | 1.661 | 1.650 | **2.015** | 1.664 | **2.013** |
-| switch_stress at 1.98 V and -20 C (V) | at most 1.98 | **2.023** | **2.015** | **2.015** | **2.025** | **2.015** |
+| switch_ron_array (ps) | at most 630 | 461 | 372 | 50 | 350 | 316 |
+| switch_stress (V) | at most 1.98 | 1.668 | 1.661 | **2.023** | 1.678 | **2.021** |
+| switch_stress at 1.98 V and -20 C (V) | at most 1.98 | **2.030** | **2.023** | **2.023** | **2.031** | **2.024** |
 | switch_power_up (mV) | at most 0.98 | 0.0006 | 0.0027 | 0.0002 | 0.0003 | 0.0025 |
-| tracking (LSB) | at most 0.5 | 0.061 | 0.050 | 0.054 | 0.053 | 0.038 |
-| range_spare (mV) | at least 0 | 5.24 | 1.79 | 1.54 | 1.97 | 5.12 |
-| settling (LSB) | at most 0.25 | 0.0056 | 0.0066 | 0.0120 | 0.0208 | 0.0064 |
-| array_dnl, worst of 5 draws (LSB) | at most 1 | 0.137 | 0.153 | 0.154 | 0.157 | 0.134 |
+| tracking (LSB) | at most 0.5 | 0.067 | 0.051 | 0.031 | 0.043 | 0.027 |
+| range_spare (mV) | at least 0 | 5.70 | 0.98 | 1.16 | 1.26 | 5.71 |
+| settling (LSB) | at most 0.25 | 0.0051 | 0.0058 | 0.0100 | 0.0188 | 0.0058 |
+| array_dnl, worst of 5 draws (LSB) | at most 1 | 0.184 | 0.244 | 0.244 | 0.244 | 0.187 |
 
 Misses are in bold. Every block works at every crossing, and every row but the switch's terminal
-voltage holds. That row misses wherever the supply is 1.98 V, by the same 30 mV to 45 mV of edge
-overshoot that it misses by at ff_hot (doc/failures.md, Sampling switch). The slow devices at 1.98 V
-and -20 C give the highest figure found, 2.025 V on XM12 (gate vdda to source stack), where the
-falling edge of sample_b kicks the stack node 45 mV below vss through XM13's overlap as the switch
-turns on. The fast, cold crossing that the switch_stress_cold row holds gives 2.015 V on XM2. Both
-rows stay in signoff/pending.
+voltage holds. That row misses wherever the supply is 1.98 V, by the 40 mV to 50 mV of edge
+overshoot that it misses by at ff_hot (doc/failures.md, Sampling switch, and the analysis in
+doc/out_of_reach). The highest figure found is 2.031 V, with the slow devices and low passives at
+1.98 V and -20 C. Both rows stay in signoff/pending.
+
+The array's DNL follows the passives' corner, not the devices': 0.21 to 0.24 LSB with low passives
+against 0.15 to 0.19 LSB with high ones. The extracted coupling from each bit's bottom plates to the
+top plate (7% to 8% of the bit's MIM capacitance at typical, slightly less for bits 1 and 0) does
+not move with the corner while the MIM units do, so it takes a larger share of each weight when the
+units are small. We take that to be the cause; it was not checked on its own.
 
 The decision delay under mismatch reads up to 30.9 ns at every crossing. That is the whole
 evaluation phase, which the bench counts for a wrong decision, because a draw's offset (up to
 5.6 mV) is larger than the 1 mV overdrive. The row is judged without mismatch, as in the signoff
 configuration, and offset has its own row.
 
-An earlier run of the same command with 15 range units a group gave the same picture, with 2 mV
-more range spare at every crossing.
+With 14 range units a group, before the arrays were drawn, the same benches on the schematic
+arrays gave range_spare of 1.54 mV to 5.24 mV at the crossings. On the extracted arrays 14 units
+left -0.03 mV at tt, and 16 are now used (doc/failures.md, Array).
 
 ## Whole converter at the worst crossings
 

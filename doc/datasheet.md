@@ -75,9 +75,10 @@ Conditions are the three corners of the specification: tt (typical devices and p
 27 C), ss_cold (slow devices, high resistance and capacitance, 1.62 V, -20 C) and ff_hot (fast
 devices, low resistance and capacitance, 1.98 V, 85 C), with vref = 1.0 V, a 0.9 V input common
 mode, a 16 MHz clock and 1 kOhm in series with each input. Every transistor-level figure was
-simulated in ngspice with the kit's models. The comparator is simulated from its extracted layout
-(capacitance only) in every bench that holds it, except the noise estimate, and the rest of the
-converter from its schematic with junction areas and estimated wire loads. Model figures come from
+simulated in ngspice with the kit's models. The comparator and both capacitor arrays are simulated
+from their extracted layouts (capacitance only) in every bench that holds them, except the noise
+estimate, and the sampling switches, the clock gate and the kit's buffers from their schematics
+with junction areas. Model figures come from
 the behavioural model with its parameters simulated at the same corner and mismatch draw.
 
 The figures are from one `make signoff` of commit 964b4cc on 2026-12-25 (`signoff run` of
@@ -152,14 +153,14 @@ by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whene
 
 ## Typical performance
 
-The model's output spectrum for the worst of the fifteen sndr records (ff_hot, draw 5, from the
-same `make records`):
+The model's output spectrum for the worst of the fifteen sndr records (ff_hot, draw 2, from the
+`make records` of commit a1f3fb4, on the extracted comparator and arrays):
 
 ![Model output spectrum](model_spectrum.png)
 
 DNL and INL from a ramp's code histogram with at least 64 hits a code, for the run with the largest
-DNL of all corners and draws (`make records` of commit 62a7369, model). Every run stays within
-0.23 LSB of DNL and 0.23 LSB of INL, and doc/records.md has the table and the SNDR against
+DNL of all corners and draws (ff_hot, draw 1, from the same `make records`, model). Every run stays
+within 0.36 LSB of DNL and 0.39 LSB of INL, and doc/records.md has the table and the SNDR against
 frequency and amplitude:
 
 ![Model DNL and INL](model_linearity.png)
@@ -172,6 +173,12 @@ extracted comparator (draw 1 at each corner), with the fitted regeneration lines
 The comparator layout (22.5 um by 34.8 um), clean in DRC and matched in LVS:
 
 ![Comparator layout](comparator_layout.png)
+
+One capacitor array (299.9 um by 169.7 um; the converter holds two), clean in DRC and matched in
+LVS: the 32 by 32 grid of 2 um MIM units in its ring of dummies, and the drivers and range
+isolation gates in one row below it (doc/cdac_layout.md):
+
+![Array layout](cdac_layout.png)
 
 The plots come from `make plots` (doc/plots.py, which installs matplotlib) and `make picture`
 (layout/picture.py).
