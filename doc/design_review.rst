@@ -160,7 +160,7 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - b chosen as the smallest count that keeps the spare half range at or above zero at every
        corner: b = 14 leaves 1.85 mV at ff_hot (range bench, schematic with the extracted
        comparator), where b = 13 leaves -0.20 mV. The plan's b = 16 assumed 90 fF of top-plate
-       parasitic, and today's is about 70 fF.
+       parasitic, and the schematic's was about 70 fF. On the drawn arrays b is 16 again (R22).
      - row range_spare
    * - R16
      - vdda and vddd are separate pins, but every logic output drives vdda gates at vddd levels.

@@ -28,58 +28,80 @@ differential peak to peak, so one LSB is 1.953 mV.
 ## Results
 
 The datasheet (doc/datasheet.md) gives the pins, the conversion timing and every characteristic
-with its source. The figures here are from one `make signoff` of commit 964b4cc on 2026-12-25
-(`signoff run` of signoff/comparator.toml and signoff/sar_adc.toml, their spec/values.csv). They
-are schematic runs with junction areas and estimated wire loads, except that every bench holding
-the comparator simulates its drawn layout, extracted with capacitance only (marked "extracted
-comparator"). The noise estimate stays on the schematic as the specification asks, with the drawn
-comparator's wire loads in its bench. The sndr row comes from the behavioural model, with its
-parameters simulated at the same corner and draw.
+with its source. The figures here are from the CI run (`.ci/run` on a clean clone, with an empty
+HOME) of commit b694500 on 2026-12-25, which ran `signoff run` on signoff/cdac.toml,
+signoff/comparator.toml and signoff/sar_adc.toml (their spec/values.csv and the benches' logs).
+The comparator and both capacitor arrays are drawn, and every bench that holds them simulates
+their layouts, extracted with capacitance only ("extracted" below); the sampling switches, the
+clock gate and the kit's buffers are schematics with junction areas. The noise estimate stays on
+the schematic as the specification asks, with the drawn comparator's wire loads in its bench. The
+sndr row comes from the behavioural model, with its parameters simulated at the same corner and
+draw on the same netlists. signoff prints "met on the schematic" for every row of the converter's
+configuration, because some of its cells have no layout.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
 | decision_delay | Comparator decision at 1 mV overdrive (ns) | at most 5 | 2.21 | 2.94 | 1.91 | extracted comparator, signoff/comparator.toml |
 | input_noise | Comparator input-referred noise (mV) | at most 0.6 (stretch 0.4) | 0.292 | 0.229 | 0.380 | schematic, estimate from .noise |
 | offset | Comparator offset, worst of 40 draws (mV) | at most 15 | 6.77 | 6.67 | 7.01 | extracted comparator, kit mismatch models |
-| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.59 | - | - | whole converter, extracted comparator |
-| dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted comparator |
-| analog_power | Analog power at 1 MS/s (uW) | at most 80 | 28.4 | - | - | whole converter, extracted comparator |
-| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.61 | 60.76 | 60.05 | model |
-| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 0 | 0 | model and whole converter, extracted comparator |
+| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.18 | - | - | whole converter, extracted comparator and arrays |
+| dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.30 | whole converter, extracted |
+| analog_power | Analog power at 1 MS/s (uW) | at most 80 | 35.9 | - | - | whole converter, extracted |
+| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.32 | 60.41 | 59.58 | model, on the extracted blocks |
+| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 1 | 1 | model and whole converter, extracted |
 | logic_bench | Failures of the self-checking logic testbench | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset | Outputs unknown after reset | 0 | 0 | - | - | RTL in Icarus |
 | route_violations | Violations after detailed routing | 0 | 0 | - | - | routed logic |
-| setup_slack_slow, hold_slack_slow | Slow-corner slack, 5% derate (ns) | at least 0 | 0.250, 0.818 | - | - | routed logic, OpenSTA |
-| setup_slack_fast, hold_slack_fast | Fast-corner slack, 5% derate (ns) | at least 0 | 1.633, 0.229 | - | - | routed logic, OpenSTA |
-| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 182 | 355 | 211 | schematic |
-| switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.839 | 1.734 | 2.014 (open) | schematic |
-| switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.015 (open) | schematic |
-| switch_power_up | First tracking phase after power-up, error (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0019 | schematic |
-| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.048 | 0.054 | 0.036 | schematic, extracted comparator |
-| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 4.10 | 5.17 | 1.85 | schematic, extracted comparator |
-| settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.011 | 0.014 | 0.009 | schematic, extracted comparator |
-| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.144 | - | - | schematic, extracted comparator |
+| setup_slack_slow, hold_slack_slow | Slow-corner slack, worse of ss_n40C_1v60 and ss_100C_1v60, 5% derate (ns) | at least 0 | 0.376, 0.827 | - | - | routed logic, OpenSTA |
+| setup_slack_fast, hold_slack_fast | Fast-corner slack, worse of ff_n40C_1v95 and ff_100C_1v95, 5% derate (ns) | at least 0 | 1.630, 0.232 | - | - | routed logic, OpenSTA |
+| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 193 | 360 | 230 | schematic switch, extracted arrays |
+| switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.847 | 1.752 | 2.021 (open) | schematic switch, extracted arrays |
+| switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.023 (open) | schematic switch, extracted arrays |
+| switch_power_up | First tracking phase after power-up, error (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0020 | schematic switch, extracted arrays |
+| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.043 | 0.049 | 0.039 | extracted |
+| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 3.97 | 5.68 | 1.17 | extracted |
+| settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.010 | 0.036 | 0.008 | extracted arrays |
+| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.230 | - | - | extracted, kit mismatch models |
+| array_mismatch | Draws of 200 at 1.4% unit sigma with a worst DNL of 1 LSB or more | at most 2 | 0 | - | - | model, on the extracted arrays' weights |
 | decision_hold | Comparator output departure while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted comparator |
+| supply_skew_low_codes | Five DC inputs with vddd 100 mV below vdda (LSB) | at most 1 | - | - | 0.30 | whole converter, extracted |
+| supply_skew_low_power | Analog power with vddd 100 mV below vdda (uW) | at most 80 | - | - | 51.5 | whole converter, extracted |
+| supply_skew_high_codes | Five DC inputs with vddd 100 mV above vdda (LSB) | at most 1 | - | 0.40 | - | whole converter, extracted |
 
 The rows from switch_ron_array down are the project's own, from the design review. The converter's
 configuration also simulates decision_delay on the extracted comparator (2.20, 2.92 and 1.90 ns),
-with the kit's clock gate and buffers on the schematic. The comparator's own configuration is
-clean in DRC (the kit's KLayout deck and Magic), matches in LVS and ends in SIGNOFF PASS. The
-analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.77 uW from vcm. The eight codes
-of the bench pattern at tt were 958, 876, 581, 245, 65, 147, 442 and 779. The bench-pattern error
-is against a sine fitted to eight codes, so quantization alone can take it to half an LSB.
+with the kit's clock gate and buffers on the schematic. The comparator's and the array's own
+configurations are clean in DRC (the kit's KLayout deck and Magic), match in LVS and end in
+SIGNOFF PASS; the array's gives array_dnl of 0.256 LSB at worst on two extracted arrays alone, 20
+draws at tt. The analog power splits into 16.8 uW from vdda, 18.0 uW from vref and 1.10 uW from
+vcm, against 28.4 uW on the schematic arrays: the drawn arrays' bottom plates carry more wiring
+than the schematic's estimate (235 fF to vss on bit 9 against 76 fF), the extraction adds 7% to 8%
+to each bit in coupling to the top plate, and each range group has two more units. The eight codes
+of the bench pattern at tt were 958, 876, 581, 245, 65, 147, 442 and 778. The bench-pattern error is
+against a sine fitted to eight codes, so quantization alone can take it to half an LSB.
+array_mismatch's bench also printed a 99th percentile of 0.769 LSB for the worst |DNL| of its 200
+draws, a median SNDR of 60.97 dB and a lowest of 58.94 dB (model, ideal switch, comparator and
+drivers).
 
-The switch's terminal-voltage rows are open. Every supply-referred node of the switch overshoots its
-rail by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whenever vdda is
-1.98 V. The attempts are in doc/failures.md, and the crossings in doc/crossings.md.
+model_agreement was 0 at every corner on the schematic arrays. On the extracted arrays the model
+reads one code lower than the transistors at one of the five inputs at ss_cold (-0.9 V: 60 against
+61) and at ff_hot (0.45 V: 737 against 738), within the row's 1 LSB. Where the model loses that
+fraction of an LSB has not been found.
 
-One conversion simulates in about 27 s on one core. The conversion bench (9.5 us of transient, one
-warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator) took
-4 min 13 s of wall time for `signoff sim signoff/sar_adc.toml conversion --corner tt -j 1` on this
-machine, with five other simulations running beside it. The whole CI run must fit in 30 minutes
-on 8 cores. The `make signoff` of commit 964b4cc (both configurations, every row and the four
-planted faults) took 12 min 55 s of wall time and 69 CPU-minutes on this machine, and one run of
-the model bench takes about a minute of one core.
+The switch's terminal-voltage rows are open and recorded as out of reach. Every node that a CMOS
+gate switches at vdda = 1.98 V overshoots its rail on its edges, the kit's buffer that drives
+sample included, which puts a switch device above 1.98 V for tens of picoseconds whenever vdda is
+1.98 V. The attempts and the analysis are in doc/out_of_reach and doc/failures.md, and the
+crossings in doc/crossings.md.
+
+One conversion simulates in about 30 s on one core. The conversion bench (9.5 us of transient, one
+warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator and
+arrays) took 4 min 25 s of wall time for one run of `signoff sim signoff/sar_adc.toml conversion
+--corner tt -j 1` on this machine, beside four to six other simulations. The same run on the
+arrays as Magic extracts them, one device a finger, took 20 min beside as many. The whole CI run
+must fit in 30 minutes on 8 cores: the run of commit b694500 (pytest, then the three configurations
+with every row and the five planted faults) took 20 min 18 s of wall time and about 100
+CPU-minutes on this machine. One run of the model bench takes about 70 s of one core.
 
 ## Getting started
 
@@ -112,8 +134,8 @@ logic through the stock OpenROAD flow, in build/flow), `make gmid` (the gm/ID ta
 (doc/sizing.md), `make generated` (the netlists that scripts type out and the sizing report, which
 signoff compares with the committed copies), `make layout` (the comparator's and the array's GDS in
 build/layout, and the array's extracted netlist build/layout/cdac.spice), `make picture`
-(doc/comparator_layout.png and doc/cdac_layout.png), `make crossings` and `make crossing-adc` (the runs at
-the crossings of the ranges, outside CI), `make records` (the long records on the model, written to
+(doc/comparator_layout.png and doc/cdac_layout.png), `make crossings` and `make crossing-adc` (the
+runs at the crossings of the ranges, outside CI), `make records` (the long records on the model, written to
 doc/records.md) and `make plots` (the datasheet's plots, after the records).
 
 ## How a conversion runs
@@ -251,7 +273,7 @@ parasitic, and each driver's time constant), the switch on a ramp (benches/model
 offset by the offset bench's bisection, the decision time at ten overdrives around that trip point
 (benches/model_delay.sp), the noise bench's estimate, and the front end's input gain from the range
 bench's two samples, which gives the switch's hold gain as the gain beyond the capacitor ratios
-(about 0.1%). It takes about a minute of one core. The
+(about 0.1%). It takes about 70 s of one core on the extracted arrays. The
 range units' share of bits 9 and 8 is read from the array's unit count in the netlist. adc_dc runs
 the whole converter and then the same blocks and the model with its noise off for the same five
 inputs, and prints the largest code difference. Longer records on the model (a ramp histogram

@@ -77,13 +77,16 @@ left -0.03 mV at tt, and 16 are now used (doc/failures.md, Array).
 
 ## Whole converter at the worst crossings
 
-ss_low_hot has the slowest comparator and the largest switch product, and ff_high_cold the least
-spare range. adc_dc ran at both (`signoff sim benches/crossings.toml adc_dc --corner
-ss_low_hot,ff_high_cold -j 2 --out build/crossings-adc`, 2 min 35 s, with 14 range units).
+ss_low_hot has the slowest comparator and the largest switch product, and ff_low_hot the least
+spare range. adc_dc ran at both on the extracted comparator and arrays (`signoff sim
+benches/crossings.toml adc_dc --corner ss_low_hot,ff_low_hot -j 2 --out build/crossings-adc`,
+10 min 22 s of wall time, with 16 range units). The configuration's supply rows made it run each
+crossing also with vddd 100 mV below and 100 mV above vdda, which gave the same codes.
 
-| Crossing | Codes for -0.9, -0.45, 0, 0.45 and 0.9 V | dc_linearity (LSB, at most 1) |
-|---|---|---|
-| ss_low_hot | 60, 286, 511, 737, 963 | 0.40 |
-| ff_high_cold | 59, 285, 511, 738, 964 | 0.40 |
+| Crossing | Codes for -0.9, -0.45, 0, 0.45 and 0.9 V | dc_linearity (LSB, at most 1) | Model codes, noise off | model_agreement (LSB, at most 1) |
+|---|---|---|---|---|
+| ss_low_hot | 61, 286, 511, 737, 962 | 0.40 | 60, 286, 511, 737, 962 | 1 |
+| ff_low_hot | 59, 285, 511, 738, 964 | 0.40 | 58, 285, 511, 737, 964 | 1 |
 
-model_agreement printed no figure there, since the behavioural model is not built yet.
+With 14 range units on the schematic arrays, the same command at ss_low_hot and ff_high_cold gave
+60, 286, 511, 737, 963 and 59, 285, 511, 738, 964 (0.40 LSB), before the model was built.

@@ -5,8 +5,8 @@ stoke-latch is a 10-bit, 1 MS/s fully differential successive-approximation ADC 
 serves each channel at 31.25 kS/s for ECG, EMG and spike-band recording. The input is sampled on the
 top plates of two binary MIM capacitor arrays through bootstrapped switches, the arrays switch
 conventionally, and a double-tail dynamic comparator sized by gm/ID resolves one bit per cycle of
-the 16 MHz clock. It reaches about 60 dB SNDR near Nyquist on its behavioural model, with under
-30 uW of analog power.
+the 16 MHz clock. It reaches about 60 dB SNDR near Nyquist on its behavioural model, with 36 uW of
+analog power at typical.
 
 ## Block diagram
 
@@ -67,7 +67,7 @@ The comparator evaluates while clk is low, so the arrays settle while it is high
 The code of a sample appears at the tenth rising edge after its sampling instant (625 ns). The
 first conversion after reset gives no valid pulse, because the bootstrap capacitors of the sampling
 switches charge only once sample has fallen. The array controls must leave the logic within 2.5 ns
-of the rising edge, which the routed logic meets at both timing corners (see below).
+of the rising edge, which the routed logic meets at all four timing corners (see below).
 
 ## Electrical characteristics
 
@@ -81,33 +81,43 @@ estimate, and the sampling switches, the clock gate and the kit's buffers from t
 with junction areas. Model figures come from
 the behavioural model with its parameters simulated at the same corner and mismatch draw.
 
-The figures are from one `make signoff` of commit 964b4cc on 2026-12-25 (`signoff run` of
-signoff/comparator.toml and signoff/sar_adc.toml).
+The figures are from the CI run (`.ci/run` on a clean clone) of commit b694500 on 2026-12-25,
+which ran `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/sar_adc.toml.
+"Extracted" marks the drawn comparator and arrays, simulated from their layouts.
 
 ### Converter
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.61 | 60.76 | 60.05 | model |
-| SNR, same records (dB) | | 60.73 to 60.89 | 61.06 to 61.13 | 60.14 to 60.32 | model |
-| SFDR, same records (dB) | | 75.3 to 77.6 | 72.2 to 72.7 | 78.1 to 82.6 | model |
-| ENOB, worst draw (bits) | | 9.78 | 9.80 | 9.68 | model |
-| Five DC inputs over 90% of full scale, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | schematic, extracted comparator |
-| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 0 | 0 | model and schematic, extracted comparator |
-| Bench pattern (eight codes of a 125 kHz sine at 0.9 of full scale), worst error against a best-fit sine (LSB) | at most 1 | 0.59 | | | schematic, extracted comparator |
-| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 28.4 | | | schematic, extracted comparator |
-| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.144 | | | schematic |
-| Near-Nyquist sine through 1 kOhm into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.048 | 0.054 | 0.036 | schematic, extracted comparator |
-| Half range less 1 V, the 15 mV offset limit and half an LSB (mV) | at least 0 | 4.10 | 5.17 | 1.85 | schematic, extracted comparator |
-| Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.011 | 0.014 | 0.009 | schematic |
+| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.32 | 60.41 | 59.58 | model, on the extracted blocks |
+| SNR, same records (dB) | | 60.57 to 60.63 | 60.86 to 61.08 | 59.80 to 60.03 | model |
+| SFDR, same records (dB) | | 75.1 to 76.8 | 71.5 to 72.5 | 72.7 to 77.8 | model |
+| ENOB, worst draw (bits) | | 9.73 | 9.74 | 9.61 | model |
+| Five DC inputs over 90% of full scale, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.30 | whole converter, extracted |
+| The same with vddd 100 mV below vdda (LSB) | at most 1 | | | 0.30 | whole converter, extracted |
+| The same with vddd 100 mV above vdda (LSB) | at most 1 | | 0.40 | | whole converter, extracted |
+| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 1 | 1 | model and whole converter, extracted |
+| Bench pattern (eight codes of a 125 kHz sine at 0.9 of full scale), worst error against a best-fit sine (LSB) | at most 1 | 0.18 | | | whole converter, extracted |
+| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 35.9 | | | whole converter, extracted |
+| The same with vddd 100 mV below vdda (uW) | at most 80 | | | 51.5 | whole converter, extracted |
+| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.230 | | | extracted arrays, kit mismatch models |
+| Draws of 200 with a worst DNL of 1 LSB or more, every unit drawn at 1.4% (libs.ref MIM figure) | at most 2 | 0 | | | model, on the extracted arrays' weights |
+| Near-Nyquist sine through 1 kOhm into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.043 | 0.049 | 0.039 | extracted |
+| Half range less 1 V, the 15 mV offset limit and half an LSB (mV) | at least 0 | 3.97 | 5.68 | 1.17 | extracted |
+| Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.010 | 0.036 | 0.008 | extracted arrays |
 
-The analog power splits into 14.3 uW from vdda, 13.3 uW from vref and 0.77 uW from vcm. The five
-DC inputs (-0.9 V to 0.9 V) convert to 60, 286, 511, 737 and 963 at tt and ss_cold and to 59, 285,
-511, 738 and 964 at ff_hot, on the transistors and on the model alike. The model owes that to its
-hold gain: the sampled input reaches the top plates with 0.04% to 0.17% more gain than the
-capacitor ratios give, which we take to be the switches' input-dependent charge as they open.
-Without it the model read 0.2 to 0.3 LSB low at the ends and missed two of the codes by one at
-ss_cold and ff_hot.
+The analog power splits into 16.8 uW from vdda, 18.0 uW from vref and 1.10 uW from vcm. With vddd
+100 mV below vdda at ff_hot it splits into 34.8 uW, 15.7 uW and 1.00 uW: the vdda share doubles,
+through the gates that the logic leaves partly on. The five DC inputs (-0.9 V to 0.9 V) convert to
+60, 286, 511, 737 and 963 at tt, 61, 286, 511, 737 and 962 at ss_cold and 58, 285, 511, 738 and 964
+at ff_hot, with the same codes at either supply difference. The model gives the same codes but 60
+at -0.9 V at ss_cold and 737 at 0.45 V at ff_hot. It owes its agreement to its hold gain: the
+sampled input reaches the top plates with 0.06% to 0.15% more gain than the capacitor ratios give,
+which we take to be the switches' input-dependent charge as they open. On the schematic arrays,
+without the hold gain, the model read 0.2 to 0.3 LSB low at the ends and missed two of the codes by
+one at ss_cold and ff_hot. The 200 draws at 1.4% unit sigma gave a 99th percentile of 0.769 LSB for
+the worst |DNL|, a median SNDR of 60.97 dB and a lowest of 58.94 dB (model, with an ideal switch,
+comparator and drivers).
 
 ### Comparator
 
@@ -120,8 +130,8 @@ ss_cold and ff_hot.
 | Regeneration time constant, 5 draws (ps) | | 166 to 175 | 725 to 801 | 87 to 89 | extracted layout, model bench |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It covers the
-preamp and the latch, not the kT/C noise of the arrays, which the model adds (21 uV rms a side at
-tt). The regeneration time constant is fitted to the decision times at 20 uV, 100 uV and 1 mV
+preamp and the latch, not the kT/C noise of the arrays, which the model adds (20 uV rms a side at
+tt, on 10.3 pF). The regeneration time constant is fitted to the decision times at 20 uV, 100 uV and 1 mV
 beyond the offset. A decision that is not made 1.25 ns before the next rising edge would leave the
 output latch on the previous decision. With these constants that takes an input within about
 1e-18 V of the trip point at ss_cold, and no model run has met one.
@@ -130,14 +140,16 @@ output latch on the previous decision. With these constants that takes an input 
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Resistance change over the input range times the capacitance it charges (ps) | at most 630 | 182 | 355 | 211 | schematic |
-| Largest voltage across any two terminals of a switch device (V) | at most 1.98 | 1.839 | 1.734 | 2.014 (missed) | schematic |
-| The same at ff, 1.98 V and -20 C (V) | at most 1.98 | | | 2.015 (missed) | schematic |
-| Top-plate error after the first tracking phase from power-up (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0019 | schematic |
+| Resistance change over the input range times the capacitance it charges (ps) | at most 630 | 193 | 360 | 230 | schematic switch, extracted arrays |
+| Largest voltage across any two terminals of a switch device (V) | at most 1.98 | 1.847 | 1.752 | 2.021 (missed) | schematic switch, extracted arrays |
+| The same at ff, 1.98 V and -20 C (V) | at most 1.98 | | | 2.023 (missed) | schematic switch, extracted arrays |
+| Top-plate error after the first tracking phase from power-up (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0020 | schematic switch, extracted arrays |
 
-The terminal-voltage rows are not met. Every supply-referred node of the switch overshoots its rail
-by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whenever vdda is at its
-1.98 V maximum. The attempts so far are in doc/failures.md.
+The terminal-voltage rows are not met and are recorded as out of reach. Every node that a CMOS gate
+switches at vdda = 1.98 V overshoots its rail on its edges, the kit's buffer that drives sample
+included, which puts a device above 1.98 V for tens of picoseconds whenever vdda is at its 1.98 V
+maximum. The worst pair at ff_hot is XM2, drain sample_b to source vss, at the first turn-on. The
+attempts and the analysis are in doc/out_of_reach and doc/failures.md.
 
 ### Logic
 
@@ -146,10 +158,14 @@ by 10 mV to 45 mV on the edges of sample, which puts a device above 1.98 V whene
 | Failures of the self-checking testbench, 4711 conversions covering all 1024 codes | 0 | 0 | RTL in Icarus |
 | Outputs unknown after one clock of reset, 12 reset cases | 0 | 0 | RTL in Icarus |
 | Violations after detailed routing | 0 | 0 | routed logic, stock OpenROAD flow on sky130hd |
-| Setup slack, slow corner (ss, 1.60 V, 100 C), 5% derate (ns) | at least 0 | 0.250 | routed logic, OpenSTA |
-| Hold slack, slow corner (ns) | at least 0 | 0.818 | routed logic, OpenSTA |
-| Setup slack, fast corner (ff, 1.95 V, -40 C), 5% derate (ns) | at least 0 | 1.633 | routed logic, OpenSTA |
-| Hold slack, fast corner (ns) | at least 0 | 0.229 | routed logic, OpenSTA |
+| Setup slack, slow corners (ss, 1.60 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 0.376 | routed logic, OpenSTA |
+| Hold slack, slow corners (ns) | at least 0 | 0.827 | routed logic, OpenSTA |
+| Setup slack, fast corners (ff, 1.95 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 1.630 | routed logic, OpenSTA |
+| Hold slack, fast corners (ns) | at least 0 | 0.232 | routed logic, OpenSTA |
+
+Each corner on its own (setup and hold, ns): 0.376 and 0.865 at ss_n40C_1v60, 0.470 and 0.827 at
+ss_100C_1v60, 1.655 and 0.232 at ff_n40C_1v95, 1.630 and 0.244 at ff_100C_1v95. The kit's slow cells
+are slower cold than hot at 1.60 V, so the cold slow corner sets the setup slack.
 
 ## Typical performance
 

@@ -74,7 +74,7 @@ The last step is the one kept. It adds 0.13 uW a switch at tt, where each switch
 
 What is left is edge feedthrough that no resizing removes. With the buf_2 that the switch bench used then, sample peaked at 2.009 V at ff_hot and 2.015 V at ff, 1.98 V and -20 C, which is 29 mV and 35 mV over the 1.98 V rail (an earlier version of this note said 10 mV and 15 mV, measured against the wrong level). That overshoot sits across the gate and source of XM2. Every other inverter output in the switch does the same by 5 mV to 20 mV. With vdda at 1.98 V, any such overshoot puts a device above the 1.98 V row.
 
-**Switch bench driven from the wrong buffer.** The switch bench drove sample from a buf_2, while the converter drives it from a buf_4. With the buf_4 the faster edge couples more through XM2, and the same switch reads 2.026 V at ff_hot (XM2 drain sample_b to source vss, at the first turn-on, with sample peaking at 2.022 V) and 2.030 V at ff, 1.98 V and -20 C (`signoff sim signoff/sar_adc.toml switch`, and the ff_hot deck again with a 10 ps maximum step, which gave 2.026 V). The bench now uses the buf_4. No pair stays above 2.0 V for more than 70 ps. switch_stress and switch_stress_cold are recorded as out of reach, with the five attempts above and the analysis in doc/out_of_reach, and keep their limit.
+**Switch bench driven from the wrong buffer.** The switch bench drove sample from a buf_2, while the converter drives it from a buf_4. With the buf_4 the faster edge couples more through XM2, and the same switch, then on the schematic arrays, reads 2.026 V at ff_hot (XM2 drain sample_b to source vss, at the first turn-on, with sample peaking at 2.022 V) and 2.030 V at ff, 1.98 V and -20 C (`signoff sim signoff/sar_adc.toml switch`, and the ff_hot deck again with a 10 ps maximum step, which gave 2.026 V). The bench now uses the buf_4. No pair stays above 2.0 V for more than 70 ps. switch_stress and switch_stress_cold are recorded as out of reach, with the five attempts above and the analysis in doc/out_of_reach, and keep their limit. On the extracted arrays they read 2.021 V and 2.023 V (CI run of commit b694500).
 
 **Stack node kicked below vss at slow, cold and high supply.** `make crossings` ran the switch bench with slow devices at 1.98 V and -20 C, a pairing that no signoff corner has, and it read 2.025 V on XM12 (gate vdda to source stack), above the 2.015 V of the fast, cold crossing. With XM14 gone, the falling edge of sample_b couples through XM13's overlap and takes stack 45 mV below vss as the switch turns on. It is the same edge feedthrough as above and is not mended. The switch_stress_cold row names it in signoff/pending.
 

@@ -16,6 +16,10 @@ more than 66 ps (XM6). The figure counts the time between the last sample below 
 sample after, from the deck's output points. Slow devices at 1.98 V and -20 C, a crossing that no
 signoff corner has, reach 191 ps on XM6.
 
+On the extracted arrays, in the CI run of commit b694500, the rows read 2.021 V at ff_hot and
+2.023 V at ff, 1.98 V and -20 C, both on XM2 (drain sample_b to source vss). The figures above were
+taken on the schematic arrays.
+
 Passing the rows would need control nodes that swing inside the rails, for example a switch whose
 gate inverters run from a supply a little below vdda, which is a different circuit with its own
 start-up and headroom questions. The rows keep their limit and stay open with the figures of
