@@ -20,7 +20,8 @@ rrnglp rnglp cm 1e15
 rrnghn rnghn cm 1e15
 rrngln rngln cm 1e15
 
-* comparator input and switch junctions on each top plate
+* comparator input and switch junctions on each top plate: the model bench measures 119 fF of
+* top-plate parasitic in the converter at tt, of which the array's own wiring is 77 fF
 cloadp topp vss 40f
 cloadn topn vss 40f
 

@@ -178,7 +178,8 @@ units of bit 9 and 16 of bit 8 are range units. They sample the input on both pl
 switches of their own and join their bit's driver after sampling, which gives back the range that
 the top-plate parasitic takes. 16 is the smallest count that keeps the spare half range at or above
 zero at every corner and crossing on the extracted arrays, because range beyond that costs SNR:
-15 would leave about -1 mV at ff_hot, and each unit added to a group buys about 2 mV of spare. The
+`signoff sim signoff/sar_adc.toml range --corner ff_hot` on the extracted arrays gave 1.17 mV with
+16 units and 3.17 mV with 17, so each unit buys about 2 mV and 15 would leave about -0.8 mV. The
 schematic's estimate of 30 fF of top-plate wiring had allowed 14; the drawn array has 76.7 fF. Each bit's driver is an inverter from vref, sized for
 its own worst rising step at ss_cold (bit k rising while bit k+1 falls), not scaled by weight from
 the MSB.
@@ -202,7 +203,7 @@ Each array is one Magic cell too, drawn by layout/cdac.tcl and held twice by the
 on vss, each bit's bottom plates joined on metal3 and metal2 tracks down to its driver, a metal4
 top-plate mesh, and the drivers and range isolation gates in one row under the grid in bit order.
 The two layout scripts share their geometry helpers in layout/geometry.tcl. The cell is 299.9 um by
-169.7 um, most of its width the driver row. doc/cdac_layout.md describes it. Every bench that holds
+169.7 um (the size that layout/cdac.tcl prints in `make layout`), most of its width the driver row. doc/cdac_layout.md describes it. Every bench that holds
 an array simulates build/layout/cdac.spice: Magic's capacitance-only extraction of the flattened
 array with no coupling threshold (layout/extract.tcl), with each transistor's fingers merged into one
 instance with m by stoke/fingers.py, which keeps each net's junction area and every MIM unit as its

@@ -6,7 +6,8 @@ script reads the unit counts and every transistor's size from circuits/cdac.sp, 
 device generators for the transistors, and draws the units and every wire itself. It sources
 layout/geometry.tcl, the few helpers that it shares with layout/comparator.tcl. `make layout` runs
 it headless and writes build/layout/cdac.gds, and `make picture` renders the picture below from
-that GDS. The cell is 299.9 um by 169.7 um, and Magic's full rules find no error in it.
+that GDS. The cell is 299.9 um by 169.7 um, and Magic's full rules find no error in it (the size
+and the error count that the script prints in `make layout`).
 
 ![Array layout](cdac_layout.png)
 

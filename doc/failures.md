@@ -90,7 +90,7 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Comparator held in evaluation gave a false DNL.** With cmp_en high the tail is driven and the weights stay put, but the input pair is then in strong inversion at 0.9 V and near threshold at 0.4 V, so its gate capacitance changes along the P MSB step. The nominal 1 um array read 0.44 LSB of DNL at code 511 that way, against 0.05 LSB with the comparator reset. The bench keeps the comparator reset, as it is while the array settles in a conversion.
 
-**Range units short on the drawn array.** The schematic carried an estimate of 30 fF of wiring on each top plate. The drawn array has 76.7 fF from its top plate to vss (the shield and the ring), so with 14 range units a group `signoff sim signoff/sar_adc.toml range --corner tt` on the extracted arrays gave -0.03 mV of spare range, against 4.10 mV on the schematic. 15 units would leave about -1 mV at ff_hot. With 16, the same command gave 3.97 mV at tt, 5.68 mV at ss_cold and 1.17 mV at ff_hot, and 0.98 mV at the least of the five crossings (ff_low_hot). The weights stay binary: the extraction adds 7% to 8% to each bit's MIM capacitance in coupling from its bottom plates and tracks to the top plate, in proportion to its units.
+**Range units short on the drawn array.** The schematic carried an estimate of 30 fF of wiring on each top plate. The drawn array has 76.7 fF from its top plate to vss (the shield and the ring), so with 14 range units a group `signoff sim signoff/sar_adc.toml range --corner tt` on the extracted arrays gave -0.03 mV of spare range, against 4.10 mV on the schematic. 15 units would leave about -0.8 mV at ff_hot, going by 1.17 mV with 16 units and 3.17 mV with 17 there. With 16, the same command gave 3.97 mV at tt, 5.68 mV at ss_cold and 1.17 mV at ff_hot, and 0.98 mV at the least of the five crossings (ff_low_hot). The weights stay binary: the extraction adds 7% to 8% to each bit's MIM capacitance in coupling from its bottom plates and tracks to the top plate, in proportion to its units.
 
 **Array bench stepped past its end.** The first bench of the array alone stepped the N bits in slots 12 to 20 of 120 ns, so the last step ended at 2960 ns, after the 2950 ns transient, and the post script stopped with "no step for bits N0". The N bits now follow in slots 11 to 19, as in the converter's array bench.
 
