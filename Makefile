@@ -6,7 +6,8 @@ CONFIG := signoff/sar_adc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic gmid generated sizing layout picture convert flow test pytest signoff crossings crossing-adc clean
+.PHONY: all logic gmid generated sizing layout picture convert flow test pytest signoff crossings crossing-adc \
+	mux-records records plots packages clean
 
 all: packages logic gmid generated layout
 
@@ -35,7 +36,8 @@ build/gmid/.done: build/.packages stoke/gmid.py stoke/gmid_sweep.py
 	touch $@
 
 # regular netlists typed out by script; signoff compares them with the committed copies
-generated: build/generated/cdac.sp build/generated/settling.sp build/generated/sizing.md
+generated: build/generated/cdac.sp build/generated/settling.sp build/generated/sizing.md \
+	build/generated/mux_conversion.sp build/generated/mux_records.sp
 
 build/generated/cdac.sp: circuits/gen_cdac.py
 	mkdir -p build/generated
@@ -44,6 +46,10 @@ build/generated/cdac.sp: circuits/gen_cdac.py
 build/generated/settling.sp: benches/gen_settling.py
 	mkdir -p build/generated
 	$(PYTHON) benches/gen_settling.py -o $@
+
+build/generated/mux_%.sp: benches/gen_mux_conversion.py benches/conversion.sp
+	mkdir -p build/generated
+	$(PYTHON) benches/gen_mux_conversion.py mux_$* -o $@
 
 build/generated/sizing.md: build/gmid/.done stoke/sizing.py circuits/preamp.sp circuits/latch.sp
 	mkdir -p build/generated
@@ -105,6 +111,11 @@ crossings: logic layout
 # the whole converter at one crossing, for the worst one that `make crossings` finds
 crossing-adc: logic layout
 	$(SIGNOFF) sim benches/crossings.toml adc_dc --corner $(CROSSING) -j 1 --out build/crossings-adc
+
+# eight enabled channels of the multiplexed converter at typical and slow-cold, outside CI; the
+# results are in doc/mux_records.md
+mux-records: logic layout
+	$(SIGNOFF) sim benches/mux_records.toml mux_records --corner tt,ss_cold -j 2 --out build/mux-records
 
 # long records on the model, outside CI: the model bench at every corner and draw, then the ramp
 # histogram and the SNDR sweeps on the parameters that each run recorded
