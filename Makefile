@@ -35,11 +35,15 @@ build/gmid/.done: build/.packages stoke/gmid.py stoke/gmid_sweep.py
 	touch $@
 
 # regular netlists typed out by script; signoff compares them with the committed copies
-generated: build/generated/cdac.sp build/generated/settling.sp build/generated/sizing.md
+generated: build/generated/cdac.sp build/generated/input_mux.sp build/generated/settling.sp build/generated/sizing.md
 
 build/generated/cdac.sp: circuits/gen_cdac.py
 	mkdir -p build/generated
 	$(PYTHON) circuits/gen_cdac.py -o $@
+
+build/generated/input_mux.sp: circuits/gen_input_mux.py
+	mkdir -p build/generated
+	$(PYTHON) circuits/gen_input_mux.py -o $@
 
 build/generated/settling.sp: benches/gen_settling.py
 	mkdir -p build/generated
