@@ -18,14 +18,23 @@ build/.packages:
 	mkdir -p build
 	touch $@
 
-# SAR logic for d_cosim; vlnggen names the library after a .v source only, so it is moved
-logic: build/logic/sar_logic_cosim.so
+# SAR logic for d_cosim, the core and the multiplexed mode; vlnggen names the library after a .v
+# source only, so it is moved
+logic: build/logic/sar_logic_cosim.so build/logic_mux/sar_logic_mux_cosim.so
 
 build/logic/sar_logic_cosim.so: rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 	rm -rf build/logic/_obj_dir build/logic/.so
 	mkdir -p build/logic
 	cd build/logic && ngspice vlnggen -- -j 2 --top-module sar_logic_cosim ../../rtl/sar_logic.sv ../../rtl/sar_logic_cosim.sv
 	mv build/logic/.so $@
+
+MUX_RTL := rtl/sar_logic.sv rtl/channel_sequencer.sv rtl/sar_logic_mux.sv rtl/sar_logic_mux_cosim.sv
+
+build/logic_mux/sar_logic_mux_cosim.so: $(MUX_RTL)
+	rm -rf build/logic_mux/_obj_dir build/logic_mux/.so
+	mkdir -p build/logic_mux
+	cd build/logic_mux && ngspice vlnggen -- -j 2 --top-module sar_logic_mux_cosim $(addprefix ../../,$(MUX_RTL))
+	mv build/logic_mux/.so $@
 
 # gm/ID tables from the kit
 gmid: build/gmid/.done

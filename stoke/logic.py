@@ -1,4 +1,4 @@
-"""Command bench of the SAR logic: its self-checking testbench and its reset test in Icarus."""
+"""Command bench of the SAR logic: the core's and the multiplexed mode's testbenches and reset tests in Icarus."""
 
 import os
 import re
@@ -8,18 +8,36 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "sar_logic.sv"
+RTL = ROOT / "rtl"
 BENCH_FOLDER = ROOT / "benches"
 
-# Figures each testbench prints before its last line, and those that must not be zero
+CORE = ("sar_logic.sv",)
+MUX = ("sar_logic.sv", "channel_sequencer.sv", "sar_logic_mux.sv")
+
+# RTL of each testbench, the figures it prints before its last line, and those that must not be zero
+SOURCES = {
+    "sar_logic_tb": CORE,
+    "sar_logic_reset_tb": CORE,
+    "sar_logic_mux_tb": MUX,
+    "sar_logic_mux_reset_tb": MUX,
+}
 FIGURES = {
     "sar_logic_tb": ("inputs", "conversions", "codes_covered", "checks", "failures"),
     "sar_logic_reset_tb": ("reset_cases", "reset_checks", "unknown_outputs", "wrong_reset_values"),
+    "sar_logic_mux_tb": ("mux_conversions", "mux_reports", "mux_checks", "mux_overlaps", "mux_failures"),
+    "sar_logic_mux_reset_tb": ("mux_reset_cases", "mux_reset_checks", "mux_unknown_outputs",
+                               "mux_wrong_reset_values"),
 }
 NONZERO = {
     "sar_logic_tb": ("inputs", "conversions", "checks"),
     "sar_logic_reset_tb": ("reset_cases", "reset_checks"),
+    "sar_logic_mux_tb": ("mux_conversions", "mux_reports", "mux_checks"),
+    "sar_logic_mux_reset_tb": ("mux_reset_cases", "mux_reset_checks"),
 }
+PRINTED = ("inputs", "conversions", "codes_covered", "checks", "bench_failures", "reset_cases", "reset_checks",
+           "wrong_reset_values", "reset_unknown_outputs", "mux_conversions", "mux_reports", "mux_checks",
+           "mux_overlaps", "mux_failures", "mux_reset_cases", "mux_reset_checks", "mux_wrong_reset_values",
+           "mux_unknown_outputs", "failures", "unknown_outputs")
 SHOWN_MISMATCHES = 5
 
 
@@ -54,15 +72,14 @@ def parse(text, bench):
 
 
 def simulate(bench, folder, rtl=RTL):
-    """Compile and run one testbench in folder, and return what it printed."""
+    """Compile and run one testbench on the RTL in the folder rtl, and return what it printed."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise LogicBenchError(f"{tool} is not installed")
 
     binary = folder / f"{bench}.vvp"
-    source = BENCH_FOLDER / f"{bench}.sv"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(rtl), str(source)],
-                           capture_output=True, text=True)
+    sources = [str(Path(rtl) / name) for name in SOURCES[bench]] + [str(BENCH_FOLDER / f"{bench}.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], capture_output=True, text=True)
     (folder / f"{bench}.compile.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not binary.exists():
         raise LogicBenchError(f"{bench} did not compile: {(build.stdout + build.stderr).strip()[-800:]}")
@@ -76,7 +93,7 @@ def simulate(bench, folder, rtl=RTL):
 
 
 def measure(folder, rtl=RTL):
-    """Both testbenches on rtl; failures adds the wrong reset values to the bench's own."""
+    """Every testbench on the RTL; failures and unknown_outputs add up those of every testbench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
@@ -84,10 +101,13 @@ def measure(folder, rtl=RTL):
     for bench in FIGURES:
         output = simulate(bench, folder, rtl)
         figures |= parse(output, bench)
-        mismatches += [line for line in output.splitlines() if re.match(r"(mismatch|case \d+) at ", line)]
+        mismatches += [f"{bench}: {line}" for line in output.splitlines() if re.match(r"(mismatch|case \d+) at ", line)]
 
     figures["bench_failures"] = figures["failures"]
-    figures["failures"] = figures["bench_failures"] + figures["wrong_reset_values"]
+    figures["reset_unknown_outputs"] = figures["unknown_outputs"]
+    figures["failures"] = (figures["bench_failures"] + figures["wrong_reset_values"] + figures["mux_failures"]
+                           + figures["mux_wrong_reset_values"])
+    figures["unknown_outputs"] = figures["reset_unknown_outputs"] + figures["mux_unknown_outputs"]
     return figures, mismatches[:SHOWN_MISMATCHES]
 
 
@@ -102,8 +122,7 @@ def main():
 
     for line in mismatches:
         print(line, file=sys.stderr)
-    for name in ("inputs", "conversions", "codes_covered", "checks", "bench_failures", "reset_cases",
-                 "reset_checks", "wrong_reset_values", "failures", "unknown_outputs"):
+    for name in PRINTED:
         print(f"{name} = {figures[name]}")
 
 

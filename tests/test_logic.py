@@ -15,6 +15,10 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "logic"
 LIBRARY = BUILD / "sar_logic_cosim.so"
 SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_logic_cosim.sv"]
+MUX_BUILD = ROOT / "build" / "logic_mux"
+MUX_LIBRARY = MUX_BUILD / "sar_logic_mux_cosim.so"
+MUX_SOURCES = [ROOT / "rtl" / name for name in ("sar_logic.sv", "channel_sequencer.sv", "sar_logic_mux.sv",
+                                                 "sar_logic_mux_cosim.sv")]
 
 PERIOD = 62.5e-9
 VDD = 1.8
@@ -25,26 +29,26 @@ EDGES = 34
 OUTPUT_DELAY = 3e-9
 
 
-def build_library():
-    """Build the d_cosim library as `make logic` does, when it is missing or older than the RTL."""
-    newest = max(source.stat().st_mtime for source in SOURCES)
-    if LIBRARY.exists() and LIBRARY.stat().st_mtime >= newest:
+def build_library(build=BUILD, library=LIBRARY, sources=SOURCES, top="sar_logic_cosim"):
+    """Build a d_cosim library as `make logic` does, when it is missing or older than its RTL."""
+    newest = max(source.stat().st_mtime for source in sources)
+    if library.exists() and library.stat().st_mtime >= newest:
         return
     for tool in ("ngspice", "verilator"):
         assert shutil.which(tool), f"{tool} is not installed, so the logic library cannot be built"
-    shutil.rmtree(BUILD / "_obj_dir", ignore_errors=True)
-    (BUILD / ".so").unlink(missing_ok=True)
-    BUILD.mkdir(parents=True, exist_ok=True)
-    command = ["ngspice", "vlnggen", "--", "-j", "2", "--top-module", "sar_logic_cosim",
-               *[os.path.relpath(source, BUILD) for source in SOURCES]]
+    shutil.rmtree(build / "_obj_dir", ignore_errors=True)
+    (build / ".so").unlink(missing_ok=True)
+    build.mkdir(parents=True, exist_ok=True)
+    command = ["ngspice", "vlnggen", "--", "-j", "2", "--top-module", top,
+               *[os.path.relpath(source, build) for source in sources]]
     with tempfile.TemporaryDirectory() as home:
-        run = subprocess.run(command, cwd=BUILD, env=os.environ | {"HOME": home},
+        run = subprocess.run(command, cwd=build, env=os.environ | {"HOME": home},
                              capture_output=True, text=True, timeout=300)
-    (BUILD / "build.log").write_text(run.stdout + run.stderr)
+    (build / "build.log").write_text(run.stdout + run.stderr)
     # vlnggen exits 0 after a failed compile and names the library after a .v source, so an
     # .sv build leaves a bare ".so"
-    assert (BUILD / ".so").exists(), f"vlnggen built no library, see {BUILD / 'build.log'}"
-    (BUILD / ".so").replace(LIBRARY)
+    assert (build / ".so").exists(), f"vlnggen built no library, see {build / 'build.log'}"
+    (build / ".so").replace(library)
 
 
 def read_waveforms(path, names):
@@ -126,20 +130,23 @@ def test_vlnggen_port_order(library):
     assert re.findall(r"VL_DATA\((.*)\)", inputs) == ["8,in_bits,2,0"]
 
 
-@pytest.fixture(scope="module")
-def waves(library, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("logic_cosim")
-    interface = (ROOT / "benches" / "sar_logic_io.sp").read_text()
-    (folder / "sar_logic_io.sp").write_text(re.sub(r"\$ROOT\b", str(ROOT), interface))
-    shutil.copy(CASES / "logic_cosim.sp", folder)
-    run = subprocess.run(["ngspice", "-b", "logic_cosim.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=120)
+def run_case(folder, interface, case, names):
+    """Run a case deck beside its interface netlist and read the waveforms that it writes."""
+    text = (ROOT / "benches" / interface).read_text()
+    (folder / interface).write_text(re.sub(r"\$ROOT\b", str(ROOT), text))
+    shutil.copy(CASES / case, folder)
+    run = subprocess.run(["ngspice", "-b", case], cwd=folder, capture_output=True, text=True, timeout=180)
     (folder / "run.log").write_text(run.stdout + run.stderr)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     assert not re.search(r"(?im)^error|cannot open", run.stdout + run.stderr), run.stdout[-2000:]
+    return read_waveforms(folder / case.replace(".sp", ".txt"), names)
+
+
+@pytest.fixture(scope="module")
+def waves(library, tmp_path_factory):
     names = ["clk", "cmp", "sample", "cmp_en", "valid",
              *[f"{prefix}{bit}" for prefix in ("dacp", "dacn", "data") for bit in range(10)]]
-    result = read_waveforms(folder / "logic_cosim.txt", names)
+    result = run_case(tmp_path_factory.mktemp("logic_cosim"), "sar_logic_io.sp", "logic_cosim.sp", names)
     assert result["time"][-1] > 2.09e-6, "the transient stopped early"
     return result
 
@@ -193,3 +200,106 @@ def test_data_at_valid(waves):
     rises = crossings(waves["time"], waves["valid"], rising=True)
     codes = [word(waves, "data", rise + PERIOD / 2) for rise in rises]
     assert codes == CODES[1:]
+
+
+# Multiplexed mode: channels 5 and 30 enabled, reset released before the second rising edge
+MUX_RISES = {5: [7, 39], 30: [23, 55]}
+MUX_FALLS = {5: [22, 54], 30: [38]}
+MUX_SAMPLED = [None, 5, 30, 5]
+MUX_REPORTS = [(31, 5), (47, 30), (63, 5)]
+MUX_EDGES = 66
+
+
+@pytest.fixture(scope="module")
+def mux_library():
+    build_library(MUX_BUILD, MUX_LIBRARY, MUX_SOURCES, "sar_logic_mux_cosim")
+    return MUX_LIBRARY
+
+
+def test_vlnggen_port_order_of_the_mux_wrapper(mux_library):
+    outputs = (MUX_BUILD / "_obj_dir" / "outputs.h").read_text()
+    inputs = (MUX_BUILD / "_obj_dir" / "inputs.h").read_text()
+    assert re.findall(r"VL_DATA\((.*)\)", outputs) == [
+        "8,channel,4,0", "16,array_n,10,0", "16,array_p,10,0", "16,code,10,0",
+        "16,select_0_10,10,0", "16,select_11_21,10,0", "16,select_22_32,10,0"]
+    # a 32-bit input has no size in its macro
+    assert re.findall(r"VL_DATA\((.*)\)", inputs) == ["8,in_bits,2,0", ",ch_enable,31,0"]
+
+
+@pytest.fixture(scope="module")
+def mux_waves(mux_library, tmp_path_factory):
+    names = ["clk", "cmp", "sample", "valid", *[f"data{bit}" for bit in range(10)],
+             *[f"channel{bit}" for bit in range(5)], *[f"sel{index}" for index in range(33)]]
+    result = run_case(tmp_path_factory.mktemp("logic_mux_cosim"), "sar_logic_mux_io.sp", "logic_mux_cosim.sp",
+                      names)
+    assert result["time"][-1] > 4.09e-6, "the transient stopped early"
+    return result
+
+
+def mux_edges(waves):
+    """Rising edges after the release of reset; the first edge of the clock comes while rst_n is low."""
+    edges = crossings(waves["time"], waves["clk"], rising=True)
+    assert len(edges) == MUX_EDGES
+    assert np.allclose(np.diff(edges), PERIOD, atol=1e-12)
+    return edges[1:]
+
+
+def edge_of(edges, change):
+    """Index of the rising edge that a change of an output follows."""
+    assert np.any(edges <= change), f"a change at {change * 1e9:.2f} ns before the first edge after reset"
+    index = int(np.flatnonzero(edges <= change)[-1])
+    assert 0 < change - edges[index] < OUTPUT_DELAY, f"a change {(change - edges[index]) * 1e9:.2f} ns after an edge"
+    return index
+
+
+def channel_word(waves, when):
+    return sum(level(waves, f"channel{bit}", when) << bit for bit in range(5))
+
+
+def test_select_edges(mux_waves):
+    edges = mux_edges(mux_waves)
+    for index in range(33):
+        voltage = mux_waves[f"sel{index}"]
+        rises = [edge_of(edges, change) for change in crossings(mux_waves["time"], voltage, rising=True)]
+        falls = [edge_of(edges, change) for change in crossings(mux_waves["time"], voltage, rising=False)]
+        assert (rises, falls) == (MUX_RISES.get(index, []), MUX_FALLS.get(index, [])), f"sel{index}"
+        if index not in MUX_RISES:
+            assert np.all(voltage < 0.2 * VDD), f"sel{index} leaves ground"
+
+
+def test_selects_break_before_make(mux_waves):
+    high = np.array([mux_waves[f"sel{index}"] > VDD / 2 for index in range(33)])
+    assert np.max(np.sum(high, axis=0)) == 1
+    falls = np.sort(np.concatenate([crossings(mux_waves["time"], mux_waves[f"sel{index}"], rising=False)
+                                    for index in range(33)]))
+    for index in range(33):
+        for rise in crossings(mux_waves["time"], mux_waves[f"sel{index}"], rising=True):
+            before = falls[falls < rise]
+            if before.size:
+                assert rise - before[-1] > PERIOD - 0.5e-9, f"sel{index} rises {(rise - before[-1]) * 1e9:.2f} ns after a fall"
+
+
+def test_sampled_channel_is_selected(mux_waves):
+    instants = crossings(mux_waves["time"], mux_waves["sample"], rising=False)
+    assert len(instants) == len(MUX_SAMPLED)
+    for instant, channel in zip(instants, MUX_SAMPLED):
+        selected = [index for index in range(33) if level(mux_waves, f"sel{index}", instant) == 1]
+        assert selected == ([] if channel is None else [channel]), f"at {instant * 1e9:.2f} ns"
+
+
+def test_channel_and_data_of_each_report(mux_waves):
+    edges = mux_edges(mux_waves)
+    rises = crossings(mux_waves["time"], mux_waves["valid"], rising=True)
+    reports = [(edge_of(edges, rise), channel_word(mux_waves, rise + PERIOD / 2)) for rise in rises]
+    assert reports == MUX_REPORTS
+    for edge, _ in MUX_REPORTS:
+        # bit b was decided at the edge b cycles before the report's, and bit 0 at the report's own
+        want = sum(level(mux_waves, "cmp", edges[edge - bit]) << bit for bit in range(10))
+        assert word(mux_waves, "data", edges[edge] + PERIOD / 2) == want
+
+    # channel and data change only with a rising valid
+    for name in [*[f"channel{bit}" for bit in range(5)], *[f"data{bit}" for bit in range(10)]]:
+        for rising in (True, False):
+            for change in crossings(mux_waves["time"], mux_waves[name], rising):
+                assert edge_of(edges, change) in [edge for edge, _ in MUX_REPORTS], f"{name} moves without valid"
+    assert channel_word(mux_waves, edges[MUX_REPORTS[0][0]] - PERIOD / 2) == 0
