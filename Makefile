@@ -46,7 +46,8 @@ build/gmid/.done: build/.packages stoke/gmid.py stoke/gmid_sweep.py
 
 # regular netlists typed out by script; signoff compares them with the committed copies
 generated: build/generated/cdac.sp build/generated/input_mux.sp build/generated/settling.sp build/generated/sizing.md \
-	build/generated/mux_conversion.sp build/generated/mux_records.sp
+	build/generated/mux_conversion.sp build/generated/mux_conversion_core.sp build/generated/mux_records.sp \
+	build/generated/mux_records_core.sp
 
 build/generated/cdac.sp: circuits/gen_cdac.py
 	mkdir -p build/generated
@@ -59,6 +60,10 @@ build/generated/input_mux.sp: circuits/gen_input_mux.py
 build/generated/settling.sp: benches/gen_settling.py
 	mkdir -p build/generated
 	$(PYTHON) benches/gen_settling.py -o $@
+
+build/generated/mux_%_core.sp: benches/gen_mux_conversion.py benches/conversion.sp
+	mkdir -p build/generated
+	$(PYTHON) benches/gen_mux_conversion.py mux_$* --core -o $@
 
 build/generated/mux_%.sp: benches/gen_mux_conversion.py benches/conversion.sp
 	mkdir -p build/generated

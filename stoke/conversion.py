@@ -9,7 +9,6 @@ from stoke.post import run, setting
 from stoke.waveform import crossings, read_table
 
 BITS = 10
-CHANNEL_BITS = 5
 
 
 def codes_at_valid(time, valid, bits, supply, settle=20e-9):
@@ -111,51 +110,6 @@ def supply_power(folder, supply):
     return power
 
 
-def multiplexed_words(time, columns, supply):
-    """(codes, channels, reference codes) of the multiplexed converter and of the core beside it.
-
-    columns are sample, valid, data[9:0], channel[4:0], then the core's valid and data[9:0]."""
-    if len(columns) != 3 + 2 * BITS + CHANNEL_BITS:
-        raise ValueError(f"{len(columns)} columns, not those of the multiplexed conversion")
-    valid, data = columns[1], columns[2:2 + BITS]
-    channel_bits = columns[2 + BITS:2 + BITS + CHANNEL_BITS]
-    reference_valid, reference_data = columns[2 + BITS + CHANNEL_BITS], columns[3 + BITS + CHANNEL_BITS:]
-    _, codes = codes_at_valid(time, valid, data, supply)
-    _, channels = codes_at_valid(time, valid, channel_bits, supply)
-    _, reference = codes_at_valid(time, reference_valid, reference_data, supply)
-    if len(codes) != len(reference):
-        raise ValueError(f"the multiplexed converter gave {len(codes)} words and the core {len(reference)}")
-    return codes, channels, reference
-
-
-def report_mux(folder, supply):
-    """Codes of the multiplexed converter against the core's own for the same levels, and its power."""
-    kind, *levels = pattern(folder / "run.log")
-    if kind != "mux":
-        raise ValueError(f"the bench names a {kind} pattern, not mux")
-    lines = [line.split()[1:] for line in log_text(folder / "run.log").splitlines() if line.startswith("channels ")]
-    if not lines:
-        raise ValueError("the bench did not name its channels")
-    expected = [int(channel) for channel in lines[-1]]
-    if len(expected) != len(levels):
-        raise ValueError(f"{len(levels)} levels for {len(expected)} channels")
-    time, columns = read_table(folder / "mux_codes.txt", 3 + 2 * BITS + CHANNEL_BITS)
-    codes, channels, reference = multiplexed_words(time, columns, supply)
-    if len(codes) != len(expected):
-        raise ValueError(f"{len(expected)} words expected after the warm-up, found {len(codes)}")
-    wrong = [(index, int(got), want) for index, (got, want) in enumerate(zip(channels, expected)) if got != want]
-    if wrong:
-        index, got, want = wrong[0]
-        raise ValueError(f"word {index} is labelled channel {got}, but channel {want} was sampled")
-    for index, (channel, code, core) in enumerate(zip(channels, codes, reference)):
-        print(f"channel_{index} = {channel}")
-        print(f"code_{index} = {code}")
-        print(f"core_code_{index} = {core}")
-    print(f"error_lsb = {np.max(np.abs(codes - reference)):.4f}")
-    for name, value in supply_power(folder, supply).items():
-        print(f"{name}_uw = {value:.4f}")
-
-
 def report_sine(folder, supply):
     kind, frequency = pattern(folder / "run.log")
     if kind != "sine":
@@ -173,4 +127,4 @@ def report_sine(folder, supply):
 
 
 if __name__ == "__main__":
-    run("stoke.conversion", {"sine": report_sine, "mux": report_mux})
+    run("stoke.conversion", {"sine": report_sine})

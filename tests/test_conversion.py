@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from stoke.conversion import (analog_power, codes_at_valid, conversion_instants, fit_line, fit_sine, logged_values,
-                              pattern, report_mux)
+                              pattern)
 
 SUPPLY = 1.8
 
@@ -82,67 +82,3 @@ def test_missing_log_fails_clearly(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         pattern(tmp_path / "absent.log")
 
-
-def write_mux_run(folder, codes, channels, reference, log_channels="0 1 2"):
-    """A multiplexed run: wrdata columns (time before each) and the log of its deck."""
-    time = np.linspace(0, 4.5e-6, 4501)
-    columns = [np.where((time > 0.4e-6) & (time < 0.44e-6), 0.0, SUPPLY)]
-    valid = np.zeros_like(time)
-    words = np.zeros((len(time), 10 + 5 + 10))
-    for index, (code, channel, core) in enumerate(zip(codes, channels, reference)):
-        start = 2.0625e-6 + index * 1e-6
-        inside = (time >= start) & (time < start + 62.5e-9)
-        valid[inside] = SUPPLY
-        later = time >= start
-        bits = [(code >> bit) & 1 for bit in range(9, -1, -1)] + [(channel >> bit) & 1 for bit in range(4, -1, -1)]
-        bits += [(core >> bit) & 1 for bit in range(9, -1, -1)]
-        words[later] = np.array(bits) * SUPPLY
-    columns += [valid] + [words[:, index] for index in range(15)] + [valid] + [words[:, index] for index in range(15, 25)]
-    table = np.column_stack([value for column in columns for value in (time, column)])
-    np.savetxt(folder / "mux_codes.txt", table)
-    levels = " ".join(["0.95", "-0.95", "0", "0.5"][:len(log_channels.split())])
-    (folder / "run.log").write_text(f"first_sample = 1.4e-06\nlast_sample = 4.4e-06\ncharge_vdda = -5.4e-11\n"
-                                    f"charge_vref = -3e-11\ncharge_vcm = -1e-12\npattern mux {levels}\n"
-                                    f"channels {log_channels}\n")
-
-
-@pytest.fixture
-def signoff_env(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
-    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
-
-
-@pytest.mark.parametrize("codes, worst", [([990, 36, 510], 2), ([988, 36, 513], 3)])
-def test_multiplexed_codes_against_the_core_either_way(tmp_path, signoff_env, capsys, codes, worst):
-    write_mux_run(tmp_path, codes, [0, 1, 2], [988, 36, 510])
-    report_mux(tmp_path, SUPPLY)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["error_lsb"]) == worst
-    assert [figures[f"code_{index}"] for index in range(3)] == [str(code) for code in codes]
-    assert figures["channel_1"] == "1" and figures["core_code_2"] == "510"
-    # 1.8 V x 54 pC + 1 V x 30 pC + 0.9 V x 1 pC over 3 us
-    assert float(figures["vdda_uw"]) == pytest.approx(32.4)
-    assert float(figures["analog_uw"]) == pytest.approx(42.7)
-
-
-def test_a_word_labelled_with_the_wrong_channel_fails(tmp_path, signoff_env):
-    write_mux_run(tmp_path, [988, 35, 512], [0, 2, 2], [988, 35, 512])
-    with pytest.raises(ValueError, match="labelled channel 2, but channel 1"):
-        report_mux(tmp_path, SUPPLY)
-
-
-def test_a_missing_word_or_table_fails(tmp_path, signoff_env):
-    write_mux_run(tmp_path, [988, 35], [0, 1], [988, 35])
-    with pytest.raises(ValueError, match="3 words expected"):
-        report_mux(tmp_path, SUPPLY)
-    (tmp_path / "mux_codes.txt").unlink()
-    with pytest.raises(ValueError, match="no such file"):
-        report_mux(tmp_path, SUPPLY)
-
-
-def test_a_table_of_another_bench_fails(tmp_path, signoff_env):
-    write_mux_run(tmp_path, [988, 35, 512], [0, 1, 2], [988, 35, 512])
-    table = np.loadtxt(tmp_path / "mux_codes.txt")
-    np.savetxt(tmp_path / "mux_codes.txt", table[:, :-2])
-    with pytest.raises(ValueError, match="columns"):
-        report_mux(tmp_path, SUPPLY)
