@@ -1,4 +1,4 @@
-"""sar_logic through the stock OpenROAD flow on sky130hd, with slack at two slow and two fast corners."""
+"""Logic of the multiplexed mode through the stock OpenROAD flow on sky130hd, with slack at four corners."""
 
 import json
 import os
@@ -10,7 +10,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "sar_logic"
+DESIGN = "sar_logic_mux"
+SOURCES = tuple(ROOT / "rtl" / name for name in ("sar_logic.sv", "channel_sequencer.sv", "sar_logic_mux.sv"))
+SDC = ROOT / "rtl" / "sar_logic_mux.sdc"
 PLATFORM = "sky130hd"
 THREADS = 2
 
@@ -97,8 +99,8 @@ def config_text(run_dir, libs):
 export DESIGN_NAME = {DESIGN}
 export PLATFORM = {PLATFORM}
 
-export VERILOG_FILES = {ROOT / 'rtl' / 'sar_logic.sv'}
-export SDC_FILE = {ROOT / 'rtl' / 'sar_logic.sdc'}
+export VERILOG_FILES = {' '.join(str(source) for source in SOURCES)}
+export SDC_FILE = {SDC}
 export SYNTH_HDL_FRONTEND = slang
 
 export CORE_UTILIZATION = 40
@@ -145,7 +147,7 @@ def timing_script(corner, lib, results, report):
 read_liberty {lib}
 read_db {results / '6_final.odb'}
 read_spef {results / '6_final.spef'}
-read_sdc {ROOT / 'rtl' / 'sar_logic.sdc'}
+read_sdc {SDC}
 set_propagated_clock [all_clocks]
 
 sta::redirect_file_begin {report}

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -241,6 +242,32 @@ def test_corner_libraries_not_swapped(tmp_path):
     assert "export SS_100C_1V60_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ss_100C_1v60.lib\n" in text
     assert "export FF_N40C_1V95_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib\n" in text
     assert "export FF_100C_1V95_LIB_FILES = /kit/lib/sky130_fd_sc_hd__ff_100C_1v95.lib\n" in text
+
+
+def test_routes_the_multiplexed_mode(tmp_path):
+    text = config_text(tmp_path, Path("/kit/lib"))
+    assert "export DESIGN_NAME = sar_logic_mux\n" in text
+    files = next(line for line in text.splitlines() if line.startswith("export VERILOG_FILES = ")).split(" = ")[1]
+    assert [Path(name).name for name in files.split()] == ["sar_logic.sv", "channel_sequencer.sv", "sar_logic_mux.sv"]
+    assert all(Path(name).is_file() for name in files.split())
+    assert f"export SDC_FILE = {flow.ROOT / 'rtl' / 'sar_logic_mux.sdc'}\n" in text
+    assert flow.flow_dirs(tmp_path)[0] == tmp_path / "results" / "sky130hd" / "sar_logic_mux" / "base"
+
+
+def test_constraints_name_the_top_and_every_port():
+    sdc = (flow.ROOT / "rtl" / "sar_logic_mux.sdc").read_text()
+    assert "current_design sar_logic_mux\n" in sdc
+    maxima = {ports: float(value) for value, ports in
+              re.findall(r"(?m)^set_(?:in|out)put_delay -clock clk -max (\S+) \[get_ports (.*)\]$", sdc)}
+    assert maxima == {"cmp": 37.0, "rst_n": 12.5, "{ch_enable[*]}": 12.5, "{sample cmp_en dacp[*] dacn[*]}": 60.0,
+                      "{select[*]}": 50.0, "{data[*] valid channel[*]}": 12.5}
+    minima = re.findall(r"(?m)^set_(?:in|out)put_delay -clock clk -min \S+ \[get_ports (.*)\]$", sdc)
+    assert sorted(minima) == sorted(maxima)
+
+
+def test_timing_reads_the_committed_constraints(tmp_path):
+    script = flow.timing_script("ss_n40C_1v60", Path("/kit/lib/ss.lib"), tmp_path, tmp_path / "ss.rpt")
+    assert f"read_sdc {flow.ROOT / 'rtl' / 'sar_logic_mux.sdc'}\n" in script
 
 
 def test_set_flip_flops_kept_out(tmp_path):

@@ -110,8 +110,18 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Missing code passed the long records.** The records took a |DNL| of at most 1 LSB as met, and a code with no hits has a DNL of exactly -1, so a missing code next to a wide one passed. A code with no hits is now a miss. The test takes one unit from bit 9 of both arrays with the noise off, which leaves code 512 empty. A unit taken from bit 5 of one array, the first case tried, is only half an LSB differentially and misses no code.
 
+## Logic
+
+**A comment read as a Verilator directive.** A comment in the multiplexed mode's d_cosim wrapper began with the word "Verilator", and Verilator takes every comment that begins so as a directive, so `verilator --lint-only` stopped with BADVLTPRAGMA. The comment was reworded.
+
+**Reset test blind to a synchronous reset.** The first reset test of the multiplexed mode checked the outputs only once reset had been low for a clock, as the core's does, so a sequencer with a synchronous reset passed it. We found it by planting that change in a copy. The test now also checks every reset value 1 ns after each reset asserted between edges.
+
+**First pick after reset not pinned.** Every mask of the first multiplexed testbench left channel 0 out at reset, so a sequencer whose search after reset started above channel 0 passed. The mask before the testbench's last reset now enables channels 0 and 20, and the first report after that reset must name channel 0.
+
 ## Logic timing
 
 **Cold slow corner not repaired.** The flow repaired timing only at ss_100C_1v60, but the kit's slow cells are slower at -40 C than at 100 C at 1.60 V, so a dacp9 flip-flop to its port had -0.020 ns of setup slack at ss_n40C_1v60. The flow now repairs and times all four Liberty corners (both slow, both fast), and each slack figure takes the worse of its pair.
 
 **Set flip-flops too slow for the array-control budget.** With repair at all four corners the same kind of path still had -0.051 ns at ss_n40C_1v60. The registers that reset to 1 were dfstp, which take 1.2 ns to 1.9 ns from clock to a rising Q into 8 fF there, against 0.8 ns for dfrtp, and the repair upsized them to dfstp_2, which is slower at that load. Leaving out only dfstp and dfsbp made synthesis pick dfbbp_1 (1.1 ns), for +0.097 ns, below the 0.3 ns margin. The dont-use list now holds dfstp, dfsbp, dfbbp, dfbbn and dfrbp, so every register is a dfrtp, with inverters where it resets to 1. The worst setup slack is now 0.376 ns at ss_n40C_1v60.
+
+**Deeper clock tree in the multiplexed mode.** With the channel sequencer the routed logic holds 89 flip-flops against 38, CTS builds eight leaf buffers instead of four, and the clock reaches the registers 0.87 ns after the clk port at ss_n40C_1v60 against 0.66 ns. The array controls count their 2.5 ns from that port, so the worst setup slack (a dacn flip-flop to its port) fell from 0.376 ns to 0.198 ns, below the flow's 0.3 ns repair margin, and no resizing can win the tree's latency back. CTS_CLUSTER_SIZE = 100 with CTS_CLUSTER_DIAMETER = 300 built the same tree, since the tool still stopped at 15 sinks a cluster. The row is met, and a shallower clock tree is the way to the old margin.
