@@ -281,10 +281,13 @@ inputs, and prints the largest code difference. Longer records on the model (a r
 with at least 64 hits a code, SNDR against frequency and amplitude) are `make records`, outside CI,
 with the results in doc/records.md.
 
-The flow bench takes rtl/sar_logic.sv through the stock OpenROAD-flow-scripts on sky130hd (Yosys
-reads it through its slang frontend) with the constraints in rtl/sar_logic.sdc: a 62.5 ns clock,
+The flow bench takes the logic of the multiplexed mode (rtl/sar_logic_mux.sv with the core's
+sar_logic and the channel sequencer) through the stock OpenROAD-flow-scripts on sky130hd (Yosys
+reads it through its slang frontend) with the constraints in rtl/sar_logic_mux.sdc: a 62.5 ns clock,
 5% early and late derates, the comparator's decision arriving 37 ns after the rising edge, and the
-array controls due 2.5 ns after it, because the arrays must start settling at once. Port budgets
+array controls due 2.5 ns after it, because the arrays must start settling at once. The selects have
+50 ns, because a select falls a whole cycle after the sampling switch opens and the next rises a
+whole cycle after that. ch_enable has the budget of rst_n and channel that of data. Port budgets
 count from the clk port, where the comparator clock is taken too. The flow repairs timing at four
 corners, the kit's nearest to the specification's ranges: both slow ones (ss, 1.60 V, -40 C and
 100 C) and both fast ones (ff, 1.95 V, -40 C and 100 C), with margins of 0.3 ns for setup and 0.1 ns
@@ -296,10 +299,12 @@ the SPEF that the flow extracted and the committed SDC, and checks that the lowe
 with the flow's own. Each slack row takes the worse of its pair of corners. The violation count is read from the
 detailed router's report and checked against its metrics. A failed step, a missing report or an
 unreadable line ends the script with an error and no figures. `signoff sim signoff/sar_adc.toml flow
---corner tt` routed the logic with no violation, with setup and hold slack (ns) of 0.376 and 0.865
-at ss_n40C_1v60, 0.470 and 0.827 at ss_100C_1v60, 1.655 and 0.232 at ff_n40C_1v95, and 1.630 and
-0.244 at ff_100C_1v95, in 1 min 17 s of wall time. The tightest path runs from a flip-flop to an
-array control.
+--corner tt -j 2` routed the logic with no violation, with setup and hold slack (ns) of 0.198 and
+0.583 at ss_n40C_1v60, 0.369 and 0.633 at ss_100C_1v60, 1.605 and 0.147 at ff_n40C_1v95, and 1.589
+and 0.143 at ff_100C_1v95, in 3 min 6 s of wall time. The tightest path runs from a flip-flop to an
+array control. The sequencer took the logic from 38 to 89 flip-flops and the clock tree one level
+deeper, so the clock reaches the registers 0.21 ns later and the worst setup slack fell from
+0.376 ns, below the flow's 0.3 ns repair margin (doc/failures.md, Logic timing).
 
 The rows switch_*, tracking, range_spare, settling, decision_hold, array_dnl, array_mismatch and
 supply_skew_* are the project's own, from the design review (doc/design_review.rst). The supply
