@@ -86,9 +86,11 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 doc/cdac_layout.png: build/layout/cdac.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/cdac.gds $@ --cell cdac --width 900 --height 520
 
-# the bench pattern converted at typical on transistors
+# The bench pattern converted at typical on transistors. signoff sim runs a bench once for each
+# `at` variant of its rows, so the supply-skew row would add a second conversion; --at puts every
+# row on the plain supplies, and the rows then share one run.
 convert: packages logic layout
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vddd_offset=0 -j 1
 
 # the logic through the stock OpenROAD flow, with slack at both slow and both fast corners
 flow:

@@ -208,7 +208,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        temperature in C left every test passing.
      - low
      - None needed in the design.
-     - tests/test_model.py, arrays of 1 aF and 4 aF units against the SNR of 2kT/C noise
+     - tests/test_model.py, arrays of 1 aF and 4 aF units against the SNR of 2kT/C noise, and
+       tests/test_blocks.py, which builds the model from block logs at 27 C and -20 C (R34)
    * - R22
      - range_spare had 1.85 mV at ff_hot, which covers about 14 fF of top-plate capacitance
        beyond the estimate, before the array was drawn.
@@ -223,33 +224,55 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - A calibration at power-up would sample the zero channel before any bootstrap capacitor has
        charged, and take the unfinished settling as offset.
      - high
-     - Calibration only on request and after one whole conversion since reset, with a whole
+     - Open, since nothing of the calibration is built yet. The offset trim (step 6 of the plan)
+       calibrates only on request and after one whole conversion since reset, with a whole
        sampling phase on the zero channel.
-     - step 6 of the plan (offset trim): a calibration from ramped supplies at ss_cold, and the
-       reset test on sample and every select (step 5)
+     - the offset trim (step 6): a calibration from ramped supplies at ss_cold, and the reset
+       test on sample and every select
    * - R24
      - A capacitor trim on the preamp outputs is referred to the input through the pair's ID/gm,
        which moves by 2 to 2.6 times across the corners, so five bits cannot give both the range
        and the step.
      - high
-     - The trim is a bank of MIM units on the top plates, a ratio of like capacitors.
-     - step 6 of the plan: step and range rows at every corner and crossing
+     - Open until the offset trim (step 6) is built. It will be a bank of MIM units on the top
+       plates, a ratio of like capacitors.
+     - the offset trim (step 6): step and range rows at every corner and crossing
    * - R25
      - The multiplexer adds about 1,200 transistors, and a nine-conversion multiplexed bench would
        not fit in CI.
      - high
-     - The locked benches stay on the core, a multiplexed conversion is measured before the CI
-       plan is set, and the long multiplexed records are make targets.
-     - step 5 of the plan (input multiplexer): the CI wall time of the run that lands it
+     - Open until the multiplexer step (step 5) lands. The locked benches stay on the core, a
+       multiplexed conversion is to be measured before the CI plan is set, and the long
+       multiplexed records are to be make targets.
+     - the multiplexer step (step 5): the CI wall time of the run that lands it, stated in the
+       README
    * - R26
      - A trim inside the comparator would fail the offset and delay rows by construction at its
        extreme codes.
      - medium
-     - The trim acts on the top plates, and the comparator and its rows are unchanged.
-     - step 6 of the plan: the offset and delay rows as they are
+     - Open until the offset trim (step 6) is built. The trim will act on the top plates, so the
+       comparator and its rows stay unchanged.
+     - the offset trim (step 6), with the offset and delay rows as they are
    * - R27
      - At 1.4% units one draw in about 600 reaches 1 LSB of DNL, so a row asking every one of 200
        draws to stay under 1 LSB fails a correct array about a quarter of the time.
      - medium
      - The row holds the count: at most 2 of 200 draws reach 1 LSB (0.32 expected).
      - row array_mismatch
+   * - R34
+     - Tests and records claimed more than they held. This table gave R23 to R26 as built. R21's
+       test fed kelvin to the model, so dropping the conversion from Celsius passed it. The
+       finger-merge case had no devices that differ only in a net. The array-mismatch figures
+       kept any coupling beyond a bit's units, so a bit that lost or gained a unit passed.
+       ``make convert`` ran the conversion bench twice and took 563 s from a fresh clone.
+     - low
+     - R23 to R26 are given as open, with the step that will cover each. The model bench's
+       parameters are built in a test from known block logs, the merge case has four fingers that
+       each differ from a merged group in one net, and the mismatch figures refuse a bit whose
+       coupling beyond its units is over 2% of them (1.38% at most on the extracted arrays, at
+       ff_hot). One unit on bits 7 to 9 is within the spread of that coupling and still passes.
+       ``make convert`` sets vddd_offset=0 for every row, so the rows share one run.
+     - tests/test_blocks.py (kT/C at 27 C and -20 C through the parameters), tests/test_fingers.py
+       (a finger on another drain, gate, source or bulk stays apart), tests/test_mismatch.py (a
+       unit lost or gained, and the extracted weights at tt passing), and the time of
+       ``make convert``

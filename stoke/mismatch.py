@@ -12,15 +12,34 @@ SEED = 20180
 DNL_LIMIT = 1.0
 SETTLED = 1e-15
 
+# Coupling that a bit may carry beyond its units, as a share of its units' capacitance. On the
+# extracted arrays it runs from 0 (bit 2) to 1.14% (bits 6 and 7) at tt and to 1.38% at ff_hot,
+# where the unit is smallest, so 2% leaves room for the corners. At tt it refuses a unit gained on
+# bits 0 to 6 or lost on bits 0 to 5. On the larger bits one unit is within the spread of the
+# coupling, and a count error there passes.
+COUPLING_LIMIT = 0.02
 
-def nominal_unit(arrays, main, extra):
+
+def nominal_unit(arrays, main, extra, limit=COUPLING_LIMIT):
     """The unit capacitance: the smallest weight per unit over the bits of both arrays.
 
     Routing coupling to the top plate only adds to a weight, so the bit with the least of it
     per unit gives the unit, and every other bit keeps a positive excess that is not drawn.
+    A bit whose excess is more than coupling can explain has lost or gained units, and is refused.
     """
     counts = main + extra
-    return min(float(np.min(each.bits / counts)) for each in arrays)
+    unit = min(float(np.min(each.bits / counts)) for each in arrays)
+    if unit <= 0:
+        raise ValueError("a bit shows no weight")
+    for name, each in zip("PN", arrays):
+        share = (each.bits - unit * counts) / (unit * counts)
+        wrong = np.flatnonzero(share > limit)
+        if wrong.size:
+            listed = ", ".join(f"bit {bit} ({each.bits[bit] * 1e15:.2f} fF on {counts[bit]} units, "
+                               f"{share[bit]:.1%} over)" for bit in wrong)
+            raise ValueError(f"{name} array: {listed} against a {unit * 1e15:.3f} fF unit; coupling "
+                             f"explains at most {limit:.0%}, so a bit's units do not match its weight")
+    return unit
 
 
 def random_errors(main, extra, sigma, rng):

@@ -20,9 +20,9 @@ def parameters(fields):
 
 def test_fingers_merge_into_one_instance_with_their_junctions_kept():
     text, before, after = fingers.merge((CASES / "fingers.spice").read_text())
-    assert (before, after) == (5, 3)
+    assert (before, after) == (9, 7)
     found = devices(text)
-    assert sorted(found) == ["X0", "X3", "X4", "X5", "X6"]
+    assert sorted(found) == ["X0", "X10", "X3", "X4", "X5", "X6", "X7", "X8", "X9"]
     merged = parameters(found["X0"])
     assert found["X0"][1:5] == ["bot", "g", "vref", "vref"]
     assert merged["m"] == "3"
@@ -35,6 +35,16 @@ def test_fingers_merge_into_one_instance_with_their_junctions_kept():
     # another length or another model stays apart, each at m=1
     assert parameters(found["X4"])["l"] == "0.3" and parameters(found["X4"])["m"] == "1"
     assert parameters(found["X3"])["m"] == "1"
+
+
+@pytest.mark.parametrize("name, nets", [("X7", ["bot2", "g", "vref", "vref"]), ("X8", ["bot", "g2", "vref", "vref"]),
+                                        ("X9", ["bot", "g", "vdda", "vref"]), ("X10", ["bot", "g", "vref", "vdda"])])
+def test_a_finger_on_another_net_stays_apart(name, nets):
+    # each differs from the three merged fingers in one net only
+    found = devices(fingers.merge((CASES / "fingers.spice").read_text())[0])
+    assert found[name][1:5] == nets
+    assert parameters(found[name])["m"] == "1"
+    assert parameters(found["X0"])["m"] == "3"
 
 
 def test_capacitors_pass_unchanged():

@@ -63,6 +63,57 @@ def test_unit_sigma_sets_the_mid_scale_dnl():
     assert np.std(mid) == pytest.approx(np.sqrt(2 * 1023) * mismatch.SIGMA / 2, rel=0.1)
 
 
+# weights against unit counts
+
+def extracted():
+    """Both arrays and the unit counts of the extracted arrays at tt."""
+    rows = [line.split() for line in (CASES / "array_weights_tt.txt").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    header, table = rows[0], {row[0]: row[1:] for row in rows[1:]}
+    if header != ["bit", "units", "range_units", "weight_p_ff", "weight_n_ff"]:
+        raise ValueError("unexpected header in the weights case")
+    main = np.array([int(table[str(bit)][0]) for bit in range(model.BITS)])
+    extra = np.array([int(table[str(bit)][1]) for bit in range(model.BITS)])
+    found = []
+    for column, sampling in ((2, model.SAMPLING_P), (3, model.SAMPLING_N)):
+        bits = np.array([float(table[str(bit)][column]) for bit in range(model.BITS)]) * 1e-15
+        found.append(model.Array(bits=bits, range_units=bits * extra / (main + extra),
+                                 parasitic=float(table["parasitic"][column - 2]) * 1e-15,
+                                 time_constants=np.full(model.BITS, 1e-12), sampling=sampling))
+    return found, main, extra
+
+
+def test_extracted_weights_pass():
+    (p, n), main, extra = extracted()
+    assert mismatch.nominal_unit((p, n), main, extra) == pytest.approx(9.8914e-15, rel=1e-4)
+    worst, _, _ = mismatch.monte_carlo(p, n, main, extra, 1.0, 27.0, 0.9, sigma=0.0, draws=1)
+    assert worst[0] == pytest.approx(0.18, abs=0.01)
+
+
+@pytest.mark.parametrize("bit, units", [(4, -1), (6, 1), (3, 1), (1, -1)])
+def test_a_unit_lost_or_gained_fails(bit, units):
+    # the count comes from the one array cell, so both arrays carry the error
+    (p, n), main, extra = extracted()
+    unit = mismatch.nominal_unit((p, n), main, extra)
+    for each in (p, n):
+        each.bits[bit] += units * unit
+    with pytest.raises(ValueError, match="do not match"):
+        mismatch.nominal_unit((p, n), main, extra)
+    with pytest.raises(ValueError, match="do not match"):
+        mismatch.monte_carlo(p, n, main, extra, 1.0, 27.0, 0.9, draws=1)
+
+
+def test_the_limit_holds_either_way():
+    # bit 5 at 1.5% over its units passes 2% and fails 1%, in either array
+    p, n = nominal()
+    for first, second in ((p, n), (n, p)):
+        first.bits[5] = 1.015 * UNIT * MAIN[5]
+        assert mismatch.nominal_unit((p, n), MAIN, EXTRA) == pytest.approx(UNIT)
+        with pytest.raises(ValueError, match=f"{'P' if first is p else 'N'} array: bit 5"):
+            mismatch.nominal_unit((p, n), MAIN, EXTRA, limit=0.01)
+        first.bits[5] = UNIT * MAIN[5]
+
+
 # the count and the statistics
 
 def test_zero_sigma_gives_no_count_and_the_nominal_dnl():
@@ -127,16 +178,35 @@ def test_ktc_noise_from_the_temperature_in_celsius():
 
 # from the small-signal log
 
-def test_figures_from_the_array_log_at_zero_sigma():
-    found = mismatch.figures(CASES / "model_array_log.txt", CASES / "model_cdac.spice", 1.0, 27.0, 0.9,
+def binary_netlist(folder):
+    """The case log's array drawn in whole units: 1 to 128 on bits 0 to 7, 240 and 496 on bits 8
+    and 9 with 16 range units each."""
+    lines = [".subckt cdac top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda vss"]
+    counts = [(f"bottom{bit}", 1 << bit) for bit in range(8)] + [("bottom8", 240), ("bottom9", 496),
+                                                                  ("rngl", 16), ("rngh", 16)]
+    for node, count in counts:
+        lines += [f"XC{len(lines)} top {node} sky130_fd_pr__cap_mim_m3_1 W=2 L=2"] * count
+    path = folder / "cdac.spice"
+    path.write_text("\n".join(lines + [".ends cdac"]) + "\n")
+    return path
+
+
+def test_figures_from_the_array_log_at_zero_sigma(tmp_path):
+    found = mismatch.figures(CASES / "model_array_log.txt", binary_netlist(tmp_path), 1.0, 27.0, 0.9,
                              sigma=0.0, draws=2)
-    # the case's bit 0 weighs 10 fF on one unit; the larger bits carry the rest as undrawn coupling
+    # every bit of the case weighs 10 fF a unit
     assert found["unit_ff"] == pytest.approx(10.0, rel=1e-5)
-    assert found["undrawn_coupling_max_ff"] == pytest.approx(5120 - 4 * 10, rel=1e-5)
+    assert abs(found["undrawn_coupling_max_ff"]) < 0.1
     assert found["dnl_nominal_lsb"] < 0.01
     assert found["dnl_1lsb_draws"] == 0
     assert found["dnl_p99_lsb"] == pytest.approx(found["dnl_nominal_lsb"], abs=1e-12)
     assert found["draws"] == 2 and found["sigma_pct"] == 0.0
+
+
+def test_weights_that_the_unit_count_does_not_explain_fail():
+    # the case netlist has one unit on each of bits 0 to 7, against binary weights in the log
+    with pytest.raises(ValueError, match="do not match"):
+        mismatch.figures(CASES / "model_array_log.txt", CASES / "model_cdac.spice", 1.0, 27.0, 0.9, draws=2)
 
 
 def test_garbled_or_missing_log_fails(tmp_path):
