@@ -238,6 +238,16 @@ def parameters(folder, netlist, vref, temperature, supply, vcm):
                            vref=vref, temperature=temperature + 273.15)
 
 
+def mux_resistance(folder):
+    """Resistance of the multiplexer switch at the sampling switch's levels, from the ramp bench."""
+    log = simulate(BENCHES / "model_mux.sp", folder)
+    return read_mux(log.parent / "mux.txt")
+
+
+def read_mux(path):
+    return switch.resistance(load(path, switch.COLUMNS))
+
+
 def describe(converter):
     """The parameters a run used, as printable figures."""
     p, n, comparator_ = converter.p, converter.n, converter.comparator
@@ -297,12 +307,25 @@ def bench_sndr(folder, supply):
     save(converter, folder / "parameters.json")
     codes = model.sine_record(converter, SINE_AMPLITUDE, SINE_CYCLES, SINE_POINTS, setting("SIGNOFF_VCM"), seed=seed)
     figures = model.spectrum(codes, SINE_CYCLES)
+
+    # the same record and noise through the multiplexer
+    mux = mux_resistance(folder / "mux")
+    multiplexed = model.through_mux(converter, mux)
+    codes = model.sine_record(multiplexed, SINE_AMPLITUDE, SINE_CYCLES, SINE_POINTS, setting("SIGNOFF_VCM"),
+                              seed=seed)
+    figures_mux = model.spectrum(codes, SINE_CYCLES)
+
     for name, value in describe(converter).items():
         print(f"{name} = {value:.6g}")
+    print(f"mux_ron_max_ohm = {mux.max():.6g}")
+    print(f"mux_ron_change_ohm = {np.ptp(mux):.6g}")
     print(f"late_decisions = {converter.notes['late_decisions']}")
+    print(f"late_decisions_mux = {multiplexed.notes['late_decisions']}")
     print(f"input_khz = {SINE_CYCLES / SINE_POINTS * model.SAMPLE_RATE / 1e3:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for name in ("sndr", "snr", "sfdr"):
+        print(f"{name}_mux_db = {figures_mux[name + '_db']:.4f}")
 
 
 def bench_dc(folder, supply):

@@ -1,6 +1,6 @@
 """Behavioural model of the converter, with its parameters taken from block simulations."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -55,24 +55,33 @@ class Array:
 @dataclass
 class Switch:
     """Sampling switch: on resistance against input level, the capacitance it charges, and the
-    charge it leaves as it opens, as a gain on the held input's distance from the common mode."""
+    charge it leaves as it opens, as a gain on the held input's distance from the common mode.
+    series is the resistance of a switch in front of it at the same levels (the multiplexer's),
+    zero when the core is driven straight."""
 
     levels: np.ndarray
     resistance: np.ndarray
     load: float
     hold_gain: float = 0.0
     common_mode: float = 0.9
+    series: np.ndarray = None
 
     def __post_init__(self):
         self.levels = np.asarray(self.levels, float)
         self.resistance = np.asarray(self.resistance, float)
+        self.series = np.zeros_like(self.levels) if self.series is None else np.asarray(self.series, float)
         if self.levels.shape != self.resistance.shape or len(self.levels) < 2:
             raise ValueError("the switch needs a resistance at two input levels at least")
+        if self.series.shape != self.levels.shape:
+            raise ValueError("the series resistance needs a value at each of the switch's levels")
         if np.any(np.diff(self.levels) <= 0) or np.any(self.resistance <= 0) or self.load <= 0:
             raise ValueError("switch levels must rise and resistance and load be positive")
+        if np.any(self.series < 0) or not np.all(np.isfinite(self.series)):
+            raise ValueError("the series resistance must be finite and not negative")
 
     def time_constant(self, level):
-        return (SOURCE_RESISTANCE + np.interp(level, self.levels, self.resistance)) * self.load
+        resistance = np.interp(level, self.levels, self.resistance + self.series)
+        return (SOURCE_RESISTANCE + resistance) * self.load
 
     def track(self, level, slope):
         """Held value of an input moving at `slope`: a first-order lag by the local time constant,
@@ -161,6 +170,12 @@ class Converter:
             previous = decision
         self.notes["late_decisions"] = late_count
         return code.reshape(held_p.shape)
+
+
+def through_mux(converter, series):
+    """The same converter tracking through the multiplexer, whose resistance at the switch's
+    levels adds to the sampling switch's."""
+    return replace(converter, switch=replace(converter.switch, series=series), notes={})
 
 
 def ideal(vref=1.0, temperature=300.0, unit=10e-15):

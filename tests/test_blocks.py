@@ -1,10 +1,11 @@
 import os
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from stoke import blocks, model
+from stoke import blocks, model, switch
 
 CASES = blocks.ROOT / "tests" / "cases"
 UNIT = 10e-15
@@ -200,3 +201,153 @@ def test_model_bench_needs_its_seed(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     with pytest.raises(ValueError, match="SIGNOFF_SEED is not set"):
         blocks.bench_sndr(tmp_path, 1.8)
+
+
+# the block benches replaced by known logs
+
+def ramp_table(path, resistance, load, step=0.1e-9):
+    """A ramp bench's table: the source ramps through 1 kOhm and a switch of `resistance` (a
+    function of its input level) into `load`, followed at each step by the exact first-order lag."""
+    time = np.arange(0, 680e-9, step)
+    source = np.interp(time, [0, 60e-9, 320e-9, 380e-9, 640e-9], [0.25, 0.25, 1.55, 1.55, 0.25])
+    top = np.empty_like(time)
+    top[0] = source[0]
+    for index in range(1, len(time)):
+        tau = (switch.SOURCE_RESISTANCE + resistance(top[index - 1])) * load
+        top[index] = top[index - 1] + (source[index] - top[index - 1]) * -np.expm1(-step / tau)
+    current = load * np.gradient(top, time)
+    node = top.copy()
+    for _ in range(3):
+        node = top + resistance(node) * current
+    source = node + switch.SOURCE_RESISTANCE * current
+    sample = np.where((time > 20e-9) & (time < 660e-9), 1.8, 0.0)
+    rows = np.column_stack([time, source, sample, np.zeros_like(time), node, top])
+    header = "time source_voltage sample_voltage supply_charge switch_in switch_out\n"
+    path.write_text(header + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def flat(ohms):
+    return lambda level: np.full_like(np.asarray(level, float), ohms)
+
+
+def fake_benches(monkeypatch, array_log, mux=flat(300.0), load=1e-12):
+    """blocks.simulate replaced by a writer of known logs for each deck: a switch of 200 Ohm, a hold
+    gain of zero, a comparator with no noise and a fast latch."""
+
+    def simulate(deck, folder, extra=None):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        log = folder / "run.log"
+        name = Path(deck).name
+        if name == "model_array.sp":
+            log.write_text(Path(array_log).read_text())
+        elif name == "model_switch.sp":
+            ramp_table(folder / "switch.txt", flat(200.0), load)
+            log.write_text("")
+        elif name == "model_mux.sp":
+            ramp_table(folder / "mux.txt", mux, load)
+            log.write_text("")
+        elif name == "range.sp":
+            positive, negative = blocks.arrays(array_log, CASES / "model_cdac.spice")
+            gain = 1 - 0.5 * sum(each.range_units.sum() / each.total for each in (positive, negative))
+            log.write_text(f"held_plus = {0.5 * gain:.9e}\nheld_minus = {-0.5 * gain:.9e}\npattern range 0.5\n")
+        elif name == "offset.sp":
+            log.write_text("offset trial -0.001 -0.5\noffset trial 0.001 0.5\noffset trial 0 0.5\n")
+        elif name == "model_delay.sp":
+            log.write_text("".join(f"delay overdrive {probe} 2.0e-08 {2e-8 + 1e-9 - 150e-12 * np.log(value):.6e}\n"
+                                   for probe, value in (("20u", 20e-6), ("100u", 1e-4), ("-1m", 1e-3), ("1m", 1e-3))))
+        elif name == "noise.sp":
+            log.write_text("")
+        else:
+            raise AssertionError(f"no known log for {name}")
+        return log
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    monkeypatch.setattr(blocks.comparator, "noise_estimate", lambda folder, supply: {"total": 0.0})
+
+
+def small_array_log(folder, scale=4000):
+    """The case array with its impedance `scale` times higher: every capacitance divided by it."""
+    lines = []
+    for line in (CASES / "model_array_log.txt").read_text().splitlines():
+        if line.startswith("impedance "):
+            fields = line.split()
+            line = " ".join(fields[:2] + [f"{float(value) * scale:.9g}" for value in fields[2:]])
+        lines.append(line)
+    path = folder / "array.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def record_snr(converter, amplitude, seeds=4):
+    noise = []
+    for seed in range(seeds):
+        codes = model.sine_record(converter, amplitude, blocks.SINE_CYCLES, blocks.SINE_POINTS, seed=seed)
+        noise.append(10 ** (-model.spectrum(codes, blocks.SINE_CYCLES)["snr_db"] / 10))
+    return -10 * np.log10(np.mean(noise))
+
+
+@pytest.mark.parametrize("celsius", [27.0, -20.0])
+def test_ktc_noise_from_the_corner_temperature(tmp_path, monkeypatch, celsius):
+    # a 2.6 fF array: kT/C of both top plates outweighs the quantization
+    fake_benches(monkeypatch, small_array_log(tmp_path))
+    converter = blocks.parameters(tmp_path / "run", CASES / "model_cdac.spice", 1.0, celsius, 1.8, 0.9)
+    p, n = converter.p, converter.n
+    assert p.total == pytest.approx(1024 * 10e-15 / 4000 + 30e-15 / 4000, rel=1e-3)
+    # the range units take a quarter of the input's way to the top plates
+    gain = 1 - p.range_units.sum() / p.total
+    lsb = 2 * p.bits.sum() / p.total / model.CODES / gain
+    amplitude = 0.95
+    kelvin = celsius + 273.15
+    noise = model.BOLTZMANN * kelvin * (1 / p.total + 1 / n.total) + lsb ** 2 / 12
+    assert record_snr(converter, amplitude) == pytest.approx(10 * np.log10(amplitude ** 2 / 2 / noise), abs=0.2)
+
+
+def test_mux_resistance_of_a_known_curve(tmp_path, monkeypatch):
+    def curve(level):
+        return 150 + 80 * (np.asarray(level) - 0.9) ** 2
+
+    fake_benches(monkeypatch, CASES / "model_array_log.txt", mux=curve)
+    assert blocks.mux_resistance(tmp_path / "mux") == pytest.approx(curve(switch.LEVELS), rel=1e-3)
+
+
+def test_garbled_or_missing_mux_table_fails(tmp_path, monkeypatch):
+    with pytest.raises(ValueError, match="garbled"):
+        blocks.read_mux(CASES / "mux_garbled.txt")
+    with pytest.raises(ValueError, match="missing columns"):
+        blocks.read_mux(CASES / "mux_missing_column.txt")
+    with pytest.raises(ValueError, match="cannot read"):
+        blocks.read_mux(tmp_path / "mux.txt")
+
+    # a bench that wrote no table fails the model bench
+    fake_benches(monkeypatch, CASES / "model_array_log.txt")
+    simulate = blocks.simulate
+
+    def without_table(deck, folder, extra=None):
+        log = simulate(deck, folder, extra)
+        (log.parent / "mux.txt").unlink(missing_ok=True)
+        return log
+
+    monkeypatch.setattr(blocks, "simulate", without_table)
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cdac.spice"))
+    for name, value in (("SIGNOFF_VREF", "1.0"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_VCM", "0.9")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(ValueError, match="mux.txt"):
+        blocks.bench_sndr(tmp_path / "run", 1.8)
+
+
+def test_model_bench_prints_both_records(tmp_path, monkeypatch, capsys):
+    fake_benches(monkeypatch, CASES / "model_array_log.txt", mux=flat(300.0))
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "model_cdac.spice"))
+    for name, value in (("SIGNOFF_VREF", "1.0"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_VCM", "0.9")):
+        monkeypatch.setenv(name, value)
+    blocks.bench_sndr(tmp_path / "run", 1.8)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["mux_ron_max_ohm"]) == pytest.approx(300.0, rel=1e-3)
+    assert float(printed["mux_ron_change_ohm"]) < 0.5
+    # a flat series resistance only delays the sine, so the record keeps its SNDR
+    assert float(printed["sndr_mux_db"]) == pytest.approx(float(printed["sndr_db"]), abs=0.3)
+    assert (tmp_path / "run" / "parameters.json").exists()

@@ -184,3 +184,45 @@ def test_hold_gain_scales_the_distance_from_the_common_mode():
     # 200.5 LSB held 1% larger reads as 202.5
     level = 200.5 * LSB
     assert converter.convert(0.9 + level / 2, 0.9 - level / 2) == 512 + 202
+
+
+def test_mux_resistance_adds_in_series():
+    switch = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12)
+    # 1.2 kOhm more doubles the 12 ns at 0.4 V, and a first-order tracker lags a ramp by its
+    # time constant times the slope
+    muxed = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, series=[1200.0, 1400.0])
+    assert muxed.time_constant(np.array([0.4, 0.9, 1.4])) == pytest.approx([24e-9, 26e-9, 28e-9])
+    assert muxed.track(0.4, 1e6) == pytest.approx(0.4 - 24e-3)
+    assert muxed.track(1.4, -1e6) == pytest.approx(1.4 + 28e-3)
+    assert switch.track(0.4, 1e6) == pytest.approx(0.4 - 12e-3)
+
+
+def test_mux_lag_moves_the_codes():
+    converter = model.ideal()
+    converter.switch = model.Switch([0.0, 2.0], [1e-9, 1e-9], 10e-12)
+    # 10 ns against 1e5 V/s holds each side 1 mV late, 1.024 LSB on the difference toward zero,
+    # and the mux's 1 kOhm doubles it
+    level = np.array([100.5, -100.5]) * LSB
+    slope = np.array([1e5, -1e5])
+    plain = converter.convert(0.9 + level / 2, 0.9 - level / 2, slope, -slope)
+    assert plain.tolist() == [512 + 99, 512 - 100]
+    muxed = model.through_mux(converter, [1000.0, 1000.0])
+    assert muxed.convert(0.9 + level / 2, 0.9 - level / 2, slope, -slope).tolist() == [512 + 98, 512 - 99]
+    assert converter.switch.series.tolist() == [0.0, 0.0]
+
+
+def test_zero_mux_resistance_leaves_the_codes():
+    converter = model.ideal()
+    converter.switch = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, hold_gain=1e-3)
+    converter.comparator.noise = 0.3 * LSB
+    plain = model.sine_record(converter, 1.0, CYCLES, POINTS, seed=4)
+    muxed = model.sine_record(model.through_mux(converter, [0.0, 0.0]), 1.0, CYCLES, POINTS, seed=4)
+    assert muxed.tolist() == plain.tolist()
+    lagged = model.sine_record(model.through_mux(converter, [200.0, 200.0]), 1.0, CYCLES, POINTS, seed=4)
+    assert lagged.tolist() != plain.tolist()
+
+
+@pytest.mark.parametrize("series", [[100.0], [100.0, -1.0], [100.0, np.nan]])
+def test_mux_resistance_refuses_bad_values(series):
+    with pytest.raises(ValueError):
+        model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, series=series)

@@ -94,6 +94,8 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Array bench stepped past its end.** The first bench of the array alone stepped the N bits in slots 12 to 20 of 120 ns, so the last step ended at 2960 ns, after the 2950 ns transient, and the post script stopped with "no step for bits N0". The N bits now follow in slots 11 to 19, as in the converter's array bench.
 
+**`make convert` ran two conversions.** `signoff sim` runs a bench once for each `at` variant that a row on it asks for, and the supply-skew power row sits on the conversion bench with vddd_offset = -0.1. `make convert` therefore converted the bench pattern twice at tt, the second time with vddd 100 mV low, and took 563 s from a fresh clone. The target now passes `--at vddd_offset=0`, which puts every row of the bench on the plain supplies, so they share one run (3 min 37 s at tt on a built tree, beside two other simulations).
+
 ## Whole converter
 
 **Conversion far too slow to simulate.** The first whole-converter run took 143 s for 1.2 us of a 9.5 us bench (about 19 min for the bench). The drivers were written as hundreds of separate 1 um fingers, and the step was bound to 50 ps everywhere. Each driver is now one instance with nf (the same narrow-width model bin, within 8% of the fingered current at ss_cold), and a source on a node of its own holds the step to 100 ps only through the first 5 ns of each low clock phase, where the latch regenerates. The bench now takes about 4 min on one core, about 27 s a conversion, and the whole CI run stays within its 30 minutes.
@@ -109,6 +111,10 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 **Ramp records too narrow for the range.** The first ramp ran from -1.02 V to +1.02 V, and at ss_cold the end codes 1, 2 and 1022 got no hits (DNL of -1), because the range units and the offset take the conversion range out to about 1.026 V there. The ramp now runs to 1.06 V either side, and no run has a DNL beyond 0.23 LSB.
 
 **Missing code passed the long records.** The records took a |DNL| of at most 1 LSB as met, and a code with no hits has a DNL of exactly -1, so a missing code next to a wide one passed. A code with no hits is now a miss. The test takes one unit from bit 9 of both arrays with the noise off, which leaves code 512 empty. A unit taken from bit 5 of one array, the first case tried, is only half an LSB differentially and misses no code.
+
+**Mismatch draws around a weight the units did not explain.** The array-mismatch figures kept each bit's coupling beyond its units as measured, whatever its size, so a bit with a unit too few or too many was drawn around the wrong weight and passed. A bit whose coupling is more than 2% of its units' capacitance is now refused, and the bench fails. The extracted arrays carry 1.14% at most at tt and 1.38% at ff_hot.
+
+**Multiplexer bench slow at the switch bench's step.** The ramp bench of the multiplexer's switch first took the 0.1 ns step of the sampling switch's own bench, and ran for 2 min 2 s at tt, against 41 s for all the other block benches of a model run. A 1 ns step ran in 37 s and moved the resistance by less than 0.08 Ohm at every level, since the ramp moves at only 5 V/us.
 
 ## Logic timing
 
