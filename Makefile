@@ -100,7 +100,7 @@ flow:
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc
-CROSSING_BENCHES := switch settling tracking range delay noise offset array
+CROSSING_BENCHES := switch settling tracking range delay noise offset array mux_tracking
 CROSSING ?= ss_low_hot
 
 crossings: logic layout

@@ -1,4 +1,5 @@
-"""Figures of the front-end benches: tracking of a near-Nyquist sine, and the conversion range."""
+"""Figures of the front-end benches: tracking of a near-Nyquist sine, the conversion range, and
+crosstalk through the input multiplexer."""
 
 import numpy as np
 
@@ -9,6 +10,11 @@ from stoke.waveform import crossings, read_table
 LSB = 2.0 / 1024
 OFFSET_LIMIT = 0.015
 HALF_SCALE = 1.0
+
+# crosstalk bench: conversions in order, and the read-out delay after each sampling instant,
+# before the clock falls for the first decision
+CROSSTALK_ORDER = ("warm_up", "neighbour_zero", "reference", "neighbour_plus", "after_plus", "neighbour_minus", "after_minus")
+CROSSTALK_DELAY = 25e-9
 
 
 def held_values(time, sample, positive, negative, supply, delay):
@@ -48,6 +54,38 @@ def report_tracking(folder, supply):
     print(f"error_lsb = {np.max(np.abs(residual)) / LSB:.4f}")
 
 
+def crosstalk(held, level):
+    """Worst departure of the 0 V channel after the full-scale neighbours from the same after a
+    0 V neighbour, in volts, with the signed departures; held is in the bench's order of channels."""
+    if len(held) != len(CROSSTALK_ORDER):
+        raise ValueError(f"{len(CROSSTALK_ORDER)} conversions expected, found {len(held)}")
+    values = dict(zip(CROSSTALK_ORDER, held))
+    # the neighbours must read their own levels, so a missing channel or a swapped sign fails
+    for name, sign in (("neighbour_plus", 1), ("neighbour_minus", -1)):
+        if sign * values[name] < level / 2:
+            raise ValueError(f"the {name.removeprefix('neighbour_')} neighbour held {values[name]:.4f} V, "
+                             f"not near {sign * level:+g} V")
+    for name in ("neighbour_zero", "reference", "after_plus", "after_minus"):
+        if abs(values[name]) > level / 20:
+            raise ValueError(f"the {name.replace('_', ' ')} conversion held {values[name]:.4f} V, not near 0 V")
+    plus = values["after_plus"] - values["reference"]
+    minus = values["after_minus"] - values["reference"]
+    return max(abs(plus), abs(minus)), plus, minus, values["reference"]
+
+
+def report_crosstalk(folder, supply):
+    kind, level = pattern(folder / "run.log")
+    if kind != "crosstalk":
+        raise ValueError(f"the bench names a {kind} pattern, not a crosstalk sequence")
+    time, (sample, positive, negative) = read_table(folder / "crosstalk.txt", 3)
+    _, held = held_values(time, sample, positive, negative, supply, CROSSTALK_DELAY)
+    worst, plus, minus, reference = crosstalk(held, float(level))
+    print(f"reference_mv = {reference * 1e3:.4f}")
+    print(f"after_plus_lsb = {plus / LSB:.4f}")
+    print(f"after_minus_lsb = {minus / LSB:.4f}")
+    print(f"crosstalk_lsb = {worst / LSB:.4f}")
+
+
 def report_range(folder, supply):
     kind, step = pattern(folder / "run.log")
     if kind != "range":
@@ -59,4 +97,4 @@ def report_range(folder, supply):
 
 
 if __name__ == "__main__":
-    run("stoke.frontend", {"tracking": report_tracking, "range": report_range})
+    run("stoke.frontend", {"tracking": report_tracking, "range": report_range, "crosstalk": report_crosstalk})
