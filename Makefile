@@ -35,11 +35,15 @@ build/gmid/.done: build/.packages stoke/gmid.py stoke/gmid_sweep.py
 	touch $@
 
 # regular netlists typed out by script; signoff compares them with the committed copies
-generated: build/generated/cdac.sp build/generated/settling.sp build/generated/sizing.md
+generated: build/generated/cdac.sp build/generated/input_mux.sp build/generated/settling.sp build/generated/sizing.md
 
 build/generated/cdac.sp: circuits/gen_cdac.py
 	mkdir -p build/generated
 	$(PYTHON) circuits/gen_cdac.py -o $@
+
+build/generated/input_mux.sp: circuits/gen_input_mux.py
+	mkdir -p build/generated
+	$(PYTHON) circuits/gen_input_mux.py -o $@
 
 build/generated/settling.sp: benches/gen_settling.py
 	mkdir -p build/generated
@@ -98,7 +102,7 @@ flow:
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc
-CROSSING_BENCHES := switch settling tracking range delay noise offset array
+CROSSING_BENCHES := switch settling tracking range delay noise offset array mux_tracking
 CROSSING ?= ss_low_hot
 
 crossings: logic layout
