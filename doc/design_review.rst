@@ -271,7 +271,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        each differ from a merged group in one net, and the mismatch figures refuse a bit whose
        coupling beyond its units is over 2% of them (1.38% at most on the extracted arrays, at
        ff_hot). One unit on bits 7 to 9 is within the spread of that coupling and still passes.
-       ``make convert`` sets vddd_offset=0 for every row, so the rows share one run.
+       ``make convert`` sets vddd_offset=0 for every row, so the rows share one run, and took
+       3 min 33 s from a fresh clone with an empty home, beside other simulations.
      - tests/test_blocks.py (kT/C at 27 C and -20 C through the parameters), tests/test_fingers.py
        (a finger on another drain, gate, source or bulk stays apart), tests/test_mismatch.py (a
        unit lost or gained, and the extracted weights at tt passing), and the time of

@@ -94,7 +94,7 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Array bench stepped past its end.** The first bench of the array alone stepped the N bits in slots 12 to 20 of 120 ns, so the last step ended at 2960 ns, after the 2950 ns transient, and the post script stopped with "no step for bits N0". The N bits now follow in slots 11 to 19, as in the converter's array bench.
 
-**`make convert` ran two conversions.** `signoff sim` runs a bench once for each `at` variant that a row on it asks for, and the supply-skew power row sits on the conversion bench with vddd_offset = -0.1. `make convert` therefore converted the bench pattern twice at tt, the second time with vddd 100 mV low, and took 563 s from a fresh clone. The target now passes `--at vddd_offset=0`, which puts every row of the bench on the plain supplies, so they share one run (3 min 37 s at tt on a built tree, beside two other simulations).
+**`make convert` ran two conversions.** `signoff sim` runs a bench once for each `at` variant that a row on it asks for, and the supply-skew power row sits on the conversion bench with vddd_offset = -0.1. `make convert` therefore converted the bench pattern twice at tt, the second time with vddd 100 mV low, and took 563 s from a fresh clone. The target now passes `--at vddd_offset=0`, which puts every row of the bench on the plain supplies, so they share one run (3 min 33 s from a fresh clone with an empty home, beside other simulations).
 
 ## Whole converter
 
