@@ -110,9 +110,11 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 doc/cdac_layout.png: build/layout/cdac.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/cdac.gds $@ --cell cdac --width 900 --height 520
 
-# the bench pattern converted at typical on transistors
+# The bench pattern converted at typical on transistors. signoff sim runs a bench once for each
+# `at` variant of its rows, so the supply-skew row would add a second conversion; --at puts every
+# row on the plain supplies, and the rows then share one run.
 convert: packages logic layout
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vddd_offset=0 -j 1
 
 # the logic through the stock OpenROAD flow, with slack at both slow and both fast corners
 flow:
@@ -120,7 +122,7 @@ flow:
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 CROSSINGS := ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc
-CROSSING_BENCHES := switch settling tracking range delay noise offset array
+CROSSING_BENCHES := switch settling tracking range delay noise offset array mux_tracking
 CROSSING ?= ss_low_hot
 
 crossings: logic layout
