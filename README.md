@@ -101,7 +101,7 @@ arrays) took 4 min 25 s of wall time for one run of `signoff sim signoff/sar_adc
 arrays as Magic extracts them, one device a finger, took 20 min beside as many. The whole CI run
 must fit in 30 minutes on 8 cores: the run of commit b694500 (pytest, then the three configurations
 with every row and the five planted faults) took 20 min 18 s of wall time and about 100
-CPU-minutes on this machine. One run of the model bench takes about 70 s of one core.
+CPU-minutes on this machine. One run of the model bench takes 52 s to 68 s of one core.
 
 ## Getting started
 
@@ -126,8 +126,9 @@ make convert   # converts the bench pattern at typical on transistors and prints
 make test      # pytest, then signoff run on each configuration in signoff/
 ```
 
-`make convert` builds the logic library, both layouts and the array's extracted netlist, and runs
-the conversion bench at tt through `signoff sim`.
+`make convert` builds the logic libraries, both layouts and the array's extracted netlist, and runs
+the conversion bench once at tt through `signoff sim` (3 min 33 s from a fresh clone with an empty
+HOME, beside other simulations).
 It prints the eight codes of a 125 kHz sine at 0.9 of full scale, the worst error against a best-fit
 sine, and the analog power from vdda, vref and vcm. Other targets are `make logic`, `make flow` (the
 logic through the stock OpenROAD flow, in build/flow), `make gmid` (the gm/ID tables), `make sizing`
@@ -136,7 +137,8 @@ signoff compares with the committed copies), `make layout` (the comparator's and
 build/layout, and the array's extracted netlist build/layout/cdac.spice), `make picture`
 (doc/comparator_layout.png and doc/cdac_layout.png), `make crossings` and `make crossing-adc` (the
 runs at the crossings of the ranges, outside CI), `make records` (the long records on the model, written to
-doc/records.md) and `make plots` (the datasheet's plots, after the records).
+doc/records.md), `make mux-records` (eight multiplexed channels at tt and ss_cold, recorded in
+doc/mux_records.md) and `make plots` (the datasheet's plots, after the records).
 
 ## How a conversion runs
 
@@ -167,6 +169,9 @@ capacitors have not charged before its tracking phase.
 | comparator | circuits/comparator.sp | inp inn clk q qb vdda vss |
 | sar_adc | circuits/sar_adc.sp | vinp vinn vref clk cmp_en sample dacp9..dacp0 dacn9..dacn0 cmp vdda vddd vss |
 | sar_logic | rtl/sar_logic.sv (SystemVerilog) | clk rst_n cmp sample cmp_en dacp[9:0] dacn[9:0] data[9:0] valid |
+| input_mux | circuits/input_mux.sp, typed out by circuits/gen_input_mux.py | ch0p ch0n .. ch31p ch31n vcm sel0..sel32 muxp muxn vdda vss |
+| sar_adc_mux | circuits/sar_adc_mux.sp, with the logic's interface in benches/sar_logic_mux_io.sp | ch0p ch0n .. ch31p ch31n vref vcm clk rst_n en0..en31 data9..data0 channel4..channel0 valid vdda vddd vss |
+| sar_logic_mux | rtl/sar_logic_mux.sv and rtl/channel_sequencer.sv (SystemVerilog) | clk rst_n cmp ch_enable[31:0] sample cmp_en dacp[9:0] dacn[9:0] data[9:0] valid channel[4:0] select[32:0] |
 
 The sampling switch is a transmission gate whose NMOS gate is bootstrapped to the input plus about
 0.75 vdda while tracking. A plain gate barely conducts near mid-rail at ss, 1.62 V and -20 C.
@@ -216,6 +221,87 @@ The logic runs inside the transient through d_cosim, built with Verilator. Every
 reaches the analog blocks through a bridge with explicit edges and a transistor-level
 sky130_fd_sc_hd buffer on vddd (benches/sar_logic_io.sp).
 
+## Multiplexed mode
+
+The converter is the shared ADC of a 32-channel chip, so the channels reach it through an input
+multiplexer that the logic sequences. sar_adc_mux is the top level of this mode: the multiplexer,
+the core and the logic with its channel sequencer.
+
+```
+ ch0p/ch0n ---[sample_switch x2]---+
+ ch1p/ch1n ---[sample_switch x2]---+--- muxp/muxn ---> sar_adc (vinp/vinn)
+   ...                             |
+ ch31p/ch31n -[sample_switch x2]---+
+ vcm ---------[sample_switch x2]---+   zero channel, both sides at vcm
+                                   ^ sel0..sel32 from sar_logic_mux, one kit buf_2 each
+ ch_enable[31:0] --> [sar_logic_mux] --> data[9:0], channel[4:0], valid
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| ch0p, ch0n ... ch31p, ch31n | analog input | 32 differential channels, each as vinp and vinn of the core |
+| vref, vcm | analog input | 1.0 V reference; 0.9 V common mode, which also feeds the zero channel |
+| clk, rst_n | input | as in the core |
+| ch_enable[31:0] | input | channels that take turns, one conversion each |
+| data[9:0], valid | output | as in the core, for the enabled channels only |
+| channel[4:0] | output | channel of the word on data, which changes with it |
+| vdda, vddd, vss | supply | as in the core |
+
+Each side of each channel passes through a bootstrapped switch of the sampling switch's own circuit
+(circuits/sample_switch.sp) with the channel's select as its control, because a plain transmission
+gate barely conducts at mid-rail at ss_cold and a wide one would put picofarads of junction on the
+shared node. circuits/input_mux.sp is typed out by circuits/gen_input_mux.py. The switch keeps the
+sampling switch's sizes: its resistance adds to the sampling switch's, and the tracking row
+through the multiplexer, which runs at every corner, holds with ample margin. The zero channel
+(select 32) ties both sides to vcm and is held off until the offset trim takes it.
+
+The sequencer (rtl/channel_sequencer.sv) counts the cycles of a conversion in step with sar_logic.
+The select of the channel just sampled falls at the rising edge after the sampling instant (cycle
+7), and the next enabled channel, taken in ascending order with wrap-round from ch_enable as it is
+at that edge, gets its select at the following edge (cycle 8). The switches therefore break before
+they make, with the sampling switch already open. The new channel then settles on the shared node
+for eight cycles before the sampling switches close, and the arrays track it for the 375 ns of
+cycles 0 to 5 through 1 kOhm, the mux switch and the sampling switch. With one enabled channel its
+select still falls for that one cycle, because the bootstrap capacitor recharges only while the
+switch is off. A conversion with no select high at its sampling instant reports nothing, so an
+empty mask gives no valid. The first conversion after reset samples no channel and reports nothing,
+as in the core. data and channel change together on the edge where valid rises and hold until the
+next report. One enabled channel is converted at 1 MS/s, and 32 at 31.25 kS/s each.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| crosstalk | 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0155 | 0.0068 | 0.0094 | front end with the mux, extracted arrays and comparator |
+| mux_tracking | Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted arrays |
+| mux_conversion | Three neighbouring channels at +0.95 V, -0.95 V and 0 V through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 1 | - | - | whole converter with the mux and logic, extracted |
+| mux_power | Analog power in the multiplexed mode at 1 MS/s (uW) | at most 80 | 34.1 | - | - | whole converter with the mux and logic, extracted |
+| sndr_mux | SNDR near Nyquist through the mux, draw 1 (dB) | at least 56 | 60.13 | 59.75 | 59.75 | model, on the extracted blocks |
+
+The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on each bench (the
+mux benches on commit cbd7f62, mux_conversion on commit 4525841, the model on commit ac4892d, draw 1
+of 2). crosstalk and mux_tracking are front-end benches (benches/crosstalk.sp,
+benches/mux_tracking.sp) with every control from kit buffers and no logic. mux_conversion is a
+command bench (stoke/multiplexed.py) that runs benches/mux_conversion.sp, the converter with its
+multiplexer and logic, and benches/mux_conversion_core.sp, the core alone converting the same
+levels in the same order, side by side, and compares their codes. Both are typed out by
+benches/gen_mux_conversion.py. Two Verilator libraries, or two instances of one, crash ngspice when
+they share a run (doc/failures.md, Benches and tools), so the two converters cannot share one deck.
+The three channel words were 988, 35 and 511 against the core's 988, 34 and 511, with every word
+labelled with its channel. The analog power splits into 17.2 uW from vdda, 15.5 uW from vref and
+1.4 uW from vcm, where the core alone drew 31.8 uW on the same levels.
+
+One multiplexed conversion simulates in about 2.5 min on one core, against about 20 s for the core
+alone: the multiplexer holds 66 bootstrapped switches, about 1,250 transistors, beside the core's
+400. The mux_conversion bench (a warm-up and three channel conversions, 4.5 us) took 11 min 23 s of
+wall time at tt beside two other simulations, and its core-alone run 1 min 30 s beside it. CI
+therefore runs it at tt only, and the locked benches stay on the core. Eight enabled channels at
+tt and ss_cold are `make mux-records`, with the results in doc/mux_records.md: every word carried
+its channel, and every code was within one of the core alone's.
+
+The model takes the mux switch's resistance against input from a ramp bench of its own
+(benches/model_mux.sp: one selected channel of the real multiplexer in front of the sampling switch
+and a loaded array) and adds it to the sampling switch's when tracking. The model bench prints the
+SNDR through the mux beside the core's, and sndr_mux holds it at 56 dB with the same draws as sndr.
+
 ## Verification
 
 Three signoff configurations judge the design. signoff/sar_adc.toml (kind models) holds every row
@@ -241,9 +327,12 @@ code have their own tests in tests/.
 | range | the input gain and the arrays' whole span | spare_mv |
 | array | each bit of both arrays stepped alone for one mismatch draw, 20 draws, in the converter (benches/array.sp) and alone (benches/cdac.sp) | every bit's weight, dnl_lsb, inl_lsb |
 | mismatch | command: the arrays' weights by small signal as in the model bench, then 200 fixed-seed draws of every unit of both arrays at 1.4% around them, each through the ramp DNL and the model's SNDR with an ideal switch, comparator and drivers | dnl_1lsb_draws, dnl_p99_lsb, sndr_median_db, sndr_min_db |
-| model | command: the model's block benches at the corner and draw, then a full-scale 497.8 kHz sine of 4096 points through the model | sndr_db, snr_db, sfdr_db, enob and the parameters it used |
-| flow | sar_logic through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
-| logic | sar_logic in Icarus: 4711 conversions through an ideal comparator and ideal arrays (every code, both sides of every code edge, beyond full scale, seeded random inputs), and 12 reset cases from unknown registers | failures (with wrong reset values), unknown_outputs, and the counts of checks |
+| model | command: the model's block benches at the corner and draw, then a full-scale 497.8 kHz sine of 4096 points through the model, and the same through the mux switch's resistance | sndr_db, snr_db, sfdr_db, enob, sndr_mux_db and the parameters it used |
+| crosstalk | the mux, switches, arrays and comparator with controls from kit buffers: a 0 V channel after a 0 V, a +0.98 V and a -0.98 V neighbour | crosstalk_lsb |
+| mux_tracking | a full-scale near-Nyquist sine on one channel through the mux into the loaded arrays | error_lsb |
+| mux_conversion | command: the converter with its mux and logic, a warm-up and three neighbouring channels, and the core alone on the same levels in a run beside it | error_lsb, analog_uw, every code and channel |
+| flow | sar_logic_mux through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
+| logic | sar_logic in Icarus: 4711 conversions through an ideal comparator and ideal arrays (every code, both sides of every code edge, beyond full scale, seeded random inputs), and 12 reset cases from unknown registers; sar_logic_mux: 132 conversions over masks of one channel, none, every channel and a sparse mask changed mid-frame, checking the order of channels, each word's channel, no two selects high at once and a whole cycle between them, and 10 reset cases | failures (with wrong reset values), unknown_outputs, mux_overlaps, and the counts of checks |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It includes the
 preamp (input pair, tail and resets) from .noise on the frozen integration phase, integrated with
@@ -274,7 +363,8 @@ parasitic, and each driver's time constant), the switch on a ramp (benches/model
 offset by the offset bench's bisection, the decision time at ten overdrives around that trip point
 (benches/model_delay.sp), the noise bench's estimate, and the front end's input gain from the range
 bench's two samples, which gives the switch's hold gain as the gain beyond the capacitor ratios
-(about 0.1%). It takes about 70 s of one core on the extracted arrays. The
+(about 0.1%), and the mux switch on a ramp of its own (benches/model_mux.sp). It takes 52 s to 68 s
+of one core on the extracted arrays, 20 s to 27 s of it the mux switch's ramp. The
 range units' share of bits 9 and 8 is read from the array's unit count in the netlist. adc_dc runs
 the whole converter and then the same blocks and the model with its noise off for the same five
 inputs, and prints the largest code difference. Longer records on the model (a ramp histogram
@@ -311,7 +401,7 @@ supply_skew_* are the project's own, from the design review (doc/design_review.r
 rows run the converter with vddd 100 mV below vdda at ff_hot (codes and analog power) and 100 mV
 above it at ss_cold (codes), through the benches' vddd_offset parameter. array_mismatch is a model
 figure: signoff's device models draw each 2 um MIM unit at 0.22%, and the kit's libs.ref model at
-1.4%, the figure the unit was chosen for, which the mismatch bench draws on the model. Five
+1.4%, the figure the unit was chosen for, which the mismatch bench draws on the model. Six
 planted faults live in tests/faults/:
 
 | Fault | Slip | Caught by |
@@ -321,6 +411,7 @@ planted faults live in tests/faults/:
 | cdac_lsb_via_dropped | bit 0's unit loses the via from its bottom plate to its track, so the plate floats | LVS of the array |
 | cdac_bits_swapped | the array's port list names d4 before d5, in the schematic and the layout alike, so bits 5 and 4 swap weights | sndr, through the model |
 | data_lsb_dropped | data takes dacn alone, so the last decision is lost | logic_bench |
+| select_overlap | the sequencer picks the next channel at the sampling instant, so its select rises while the sampled channel's is still high | logic_bench |
 
 Design failures met on the way are in doc/failures.md.
 

@@ -46,6 +46,8 @@ Each entry below is from building layout/comparator.tcl (`make layout`, Magic's 
 
 **$isunknown wrong in Icarus 13.** In the first cut of the logic testbench, the comparator model gave an X decision whenever `$isunknown({dacp, dacn})` returned 1. Run with vvp, the clean RTL passed, but the same bench with one more task call at time zero, or with a probe module beside it, returned 1 for arrays that printed as known 0s and 1s. Every later decision and code was then X (about 320,000 failed checks). The bench now tests the arrays with a reduction XOR against X, and gives 0 failures with and without the probes.
 
+**Two logic libraries in one run.** The first multiplexed conversion deck held the converter with its multiplexer and, beside it, the core alone with its own logic, so that both converted the same levels in one run. With the core's library and the multiplexed mode's library in the deck, ngspice stopped about 40 s in with "corrupted double-linked list", and with two instances of the multiplexed mode's library it stopped with a segmentation fault after 17 s. Either deck ran without its second logic instance. The core alone now converts in a run of its own beside the multiplexed one, through a command bench that compares the two.
+
 ## Sampling switch
 
 **Bootstrap discharge dragged the capacitor.** In the first cut the bottom-plate and gate discharges both fired on sample_b, and discharging the gate pulled the capacitor through the pass PMOS. The input was kicked by about 70 mV, the sample was 5.7 mV off, and at turn-on the bottom plate went negative, putting 2.17 V on XM9 and on the cascode. A second bottom-plate pull-down that lets go only after a short delay, a wide cascode with a weak pull-down, and a smaller capacitor fixed it.
