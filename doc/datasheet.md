@@ -6,7 +6,9 @@ serves each channel at 31.25 kS/s for ECG, EMG and spike-band recording. The inp
 top plates of two binary MIM capacitor arrays through bootstrapped switches, the arrays switch
 conventionally, and a double-tail dynamic comparator sized by gm/ID resolves one bit per cycle of
 the 16 MHz clock. It reaches about 60 dB SNDR near Nyquist on its behavioural model, with 36 uW of
-analog power at typical.
+analog power at typical. In its multiplexed mode (sar_adc_mux) an input multiplexer of 32
+differential channels and a zero channel sits in front of the core, and the logic converts the
+enabled channels in turn.
 
 ## Block diagram
 
@@ -68,6 +70,52 @@ The code of a sample appears at the tenth rising edge after its sampling instant
 first conversion after reset gives no valid pulse, because the bootstrap capacitors of the sampling
 switches charge only once sample has fallen. The array controls must leave the logic within 2.5 ns
 of the rising edge, which the routed logic meets at all four timing corners (see below).
+
+## Multiplexed mode
+
+```
+ ch0p/ch0n ---[sample_switch x2]---+
+   ...                             +--- muxp/muxn ---> core (vinp/vinn)
+ ch31p/ch31n -[sample_switch x2]---+
+ vcm ---------[sample_switch x2]---+   zero channel, for the offset trim
+                                   ^ sel0..sel32
+ ch_enable[31:0] --> [sar_logic_mux] --> data[9:0], channel[4:0], valid
+```
+
+sar_adc_mux has the core's pins, less vinp and vinn, and these:
+
+| Pin | Direction | Supply | Description |
+|---|---|---|---|
+| ch0p, ch0n ... ch31p, ch31n | analog input | vdda | 32 differential channels, each with the range and source impedance of vinp and vinn |
+| vcm | analog input | | 0.9 V common mode, which also feeds the zero channel |
+| ch_enable[31:0] | input | vddd | Channels that take turns, one conversion each, in ascending order with wrap-round; the mask is read at cycle 8 of each conversion |
+| channel[4:0] | output | vddd | Channel of the code on data; it changes with data on the rising edge of valid |
+
+Each side of each channel is a bootstrapped switch of the sampling switch's circuit, on while its
+select is high. The select of the channel just sampled falls at the edge that starts cycle 7, and
+the next channel's select rises at the edge that starts cycle 8, so no two channels are ever
+connected at once and the sampling switches are already open. The next channel settles on the
+shared node for eight cycles and is then tracked for the 375 ns of cycles 0 to 5. A conversion
+reports its code only when a channel was selected at its sampling instant, so an empty mask gives
+no valid and the first code after reset comes from the second conversion. One enabled channel is
+converted at 1 MS/s, and 32 at 31.25 kS/s each. The zero channel stays off until the offset trim
+uses it.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0155 | 0.0068 | 0.0094 | front end with the mux, extracted arrays and comparator |
+| Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted arrays |
+| Three neighbouring channels at +0.95 V, -0.95 V and 0 V, worst code difference from the core alone (LSB) | at most 1 | 1 | | | whole converter with the mux and logic, extracted |
+| Eight channels of a sparse mask, worst code difference from the core alone (LSB) | | 1 | 1 | | whole converter with the mux and logic, extracted (doc/mux_records.md) |
+| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 34.1 | | | whole converter with the mux and logic, extracted |
+| SNDR of a full-scale near-Nyquist sine through the mux, draw 1 (dB) | at least 56 | 60.13 | 59.75 | 59.75 | model, on the extracted blocks |
+| Mux switch resistance, largest over the range and its change (Ohm) | | 178, 19 | 218, 30 | 186, 27 | schematic switch, model bench |
+
+These figures come from `signoff sim` on each bench (README, Multiplexed mode, names the runs). The
+code differences against the core alone fall at the ends of the range, one code at -0.95 V at tt and
+at +0.95 V at ss_cold, right after a neighbour at the other end. The analog power of the three
+channel conversions splits into 17.2 uW from vdda, 15.5 uW from vref and 1.4 uW from vcm, about
+0.9 uW of vdda more than the core alone on the same levels.
 
 ## Electrical characteristics
 
@@ -155,17 +203,21 @@ attempts and the analysis are in doc/out_of_reach and doc/failures.md.
 
 | Parameter | Limit | Figure | Source |
 |---|---|---|---|
-| Failures of the self-checking testbench, 4711 conversions covering all 1024 codes | 0 | 0 | RTL in Icarus |
-| Outputs unknown after one clock of reset, 12 reset cases | 0 | 0 | RTL in Icarus |
+| Failures of the self-checking testbenches, 4711 conversions covering all 1024 codes and 132 multiplexed conversions over five kinds of mask | 0 | 0 | RTL in Icarus |
+| Outputs unknown after one clock of reset, 12 reset cases of the core and 10 of the multiplexed mode | 0 | 0 | RTL in Icarus |
 | Violations after detailed routing | 0 | 0 | routed logic, stock OpenROAD flow on sky130hd |
-| Setup slack, slow corners (ss, 1.60 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 0.376 | routed logic, OpenSTA |
-| Hold slack, slow corners (ns) | at least 0 | 0.827 | routed logic, OpenSTA |
-| Setup slack, fast corners (ff, 1.95 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 1.630 | routed logic, OpenSTA |
-| Hold slack, fast corners (ns) | at least 0 | 0.232 | routed logic, OpenSTA |
+| Setup slack, slow corners (ss, 1.60 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 0.198 | routed logic, OpenSTA |
+| Hold slack, slow corners (ns) | at least 0 | 0.583 | routed logic, OpenSTA |
+| Setup slack, fast corners (ff, 1.95 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 1.589 | routed logic, OpenSTA |
+| Hold slack, fast corners (ns) | at least 0 | 0.143 | routed logic, OpenSTA |
 
-Each corner on its own (setup and hold, ns): 0.376 and 0.865 at ss_n40C_1v60, 0.470 and 0.827 at
-ss_100C_1v60, 1.655 and 0.232 at ff_n40C_1v95, 1.630 and 0.244 at ff_100C_1v95. The kit's slow cells
-are slower cold than hot at 1.60 V, so the cold slow corner sets the setup slack.
+The routed logic is that of the multiplexed mode (sar_logic_mux, 89 flip-flops), from `signoff sim
+signoff/sar_adc.toml flow --corner tt -j 2` on commit c3d7d08. Each corner on its own (setup and
+hold, ns): 0.198 and 0.583 at ss_n40C_1v60, 0.369 and 0.633 at ss_100C_1v60, 1.605 and 0.147 at
+ff_n40C_1v95, 1.589 and 0.143 at ff_100C_1v95. The kit's slow cells are slower cold than hot at
+1.60 V, so the cold slow corner sets the setup slack. The channel sequencer's registers deepen the
+clock tree, which takes 0.2 ns from the array controls' 2.5 ns budget against the core's logic
+alone (0.376 ns of setup slack).
 
 ## Typical performance
 
