@@ -90,3 +90,26 @@ crossing also with vddd 100 mV below and 100 mV above vdda, which gave the same 
 
 With 14 range units on the schematic arrays, the same command at ss_low_hot and ff_high_cold gave
 60, 286, 511, 737, 963 and 59, 285, 511, 738, 964 (0.40 LSB), before the model was built.
+
+## Multiplexer
+
+The multiplexer's shortest bench is mux_tracking, the near-Nyquist sine on one channel through the
+multiplexer into the core's switches and extracted arrays. It ran once at each crossing, without
+mismatch, on commit cbd7f62:
+
+```
+signoff sim benches/crossings.toml mux_tracking \
+    --corner ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc -j 2 --out build/crossings-mux
+```
+
+It took 12 min 0 s of wall time, two runs at a time. `make crossings` now lists the bench too, and
+runs it with its `--samples 5` like the others.
+
+| Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|
+| mux_tracking (LSB) | at most 0.5 | 0.169 | 0.062 | 0.030 | 0.090 | 0.063 |
+
+The row holds at every crossing. Slow devices at the low supply and 85 C are the worst, as they are
+for the core's tracking row (0.067 LSB there without the multiplexer). The sampling switch's
+resistance product is also largest there (461 ps), and the mux switch's resistance change adds to
+it. At the signoff corners the same bench gave 0.078, 0.096 and 0.047 LSB at tt, ss_cold and ff_hot.

@@ -115,3 +115,9 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 **Cold slow corner not repaired.** The flow repaired timing only at ss_100C_1v60, but the kit's slow cells are slower at -40 C than at 100 C at 1.60 V, so a dacp9 flip-flop to its port had -0.020 ns of setup slack at ss_n40C_1v60. The flow now repairs and times all four Liberty corners (both slow, both fast), and each slack figure takes the worse of its pair.
 
 **Set flip-flops too slow for the array-control budget.** With repair at all four corners the same kind of path still had -0.051 ns at ss_n40C_1v60. The registers that reset to 1 were dfstp, which take 1.2 ns to 1.9 ns from clock to a rising Q into 8 fF there, against 0.8 ns for dfrtp, and the repair upsized them to dfstp_2, which is slower at that load. Leaving out only dfstp and dfsbp made synthesis pick dfbbp_1 (1.1 ns), for +0.097 ns, below the 0.3 ns margin. The dont-use list now holds dfstp, dfsbp, dfbbp, dfbbn and dfrbp, so every register is a dfrtp, with inverters where it resets to 1. The worst setup slack is now 0.376 ns at ss_n40C_1v60.
+
+## Multiplexer
+
+**Tracking error hidden by a short record.** Nine samples of the 484.375 kHz sine through the multiplexer would have cut the tracking bench's time by 40%, but they cover only 50 degrees of the sine's 15.625 kHz alias, and the fitted sine takes up most of the error over so short an arc. On the same run at tt, the first nine samples read 0.037 LSB against 0.078 LSB for all fifteen. The multiplexed bench keeps the tracking bench's fifteen samples.
+
+**Multiplexed benches too slow at the core's time step.** The 66 switches add about 1,250 transistors to the front end, and each time point costs eight to ten times as much as without them. The tracking bench with the multiplexer took 10 min 8 s at tt with a 1 ns maximum step (18,247 time points), against 1 min 14 s for the core's tracking bench. A 4 ns maximum step took 6,264 points and 4 min 31 s, and moved every held value by 0.0006 LSB at most. The crosstalk bench first used the conversion bench's step guard and took 16 min 42 s at tt for 7 us (35,779 points). In a 2 us profile of the same deck, about three quarters of the time points sat inside the guard windows, because ngspice shortens the step after every breakpoint, so corners every 100 ps gave steps near 25 ps. Corners every 200 ps and a 4 ns maximum step brought it to 9 min 16 s, and the figure moved from 0.0078 LSB to 0.0155 LSB. Crosstalk below about 0.01 LSB is therefore within the bench's numerical resolution.
