@@ -155,8 +155,22 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/; all run even if one fails
+# The converter's configuration holds nearly all the runs, so it takes every core, and the drawn
+# blocks' configurations run beside it on one core each, which keeps CI within 30 minutes with the
+# multiplexed benches. Each writes a log of its own, printed whole once all have ended.
 signoff: all
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
+	mkdir -p build/signoff-logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		jobs=1; [ "$$config" = "$(CONFIG)" ] && jobs=$(JOBS); \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j $$jobs > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+		echo "== signoff run signoff/$${entry#*:}.toml"; cat build/signoff-logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 
