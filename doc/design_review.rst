@@ -241,11 +241,13 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - The multiplexer adds about 1,200 transistors, and a nine-conversion multiplexed bench would
        not fit in CI.
      - high
-     - Open until the multiplexer step (step 5) lands. The locked benches stay on the core, a
-       multiplexed conversion is to be measured before the CI plan is set, and the long
-       multiplexed records are to be make targets.
-     - the multiplexer step (step 5): the CI wall time of the run that lands it, stated in the
-       README
+     - The locked benches stay on the core. One multiplexed conversion was measured at about
+       2.5 min of one core (a warm-up and three channel conversions took 11 min 23 s at tt), so CI
+       runs that bench, a warm-up and three neighbouring channels, at tt alone, and the eight-channel
+       records at tt and ss_cold are ``make mux-records`` (doc/mux_records.md). The drawn blocks'
+       configurations run beside the converter's in CI.
+     - rows mux_conversion and mux_power at tt; the CI wall time in the README (@WALL@ for the
+       run of commit @COMMIT@)
    * - R26
      - A trim inside the comparator would fail the offset and delay rows by construction at its
        extreme codes.

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ BENCHES = ROOT / "benches"
 ARRAY_FREQUENCIES = (1e6, 5e7)
 LOW_OVERDRIVE = 50e-6
 REGENERATION_OVERDRIVE = 1.5e-3
+BLOCK_RUNS = 3
 
 # full-scale sine near Nyquist: 2039 is prime, so every code phase is visited once
 SINE_POINTS = 4096
@@ -214,23 +216,34 @@ def hold_gain(log, positive, negative):
     return measured / capacitors - 1
 
 
-def parameters(folder, netlist, vref, temperature, supply, vcm):
-    """Simulate every block into folder and build the converter's model."""
-    folder = Path(folder)
-    array_log = simulate(BENCHES / "model_array.sp", folder / "array")
-    positive, negative = arrays(array_log, netlist)
-
-    switch_log = simulate(BENCHES / "model_switch.sp", folder / "switch")
-    table = load(switch_log.parent / "switch.txt", switch.COLUMNS)
-    range_log = simulate(BENCHES / "range.sp", folder / "range")
-    sampling_switch = model.Switch(switch.LEVELS, switch.resistance(table), switch.load_capacitance(table),
-                                   hold_gain=hold_gain(range_log, positive, negative), common_mode=vcm)
-
+def trip_and_delay(folder):
+    """The offset bench's trip point, then the decision times around it."""
     offset_log = simulate(BENCHES / "offset.sp", folder / "offset")
     offset = comparator.trip_point(comparator.read_trials(offset_log))
     delay_log = simulate(BENCHES / "model_delay.sp", folder / "delay", {"model_trip.spice": f".param trip={offset:.9g}\n"})
+    return offset, delay_log
+
+
+def parameters(folder, netlist, vref, temperature, supply, vcm):
+    """Simulate every block into folder and build the converter's model."""
+    folder = Path(folder)
+
+    # The block runs are independent but for the delay deck, which needs the trip point, so they run
+    # side by side, one ngspice thread each, which halves the time of a model run.
+    with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
+        array_run = pool.submit(simulate, BENCHES / "model_array.sp", folder / "array")
+        switch_run = pool.submit(simulate, BENCHES / "model_switch.sp", folder / "switch")
+        range_run = pool.submit(simulate, BENCHES / "range.sp", folder / "range")
+        comparator_run = pool.submit(trip_and_delay, folder)
+        noise_run = pool.submit(simulate, BENCHES / "noise.sp", folder / "noise")
+        array_log, switch_log, range_log = array_run.result(), switch_run.result(), range_run.result()
+        (offset, delay_log), noise_log = comparator_run.result(), noise_run.result()
+
+    positive, negative = arrays(array_log, netlist)
+    table = load(switch_log.parent / "switch.txt", switch.COLUMNS)
+    sampling_switch = model.Switch(switch.LEVELS, switch.resistance(table), switch.load_capacitance(table),
+                                   hold_gain=hold_gain(range_log, positive, negative), common_mode=vcm)
     intercept, tau = regeneration(read_delays(delay_log))
-    noise_log = simulate(BENCHES / "noise.sp", folder / "noise")
     noise = comparator.noise_estimate(noise_log.parent, supply)["total"]
 
     return model.Converter(p=positive, n=negative, switch=sampling_switch,
@@ -302,14 +315,17 @@ def netlist_path():
 def bench_sndr(folder, supply):
     """The model bench: a full-scale sine near Nyquist, with noise seeded by the mismatch draw."""
     seed = int(setting("SIGNOFF_SEED"))
-    converter = parameters(folder, netlist_path(), setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply,
-                           setting("SIGNOFF_VCM"))
+    # the multiplexer's ramp is the longest block run, so it starts first, beside the others
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        mux_run = pool.submit(mux_resistance, folder / "mux")
+        converter = parameters(folder, netlist_path(), setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply,
+                               setting("SIGNOFF_VCM"))
+        mux = mux_run.result()
     save(converter, folder / "parameters.json")
     codes = model.sine_record(converter, SINE_AMPLITUDE, SINE_CYCLES, SINE_POINTS, setting("SIGNOFF_VCM"), seed=seed)
     figures = model.spectrum(codes, SINE_CYCLES)
 
     # the same record and noise through the multiplexer
-    mux = mux_resistance(folder / "mux")
     multiplexed = model.through_mux(converter, mux)
     codes = model.sine_record(multiplexed, SINE_AMPLITUDE, SINE_CYCLES, SINE_POINTS, setting("SIGNOFF_VCM"),
                               seed=seed)

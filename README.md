@@ -101,7 +101,7 @@ arrays) took 4 min 25 s of wall time for one run of `signoff sim signoff/sar_adc
 arrays as Magic extracts them, one device a finger, took 20 min beside as many. The whole CI run
 must fit in 30 minutes on 8 cores: the run of commit b694500 (pytest, then the three configurations
 with every row and the five planted faults) took 20 min 18 s of wall time and about 100
-CPU-minutes on this machine. One run of the model bench takes 52 s to 68 s of one core.
+CPU-minutes on this machine. One run of the model bench takes about 33 s.
 
 ## Getting started
 
@@ -363,8 +363,9 @@ parasitic, and each driver's time constant), the switch on a ramp (benches/model
 offset by the offset bench's bisection, the decision time at ten overdrives around that trip point
 (benches/model_delay.sp), the noise bench's estimate, and the front end's input gain from the range
 bench's two samples, which gives the switch's hold gain as the gain beyond the capacitor ratios
-(about 0.1%), and the mux switch on a ramp of its own (benches/model_mux.sp). It takes 52 s to 68 s
-of one core on the extracted arrays, 20 s to 27 s of it the mux switch's ramp. The
+(about 0.1%), and the mux switch on a ramp of its own (benches/model_mux.sp). The block runs go
+side by side, one ngspice thread each, and the longest is the mux switch's ramp (27 s at tt), so a
+model run takes about 33 s of wall time on the extracted arrays, where one after another took 70 s. The
 range units' share of bits 9 and 8 is read from the array's unit count in the netlist. adc_dc runs
 the whole converter and then the same blocks and the model with its noise off for the same five
 inputs, and prints the largest code difference. Longer records on the model (a ramp histogram
