@@ -227,8 +227,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - Open, since nothing of the calibration is built yet. The offset trim (step 6 of the plan)
        calibrates only on request and after one whole conversion since reset, with a whole
        sampling phase on the zero channel.
-     - the offset trim (step 6): a calibration from ramped supplies at ss_cold, and the reset
-       test on sample and every select
+     - the offset trim (step 6): a calibration from ramped supplies at ss_cold; the reset test of
+       the multiplexed mode already checks sample and every select (row logic_reset)
    * - R24
      - A capacitor trim on the preamp outputs is referred to the input through the pair's ID/gm,
        which moves by 2 to 2.6 times across the corners, so five bits cannot give both the range
@@ -246,8 +246,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        runs that bench, a warm-up and three neighbouring channels, at tt alone, and the eight-channel
        records at tt and ss_cold are ``make mux-records`` (doc/mux_records.md). The drawn blocks'
        configurations run beside the converter's in CI.
-     - rows mux_conversion and mux_power at tt; the CI wall time in the README (@WALL@ for the
-       run of commit @COMMIT@)
+     - rows mux_conversion and mux_power at tt; the CI wall time in the README (28 min 26 s for the
+       run of commit 96e2781)
    * - R26
      - A trim inside the comparator would fail the offset and delay rows by construction at its
        extreme codes.

@@ -29,8 +29,10 @@ differential peak to peak, so one LSB is 1.953 mV.
 
 The datasheet (doc/datasheet.md) gives the pins, the conversion timing and every characteristic
 with its source. The figures here are from the CI run (`.ci/run` on a clean clone, with an empty
-HOME) of commit b694500 on 2026-12-25, which ran `signoff run` on signoff/cdac.toml,
-signoff/comparator.toml and signoff/sar_adc.toml (their spec/values.csv and the benches' logs).
+HOME) of commit 96e2781 on 2026-12-26, which ran `signoff run` on signoff/cdac.toml,
+signoff/comparator.toml and signoff/sar_adc.toml side by side (their spec/values.csv and the
+benches' logs). Every figure of the core is the same as in the run of commit b694500 before the
+multiplexer was added.
 The comparator and both capacitor arrays are drawn, and every bench that holds them simulates
 their layouts, extracted with capacitance only ("extracted" below); the sampling switches, the
 clock gate and the kit's buffers are schematics with junction areas. The noise estimate stays on
@@ -52,8 +54,8 @@ configuration, because some of its cells have no layout.
 | logic_bench | Failures of the self-checking logic testbench | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset | Outputs unknown after reset | 0 | 0 | - | - | RTL in Icarus |
 | route_violations | Violations after detailed routing | 0 | 0 | - | - | routed logic |
-| setup_slack_slow, hold_slack_slow | Slow-corner slack, worse of ss_n40C_1v60 and ss_100C_1v60, 5% derate (ns) | at least 0 | 0.376, 0.827 | - | - | routed logic, OpenSTA |
-| setup_slack_fast, hold_slack_fast | Fast-corner slack, worse of ff_n40C_1v95 and ff_100C_1v95, 5% derate (ns) | at least 0 | 1.630, 0.232 | - | - | routed logic, OpenSTA |
+| setup_slack_slow, hold_slack_slow | Slow-corner slack, worse of ss_n40C_1v60 and ss_100C_1v60, 5% derate (ns) | at least 0 | 0.198, 0.583 | - | - | routed logic of the multiplexed mode, OpenSTA |
+| setup_slack_fast, hold_slack_fast | Fast-corner slack, worse of ff_n40C_1v95 and ff_100C_1v95, 5% derate (ns) | at least 0 | 1.589, 0.143 | - | - | routed logic of the multiplexed mode, OpenSTA |
 | switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 193 | 360 | 230 | schematic switch, extracted arrays |
 | switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.847 | 1.752 | 2.021 (open) | schematic switch, extracted arrays |
 | switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.023 (open) | schematic switch, extracted arrays |
@@ -67,8 +69,14 @@ configuration, because some of its cells have no layout.
 | supply_skew_low_codes | Five DC inputs with vddd 100 mV below vdda (LSB) | at most 1 | - | - | 0.30 | whole converter, extracted |
 | supply_skew_low_power | Analog power with vddd 100 mV below vdda (uW) | at most 80 | - | - | 51.5 | whole converter, extracted |
 | supply_skew_high_codes | Five DC inputs with vddd 100 mV above vdda (LSB) | at most 1 | - | 0.40 | - | whole converter, extracted |
+| mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 1 | - | - | whole converter with the mux, extracted |
+| mux_power | Analog power in the multiplexed mode (uW) | at most 80 | 34.1 | - | - | whole converter with the mux, extracted |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0155 | 0.0068 | 0.0094 | front end with the mux, extracted |
+| mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted |
+| sndr_mux | SNDR near Nyquist through the mux switch, worst of 5 draws (dB) | at least 56 | 59.95 | 59.75 | 59.50 | model, on the extracted blocks |
 
-The rows from switch_ron_array down are the project's own, from the design review. The converter's
+The rows from switch_ron_array down are the project's own: those of the design review, and the
+multiplexed mode's five, which Multiplexed mode below describes. The converter's
 configuration also simulates decision_delay on the extracted comparator (2.20, 2.92 and 1.90 ns),
 with the kit's clock gate and buffers on the schematic. The comparator's and the array's own
 configurations are clean in DRC (the kit's KLayout deck and Magic), match in LVS and end in
@@ -98,10 +106,12 @@ One conversion simulates in about 30 s on one core. The conversion bench (9.5 us
 warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator and
 arrays) took 4 min 25 s of wall time for one run of `signoff sim signoff/sar_adc.toml conversion
 --corner tt -j 1` on this machine, beside four to six other simulations. The same run on the
-arrays as Magic extracts them, one device a finger, took 20 min beside as many. The whole CI run
-must fit in 30 minutes on 8 cores: the run of commit b694500 (pytest, then the three configurations
-with every row and the five planted faults) took 20 min 18 s of wall time and about 100
-CPU-minutes on this machine. One run of the model bench takes about 33 s.
+arrays as Magic extracts them, one device a finger, took 20 min beside as many. A conversion of the
+multiplexed converter simulates in about 2.5 min on one core (Multiplexed mode below). The whole CI
+run must fit in 30 minutes on 8 cores: the run of commit 96e2781 (pytest, then the three
+configurations side by side with every row and the six planted faults) took 28 min 26 s of wall
+time and 183 CPU-minutes on this machine. Of that, the converter's rows took 22 min, the planted
+faults after them 4 min and pytest 1.5 min. One run of the model bench takes about 33 s.
 
 ## Getting started
 
@@ -274,11 +284,11 @@ next report. One enabled channel is converted at 1 MS/s, and 32 at 31.25 kS/s ea
 | mux_tracking | Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted arrays |
 | mux_conversion | Three neighbouring channels at +0.95 V, -0.95 V and 0 V through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 1 | - | - | whole converter with the mux and logic, extracted |
 | mux_power | Analog power in the multiplexed mode at 1 MS/s (uW) | at most 80 | 34.1 | - | - | whole converter with the mux and logic, extracted |
-| sndr_mux | SNDR near Nyquist through the mux, draw 1 (dB) | at least 56 | 60.13 | 59.75 | 59.75 | model, on the extracted blocks |
+| sndr_mux | SNDR near Nyquist through the mux, worst of 5 draws (dB) | at least 56 | 59.95 | 59.75 | 59.50 | model, on the extracted blocks |
 
-The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on each bench (the
-mux benches on commit cbd7f62, mux_conversion on commit 4525841, the model on commit ac4892d, draw 1
-of 2). crosstalk and mux_tracking are front-end benches (benches/crosstalk.sp,
+The figures come from the CI run of commit 96e2781, and each also came out the same in a run of
+`signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on its bench while it was built. crosstalk
+and mux_tracking are front-end benches (benches/crosstalk.sp,
 benches/mux_tracking.sp) with every control from kit buffers and no logic. mux_conversion is a
 command bench (stoke/multiplexed.py) that runs benches/mux_conversion.sp, the converter with its
 multiplexer and logic, and benches/mux_conversion_core.sp, the core alone converting the same
@@ -292,7 +302,8 @@ labelled with its channel. The analog power splits into 17.2 uW from vdda, 15.5 
 One multiplexed conversion simulates in about 2.5 min on one core, against about 20 s for the core
 alone: the multiplexer holds 66 bootstrapped switches, about 1,250 transistors, beside the core's
 400. The mux_conversion bench (a warm-up and three channel conversions, 4.5 us) took 11 min 23 s of
-wall time at tt beside two other simulations, and its core-alone run 1 min 30 s beside it. CI
+wall time at tt beside two other simulations, and its core-alone run 1 min 30 s beside it, which
+we measured before setting the CI plan. In CI it took 15 min beside seven other runs. CI
 therefore runs it at tt only, and the locked benches stay on the core. Eight enabled channels at
 tt and ss_cold are `make mux-records`, with the results in doc/mux_records.md: every word carried
 its channel, and every code was within one of the core alone's.

@@ -108,10 +108,11 @@ uses it.
 | Three neighbouring channels at +0.95 V, -0.95 V and 0 V, worst code difference from the core alone (LSB) | at most 1 | 1 | | | whole converter with the mux and logic, extracted |
 | Eight channels of a sparse mask, worst code difference from the core alone (LSB) | | 1 | 1 | | whole converter with the mux and logic, extracted (doc/mux_records.md) |
 | Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 34.1 | | | whole converter with the mux and logic, extracted |
-| SNDR of a full-scale near-Nyquist sine through the mux, draw 1 (dB) | at least 56 | 60.13 | 59.75 | 59.75 | model, on the extracted blocks |
-| Mux switch resistance, largest over the range and its change (Ohm) | | 178, 19 | 218, 30 | 186, 27 | schematic switch, model bench |
+| SNDR of a full-scale near-Nyquist sine through the mux, worst of 5 draws (dB) | at least 56 | 59.95 | 59.75 | 59.50 | model, on the extracted blocks |
+| Mux switch resistance, largest over the range and its change, draw 1 (Ohm) | | 178, 19 | 218, 30 | 186, 27 | schematic switch, model bench |
 
-These figures come from `signoff sim` on each bench (README, Multiplexed mode, names the runs). The
+These figures come from the CI run of commit 96e2781, the eight-channel row from `make mux-records`
+(doc/mux_records.md). The
 code differences against the core alone fall at the ends of the range, one code at -0.95 V at tt and
 at +0.95 V at ss_cold, right after a neighbour at the other end. The analog power of the three
 channel conversions splits into 17.2 uW from vdda, 15.5 uW from vref and 1.4 uW from vcm, about
@@ -129,8 +130,10 @@ estimate, and the sampling switches, the clock gate and the kit's buffers from t
 with junction areas. Model figures come from
 the behavioural model with its parameters simulated at the same corner and mismatch draw.
 
-The figures are from the CI run (`.ci/run` on a clean clone) of commit b694500 on 2026-12-25,
+The figures are from the CI run (`.ci/run` on a clean clone) of commit 96e2781 on 2026-12-26,
 which ran `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/sar_adc.toml.
+Every figure of the core is the same as in the run of commit b694500 before the multiplexer was
+added.
 "Extracted" marks the drawn comparator and arrays, simulated from their layouts.
 
 ### Converter
@@ -211,8 +214,8 @@ attempts and the analysis are in doc/out_of_reach and doc/failures.md.
 | Setup slack, fast corners (ff, 1.95 V, -40 C and 100 C, the worse), 5% derate (ns) | at least 0 | 1.589 | routed logic, OpenSTA |
 | Hold slack, fast corners (ns) | at least 0 | 0.143 | routed logic, OpenSTA |
 
-The routed logic is that of the multiplexed mode (sar_logic_mux, 89 flip-flops), from `signoff sim
-signoff/sar_adc.toml flow --corner tt -j 2` on commit c3d7d08. Each corner on its own (setup and
+The routed logic is that of the multiplexed mode (sar_logic_mux, 89 flip-flops), from the same CI
+run. Each corner on its own (setup and
 hold, ns): 0.198 and 0.583 at ss_n40C_1v60, 0.369 and 0.633 at ss_100C_1v60, 1.605 and 0.147 at
 ff_n40C_1v95, 1.589 and 0.143 at ff_100C_1v95. The kit's slow cells are slower cold than hot at
 1.60 V, so the cold slow corner sets the setup slack. The channel sequencer's registers deepen the
