@@ -5,7 +5,9 @@ stoke-latch is a 10-bit, 1 MS/s fully differential SAR ADC in SKY130. It is the 
 spike-band recording. The input is sampled on the top plates of two binary MIM arrays through
 bootstrapped switches, the arrays switch conventionally, and a double-tail dynamic comparator sized
 by gm/ID resolves one bit per cycle of the 16 MHz clock. The target is 56 dB SNDR within 80 uW of
-analog power.
+analog power. In the multiplexed mode (sar_adc_mux) a 32-channel input multiplexer of bootstrapped
+switches sits in front of the core, and the logic converts the enabled channels in turn (see
+Multiplexed mode).
 
 ```
               1 kOhm
