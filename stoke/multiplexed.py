@@ -47,7 +47,7 @@ def compare(levels, expected, codes, channels, core_levels, core):
     return float(np.max(np.abs(np.asarray(codes) - np.asarray(core))))
 
 
-def report(folder, mux_log, core_log, supply):
+def report(mux_log, core_log, supply):
     kind, *levels = pattern(mux_log)
     if kind != "mux":
         raise ValueError(f"{mux_log}: the deck names a {kind} pattern, not mux")
@@ -77,7 +77,7 @@ def bench(name):
         with ThreadPoolExecutor(max_workers=2) as pool:
             runs = [pool.submit(blocks.simulate, deck, folder / label) for deck, label in zip(decks, ("mux", "core"))]
             mux_log, core_log = [each.result() for each in runs]
-        report(folder, mux_log, core_log, supply)
+        report(mux_log, core_log, supply)
     return measure
 
 

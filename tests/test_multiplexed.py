@@ -45,7 +45,7 @@ def signoff_env(monkeypatch):
 
 @pytest.mark.parametrize("codes, worst", [([990, 36, 510], 2), ([988, 36, 513], 3)])
 def test_codes_against_the_core_either_way(tmp_path, signoff_env, capsys, codes, worst):
-    report(tmp_path, *write_both(tmp_path, codes, [0, 1, 2], [988, 36, 510]), SUPPLY)
+    report(*write_both(tmp_path, codes, [0, 1, 2], [988, 36, 510]), SUPPLY)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["error_lsb"]) == worst
     assert [figures[f"code_{index}"] for index in range(3)] == [str(code) for code in codes]
@@ -59,16 +59,16 @@ def test_codes_against_the_core_either_way(tmp_path, signoff_env, capsys, codes,
 def test_a_word_labelled_with_the_wrong_channel_fails(tmp_path, signoff_env):
     logs = write_both(tmp_path, [988, 35, 512], [0, 2, 2], [988, 35, 512])
     with pytest.raises(ValueError, match="labelled channel 2, but channel 1"):
-        report(tmp_path, *logs, SUPPLY)
+        report(*logs, SUPPLY)
 
 
 def test_a_missing_word_or_table_fails(tmp_path, signoff_env):
     logs = write_both(tmp_path, [988, 35], [0, 1], [988, 35, 512])
     with pytest.raises(ValueError, match="3 words expected from the multiplexed converter"):
-        report(tmp_path, *logs, SUPPLY)
+        report(*logs, SUPPLY)
     (tmp_path / "mux" / "mux_codes.txt").unlink()
     with pytest.raises(ValueError, match="no such file"):
-        report(tmp_path, *logs, SUPPLY)
+        report(*logs, SUPPLY)
 
 
 def test_a_core_run_of_other_levels_fails():
