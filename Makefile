@@ -76,10 +76,11 @@ build/generated/sizing.md: build/gmid/.done stoke/sizing.py circuits/preamp.sp c
 sizing: gmid
 	$(PYTHON) -m stoke.sizing --out doc/sizing.md
 
-# comparator and array layouts, drawn by script from the kit's device generators
+# comparator, array and switch layouts, drawn by script from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SWITCH_GDS := build/layout/sample_switch.gds build/layout/sample_switch_range.gds
 
-layout: build/layout/comparator.gds build/layout/cdac.gds build/layout/cdac.spice
+layout: build/layout/comparator.gds build/layout/cdac.gds build/layout/cdac.spice $(SWITCH_GDS)
 
 build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	mkdir -p build/layout
@@ -88,6 +89,13 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 
 # the array reads its unit counts and device sizes from its schematic
 build/layout/cdac.gds: circuits/cdac.sp
+
+# Both switch sizes come from one script, which reads their sizes from the schematics and prints
+# one DRC count a cell
+$(SWITCH_GDS) &: layout/sample_switch.tcl layout/geometry.tcl circuits/sample_switch.sp circuits/sample_switch_range.sp
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/sample_switch.log 2>&1 || (tail -20 build/layout/sample_switch.log; exit 1)
+	test "$$(grep -c "^magic_drc_errors = 0$$" build/layout/sample_switch.log)" -eq 2 || (grep "^drc" build/layout/sample_switch.log; exit 1)
 
 # The array's netlist for the benches: Magic's capacitance-only extraction of the flattened array,
 # with no coupling capacitance dropped, then each transistor's fingers merged into one instance
@@ -102,13 +110,16 @@ build/layout/cdac.spice: build/layout/cdac.gds layout/extract.tcl stoke/fingers.
 # picture of the layout for the documents
 PYTHON_EXE ?= python3
 
-picture: doc/comparator_layout.png doc/cdac_layout.png
+picture: doc/comparator_layout.png doc/cdac_layout.png doc/sample_switch_layout.png
 
 doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/comparator.gds $@ --cell comparator
 
 doc/cdac_layout.png: build/layout/cdac.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py build/layout/cdac.gds $@ --cell cdac --width 900 --height 520
+
+doc/sample_switch_layout.png: build/layout/sample_switch.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/sample_switch.gds $@ --cell sample_switch --width 720 --height 460
 
 # The bench pattern converted at typical on transistors. signoff sim runs a bench once for each
 # `at` variant of its rows, so the supply-skew row would add a second conversion; --at puts every

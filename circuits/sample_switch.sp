@@ -51,8 +51,4 @@ XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XC3 late_b vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XM19 bottom late_b vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* estimated wire loads
-C1 gate vss 1f
-C2 boost vss 1f
-C3 bottom vss 1f
 .ends sample_switch

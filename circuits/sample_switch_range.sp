@@ -52,8 +52,4 @@ XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 
 XC3 late_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XM19 bottom late_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* estimated wire loads
-C1 gate vss 1f
-C2 boost vss 1f
-C3 bottom vss 1f
 .ends sample_switch_range

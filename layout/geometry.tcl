@@ -129,3 +129,101 @@ proc full_drc {} {
     }
     puts "magic_drc_errors = $count"
 }
+
+# Via2 with pads no wider than a track, so tracks can sit 0.42 um apart
+proc via2_narrow {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Devices of one subcircuit in netlist order, as dicts: transistors with name kind drain
+# gate source bulk w (per finger) l nf, and MIM capacitors with name top bottom w l
+proc read_subckt {path subckt} {
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set inside 0
+    set devices {}
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt" && [lindex $fields 1] eq $subckt} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            return $devices
+        }
+        set model [lsearch -inline -glob $fields sky130_fd_pr__*]
+        if {![string match x* $first] || $model eq ""} {
+            continue
+        }
+        set values [dict create nf 1]
+        foreach field [lrange $fields [expr {[lsearch $fields $model] + 1}] end] {
+            lassign [split $field =] key value
+            dict set values [string tolower $key] $value
+        }
+        if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+            lassign $fields name top bottom
+            lappend devices [dict create name $name kind mim top $top bottom $bottom \
+                w [dict get $values w] l [dict get $values l]]
+        } elseif {[regexp {^sky130_fd_pr__(n|p)fet_01v8$} $model -> kind]} {
+            lassign $fields name drain gate source bulk
+            set nf [dict get $values nf]
+            lappend devices [dict create name $name kind ${kind}fet drain $drain gate $gate source $source \
+                bulk $bulk w [expr {[dict get $values w] / double($nf)}] l [dict get $values l] nf $nf]
+        } else {
+            error "$path: $subckt holds $model, which no generator here draws"
+        }
+    }
+    error "$path: no subcircuit $subckt"
+}
+
+# MIM capacitor cell and its rectangles, as make_device returns them
+proc make_mim {parent w l} {
+    global out
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $w
+    dict set params l $l
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$params]
+    load $cell
+    save $out/cells/$cell
+    set rects [mag_rects $out/cells/$cell.mag]
+    load $parent
+    return [list $cell $rects]
+}
+
+# Lines of a routing channel: nets whose extents keep 1 um apart share a line. terminals
+# holds {net x} pairs and extra more x for a net. Returns {lines count}, where lines maps
+# each net to {line low high}.
+proc pack_lines {terminals {extra {}}} {
+    set extents [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x
+        dict lappend extents $net $x
+    }
+    dict for {net xs} $extra {
+        dict lappend extents $net {*}$xs
+    }
+    set spans [lsort -real -index 1 [lmap {net xs} $extents {list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}]]
+    set ends {}
+    set lines [dict create]
+    foreach span $spans {
+        lassign $span net low high
+        set line 0
+        while {$line < [llength $ends] && [lindex $ends $line] + 1.0 > $low} {
+            incr line
+        }
+        if {$line == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $line $high
+        }
+        dict set lines $net [list $line $low $high]
+    }
+    return [list $lines [llength $ends]]
+}

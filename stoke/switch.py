@@ -1,6 +1,7 @@
 """Sampling switch resistance, terminal voltages, first tracking and power."""
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,9 @@ STRESS_END = 3.65e-6
 TRACK_GUARD = 1e-9
 COLUMNS = ("time", "source_voltage", "sample_voltage", "supply_charge", "switch_in", "switch_out")
 NET_PREFIX = "switch_"
+ALONE_SWITCHES = ("main", "range")
+ALONE_COLUMNS = ("time", "source_voltage", "sample_voltage") + tuple(
+    f"{name}_{side}" for name in ALONE_SWITCHES for side in ("in", "out"))
 
 
 def devices(cells, subcircuit="sample_switch"):
@@ -188,5 +192,28 @@ def report(folder, vdd):
     print(f"switch_uw = {power * 1e6:.4f}")
 
 
+def alone(folder, vdd):
+    """Each switch size on its own load: the resistance change times the capacitance it charges."""
+    data = load(folder / "switch_alone.txt", ALONE_COLUMNS)
+    results = {}
+    for name in ALONE_SWITCHES:
+        table = {key: data[key] for key in ("time", "source_voltage", "sample_voltage")}
+        table["switch_in"] = data[f"{name}_in"]
+        table["switch_out"] = data[f"{name}_out"]
+        try:
+            results[name] = resistance(table), load_capacitance(table)
+        except ValueError as error:
+            raise ValueError(f"{name} switch: {error}") from None
+    for name, (ron, capacitance) in results.items():
+        change = ron.max() - ron.min()
+        print(f"{name}_ron_max_ohm = {ron.max():.2f}")
+        print(f"{name}_ron_change_ohm = {change:.2f}")
+        print(f"{name}_load_pf = {capacitance * 1e12:.4f}")
+        print(f"{name}_ron_load_ps = {change * capacitance * 1e12:.2f}")
+
+
 if __name__ == "__main__":
-    run("stoke.switch", report)
+    if sys.argv[1:] == ["alone"]:
+        run("stoke.switch", {"alone": alone})
+    else:
+        run("stoke.switch", report)
