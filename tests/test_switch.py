@@ -212,3 +212,68 @@ def test_missing_and_garbled_files(tmp_path):
     assert result.returncode != 0
     assert "switch.txt: cannot read" in result.stderr
     assert "ron_max_ohm" not in result.stdout
+
+
+def range_resistance(level):
+    return 600 + 400 * (level - 0.9) ** 2
+
+
+def alone_table(main_capacitance, range_capacitance):
+    """Both switches on the same ramp, each through its own curve into its own load."""
+    time = np.arange(0, 1.95e-6, 0.5e-9)
+    sample = np.where(((time > 25e-9) & (time < 400e-9)) | ((time > 1025e-9) & (time < 1900e-9)), 1.8, 0.0)
+    source = np.interp(time, [0, 700e-9, 705e-9, 1300e-9, 1560e-9, 1620e-9, 1880e-9],
+                       [0.9, 0.9, 0.25, 0.25, 1.55, 1.55, 0.25])
+    table = {"time": time, "source_voltage": source, "sample_voltage": sample}
+    for name, capacitance, curve in (("main", main_capacitance, known_resistance),
+                                     ("range", range_capacitance, range_resistance)):
+        current = capacitance * np.gradient(source, time)
+        node = source - switch.SOURCE_RESISTANCE * current
+        table[f"{name}_in"] = node
+        table[f"{name}_out"] = node - curve(node) * current
+    return table
+
+
+def run_alone(folder, table):
+    names = list(table)
+    np.savetxt(folder / "switch_alone.txt", np.column_stack([table[name] for name in names]),
+               header=" ".join(names), comments="")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", "stoke.switch", "alone"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("main_capacitance, range_capacitance", [(10e-12, 0.4e-12), (0.4e-12, 10e-12)])
+def test_alone_prints_each_switch_its_own_product(tmp_path, main_capacitance, range_capacitance):
+    result = run_alone(tmp_path, alone_table(main_capacitance, range_capacitance))
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["main_ron_change_ohm"] == pytest.approx(20, rel=2e-2)
+    assert printed["range_ron_change_ohm"] == pytest.approx(100, rel=2e-2)
+    assert printed["main_load_pf"] == pytest.approx(main_capacitance * 1e12, rel=1e-2)
+    assert printed["range_load_pf"] == pytest.approx(range_capacitance * 1e12, rel=1e-2)
+    assert printed["main_ron_load_ps"] == pytest.approx(20 * main_capacitance * 1e12, rel=3e-2)
+    assert printed["range_ron_load_ps"] == pytest.approx(100 * range_capacitance * 1e12, rel=3e-2)
+
+
+def test_alone_fails_on_a_switch_that_does_not_track(tmp_path):
+    table = alone_table(10e-12, 0.4e-12)
+    table["range_out"] = np.clip(table["range_out"], 0.25, 1.0)
+    result = run_alone(tmp_path, table)
+    assert result.returncode != 0
+    assert "range switch: top plate does not ramp across" in result.stderr
+    assert "ron_load_ps" not in result.stdout
+
+
+def test_alone_fails_on_a_missing_column_or_file(tmp_path):
+    table = alone_table(10e-12, 0.4e-12)
+    del table["range_out"]
+    result = run_alone(tmp_path, table)
+    assert result.returncode != 0
+    assert "missing columns range_out" in result.stderr
+    (tmp_path / "switch_alone.txt").unlink()
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "stoke.switch", "alone"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "switch_alone.txt: cannot read" in result.stderr
