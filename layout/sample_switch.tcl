@@ -7,11 +7,12 @@ addpath $out/cells
 
 source layout/geometry.tcl
 
-# Row, left to right: the PMOS on vdda in one well, the main pair at the in and out pins, every
-# device on the boosted gate with the PMOS on boost in their own well, then the bottom-plate
-# pull-downs and the control inverters. The gate and boost nets are kept short because their
-# wiring shares the bootstrap charge.
-set order {XM17 XM15 XM1 XM4 XM3 XM7 XM11 XM12 XM10 XM8 XM5 XM9 XM6 XM19 XM13 XM2 XM16 XM18}
+# Row, left to right: the delay chain that releases the second bottom-plate pull-down, kept
+# together so that late stays short and clear of sample_b, the PMOS on vdda in one well, the main
+# pair at the in and out pins, every device on the boosted gate with the PMOS on boost in their
+# own well, then the other bottom-plate devices and the gate inverter's NMOS. The gate and boost
+# nets are kept short because their wiring shares the bootstrap charge.
+set order {XM19 XM18 XM16 XM17 XM15 XM1 XM4 XM3 XM7 XM11 XM12 XM10 XM8 XM5 XM9 XM6 XM13 XM2}
 set ports {in out sample vdda vss}
 set boosted {gate boost}
 
