@@ -82,6 +82,20 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **First tracking phase after reset not bootstrapped.** The logic held sample high from reset, so the bootstrap capacitor never charged before the first tracking phase, which at ss_cold ended 337 mV off with a 0.9 V input. The second phase was right. The logic now withholds valid for the first conversion after reset, and the switch bench starts with sample low.
 
+## Sampling switch layout
+
+Each entry below is from building layout/sample_switch.tcl (`make layout`), from `signoff extract signoff/sample_switch.toml sample_switch sample_switch_range` (Netgen LVS), or from `signoff sim signoff/sample_switch.toml switch_alone --corner tt,ss_cold,ff_hot` on the extracted switches.
+
+**Capacitor bottom plates floating.** The script kept each capacitor's schematic nets and its drawn extents in one dictionary, and the lowest edge of the plate went in under the key bottom, which is also the bootstrap capacitor's net name. The bottom-plate straps then landed on lines named -1.2, -2.2 and -4.7, and LVS showed every bottom plate on a net of its own. The extent now has a key of its own.
+
+**Estimated wire loads in a drawn block.** LVS refused C1 to C3 of both schematics (1 fF on gate, boost and bottom) as ideal elements. They were removed, since the extraction carries the wiring.
+
+**Bench ramp taken from the wrong edge.** The first bench of the switches alone stepped the input from 0.9 V to 0.25 V inside the long sample pulse, and the ramp search took that step, 26 times steeper than the ramp, for the ramp down, so the post stopped on an empty window. The step now falls in the off time.
+
+**Bootstrap charge lost to the wiring.** The schematic's bootstrap capacitor (9 by 9 um, about 170 fF) sets the gate about 1.5 V above the input at tt. The first drawing had about 22 fF of wiring on gate and 23 fF on boost, most of it to vss, vdda, stack and sample_b, which stand still while the switch conducts. The gate sat 1.12 V to 1.28 V above the input, falling as the input rose, and the main switch on its 10 pF load gave 574 ps at tt and 2053 ps at ss_cold against 192 ps and 286 ps on the schematic. The same netlist with its wiring capacitors deleted gave 193 ps at tt, so the wiring accounts for all of it. On the schematic at ss_cold, 5 fF added from each of gate and boost to vss gave 490 ps, 10 fF gave 802 ps and 20 fF gave 2255 ps. Gathering the gate devices and the boost well into one group, placing each spine nearest the middle of its net, levelling the device tops and giving the boosted nets lines of their own brought it to 358 ps at tt and 1063 ps at ss_cold (about 10 fF on gate and 9 fF on boost to fixed nets). switch_ron_main still misses at ss_cold. The extracted main switch with the capacitor at 11 by 11 um gave 506 ps at ss_cold and at 12 by 12 um 404 ps, without the extra wiring of the larger plate. The range switch's 4.5 by 4.5 um capacitor (about 45 fF) carries about 8 fF of wiring, and switch_ron_range gives 534 ps at tt and 4788 ps at ss_cold against 36 ps and 68 ps on the schematic. Neither capacitor was resized here, so both rows stay failed.
+
+**late kicked below vss.** In the first row the delay chain's devices sat at both ends, so late ran the length of the cell beside sample_b and coupled 6.8 fF to it. At the first turn-on the falling sample_b took late 0.26 V below vss, and the converter's switch bench at tt read 2.062 V (gate late to source vdda of XM15), over the 1.98 V of switch_stress. XM19, XM18, XM16, XM17 and XM15 now stand together at one end, which leaves 0.9 fF between the two nets. The same bench then read 1.919 V at tt, on XM12 (gate vdda to source stack, stack kicked below vss at the first turn-on), against 1.847 V on the schematic, and 2.105 V at tt, 1.98 V and -20 C against 2.029 V.
+
 ## Array
 
 **Isolation gate too weak for the range units.** With two PMOS fingers in series with the driver and only 1 V of gate drive, the range units left a 7.6 ns tail, 0.68 LSB at 28 ns at ss_cold. Eight fingers bring it to 0.026 LSB.
