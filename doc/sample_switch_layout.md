@@ -60,6 +60,17 @@ about 10 fF from the gate and 9 fF from boost to nets that stand still while it 
 vdda, stack, sample_b), against a 9 by 9 um capacitor of about 170 fF, and the gate then sits about
 1.2 V instead of 1.5 V above the input. doc/failures.md (Sampling switch layout) has the figures.
 
+In the converter's own benches at tt (`signoff sim signoff/sar_adc.toml switch --corner tt -j 1`
+and the same for tracking) the drawn switch reads as follows, against the schematic.
+
+| Figure at tt | Schematic | Drawn |
+|---|---|---|
+| switch_ron_array (ps) | 193 | 385 |
+| switch_stress (V) | 1.847 | 1.919 |
+| switch_stress_cold, 1.98 V and -20 C (V) | 2.029 | 2.105 |
+| Switch power (uW) | 0.44 | 0.73 |
+| tracking (LSB) | 0.043 | 0.077 |
+
 ## Extraction
 
 No transistor has fingers, so the benches simulate Magic's own extraction through signoff
