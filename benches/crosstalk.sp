@@ -123,15 +123,8 @@ xadc muxp muxn vref clk cmp_en sample
 + dacn9 dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + cmp vdda vddd vss sar_adc
 
-* Step guard: a source on a node of its own with corners every 200 ps through the first 5 ns of
-* every low clock phase, which holds the step near 50 ps while the latch regenerates. The bench
-* reads no decision. With the conversion bench's 100 ps corners and a 1 ns maximum step it took
-* twice as long at tt, and the figure came out 0.008 LSB lower.
-vguard guard 0 pwl(0 0 31.2n 0 31.25n 1m 31.45n 0m 31.65n 1m 31.85n 0m 32.05n 1m 32.25n 0m 32.45n 1m
-+ 32.65n 0m 32.85n 1m 33.05n 0m 33.25n 1m 33.45n 0m 33.65n 1m 33.85n 0m 34.05n 1m 34.25n 0m 34.45n
-+ 1m 34.65n 0m 34.85n 1m 35.05n 0m 35.25n 1m 35.45n 0m 35.65n 1m 35.85n 0m 36.05n 1m 36.25n 0m 36.5n
-+ 0 62.5n 0 r=0)
-rguard guard 0 1k
+* No step guard through the latch's regeneration: one with corners every 200 ps gave the same
+* figure within 0.0002 LSB at tt and ff_hot and took 2.4 times as long.
 
 .control
 save sample xadc.topp xadc.topn

@@ -138,4 +138,4 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Tracking error hidden by a short record.** Nine samples of the 484.375 kHz sine through the multiplexer would have cut the tracking bench's time by 40%, but they cover only 50 degrees of the sine's 15.625 kHz alias, and the fitted sine takes up most of the error over so short an arc. On the same run at tt, the first nine samples read 0.037 LSB against 0.078 LSB for all fifteen. The multiplexed bench keeps the tracking bench's fifteen samples.
 
-**Multiplexed benches too slow at the core's time step.** The 66 switches add about 1,250 transistors to the front end, and each time point costs eight to ten times as much as without them. The tracking bench with the multiplexer took 10 min 8 s at tt with a 1 ns maximum step (18,247 time points), against 1 min 14 s for the core's tracking bench. A 4 ns maximum step took 6,264 points and 4 min 31 s, and moved every held value by 0.0006 LSB at most. The crosstalk bench first used the conversion bench's step guard and took 16 min 42 s at tt for 7 us (35,779 points). In a 2 us profile of the same deck, about three quarters of the time points sat inside the guard windows, because ngspice shortens the step after every breakpoint, so corners every 100 ps gave steps near 25 ps. Corners every 200 ps and a 4 ns maximum step brought it to 9 min 16 s, and the figure moved from 0.0078 LSB to 0.0155 LSB. Crosstalk below about 0.01 LSB is therefore within the bench's numerical resolution.
+**Multiplexed benches too slow at the core's time step.** The 66 switches add about 1,250 transistors to the front end, and each time point costs eight to ten times as much as without them. The tracking bench with the multiplexer took 10 min 8 s at tt with a 1 ns maximum step (18,247 time points), against 1 min 14 s for the core's tracking bench. A 4 ns maximum step took 6,264 points and 4 min 31 s, and moved every held value by 0.0006 LSB at most. The crosstalk bench first used the conversion bench's step guard and took 16 min 42 s at tt for 7 us (35,779 points). In a 2 us profile of the same deck, about three quarters of the time points sat inside the guard windows, because ngspice shortens the step after every breakpoint, so corners every 100 ps gave steps near 25 ps. Corners every 200 ps and a 4 ns maximum step brought it to 9 min 16 s, and the figure moved from 0.0078 LSB to 0.0155 LSB. Crosstalk below about 0.01 LSB is therefore within the bench's numerical resolution. Later the guard was dropped altogether, since the runs of commit 96e2781's CI decks without it gave the same figures within 0.0002 LSB at tt and ff_hot (0.0155 and 0.0094 LSB) in 193 s and 219 s, against 464 s with it at tt.
