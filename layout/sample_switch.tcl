@@ -9,12 +9,11 @@ source layout/geometry.tcl
 
 # Row, left to right: the delay chain that releases the second bottom-plate pull-down, kept
 # together so that late stays short and clear of sample_b, the PMOS on vdda in one well, the main
-# pair at the in and out pins, every device on the boosted gate with the PMOS on boost in their
-# own well, then the other bottom-plate devices and the gate inverter's NMOS. The gate and boost
-# nets are kept short because their wiring shares the bootstrap charge.
+# pair at the in and out pins, the cluster on the boosted gate with the PMOS on boost in their own
+# well, then the other bottom-plate devices and the gate inverter's NMOS.
 set order {XM19 XM18 XM16 XM17 XM15 XM1 XM4 XM3 XM7 XM11 XM12 XM10 XM8 XM5 XM9 XM6 XM13 XM2}
+set cluster {XM3 XM7 XM11 XM12 XM10 XM8 XM5}
 set ports {in out sample vdda vss}
-set boosted {gate boost}
 
 set gap 0.8
 set well_gap 2.0
@@ -46,26 +45,21 @@ proc clear_of {x taken} {
     return 1
 }
 
-proc boosted_apart {terminals extra} {
-    global boosted
-    set rest [lmap terminal $terminals {expr {[lindex $terminal 0] in $boosted ? [continue] : $terminal}}]
-    lassign [pack_lines $rest [dict remove $extra {*}$boosted]] lines count
-    set line [expr {$count + 1}]
-    foreach net $boosted {
-        set xs [lmap terminal $terminals {expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}}]
-        if {[dict exists $extra $net]} {
-            lappend xs {*}[dict get $extra $net]
-        }
-        if {[llength $xs]} {
-            dict set lines $net [list $line [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-            incr line
-        }
+# Lower channel lines with the gate on the innermost line and one line clear of the rest
+proc gate_inside {terminals} {
+    set rest [lmap terminal $terminals {expr {[lindex $terminal 0] eq "gate" ? [continue] : $terminal}}]
+    lassign [pack_lines $rest] packed count
+    set lines [dict create]
+    dict for {net line} $packed {
+        dict set lines $net [lreplace $line 0 0 [expr {[lindex $line 0] + 2}]]
     }
-    return [list $lines $line]
+    set xs [lmap terminal $terminals {expr {[lindex $terminal 0] eq "gate" ? [lindex $terminal 1] : [continue]}}]
+    dict set lines gate [list 0 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    return [list $lines [expr {$count + 2}]]
 }
 
 proc draw_switch {cell} {
-    global order ports gap well_gap upper_pitch lower_pitch cap_gap cap_clear shapes
+    global order cluster ports gap well_gap upper_pitch lower_pitch cap_gap cap_clear shapes
 
     # Schematic
     set transistors [dict create]
@@ -118,19 +112,50 @@ proc draw_switch {cell} {
     }
     set row_width $x
     set row_top [tcl::mathfunc::max {*}[lmap device $devices {expr {[lindex [dict get $device bbox] 3] - [lindex [dict get $device bbox] 1]}}]]
-    set devices [lmap device $devices {dict set device y [on_grid [expr {$row_top - [lindex [dict get $device bbox] 3]}]]}]
 
-    # Terminals as {net x}: strips and ring ties above the row, gates below
+    # The cluster stands on the row's floor, so that its gate contacts meet the gate line
+    # directly below them, and the rest hang from its top.
+    set devices [lmap device $devices {
+        lassign [dict get $device bbox] b1 b2 b3 b4
+        dict set device y [on_grid [expr {[dict get $device name] in $cluster ? -$b2 : $row_top - $b4}]]
+    }]
+
+    # Terminals as {net x}: strips and ring ties above the row, gates below. Strips on the gate
+    # drop straight to the gate line, and every terminal on boost rises only to a short bar
+    # over the boost well.
     set upper {}
     set lower {}
+    set boost_x {}
+    set boost_top -1e9
     foreach device $devices {
         set x0 [dict get $device x]
+        set y0 [dict get $device y]
         foreach contact [dict get $device strips] net [strip_nets $device] {
-            lappend upper [list $net [expr {$x0 + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}]]
+            set x [expr {$x0 + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
+            switch $net {
+                gate {lappend lower [list $net $x]}
+                boost {
+                    lappend boost_x $x
+                    set boost_top [expr {max($boost_top, $y0 + [lindex $contact 3])}]
+                }
+                default {lappend upper [list $net $x]}
+            }
         }
-        lappend upper [list [dict get $device bulk] [ring_x $device]]
+        if {[dict get $device bulk] eq "boost"} {
+            lappend boost_x [ring_x $device]
+            set ring [lindex [lsort -real -index 0 [dict get $device rects metal1]] 0]
+            set boost_top [expr {max($boost_top, $y0 + [lindex $ring 3])}]
+        } else {
+            lappend upper [list [dict get $device bulk] [ring_x $device]]
+        }
         set gates [dict get $device gates]
         lappend lower [list [dict get $device gate] [expr {$x0 + ([lindex $gates 0 0] + [lindex $gates end 2]) / 2.0}]]
+    }
+    set boost_low [tcl::mathfunc::min {*}$boost_x]
+    set boost_high [tcl::mathfunc::max {*}$boost_x]
+    set boost_y [on_grid [expr {$boost_top + 0.6}]]
+    if {$boost_y + 0.5 > $row_top + 1.0} {
+        error "$cell: the boost bar at $boost_y um reaches the upper channel"
     }
     set upper_nets [lsort -unique [lmap terminal $upper {lindex $terminal 0}]]
 
@@ -161,11 +186,15 @@ proc draw_switch {cell} {
 
     # Capacitors above the upper channel in a row, each near the mean of its nets' terminals.
     # Both plates drop to their lines on metal4, the bottom plate from the generator's own
-    # via3 strip and the top plate from a strap clear of the spines.
+    # via3 strip and the top plate from a strap clear of the spines. The bootstrap capacitor
+    # sits over the boost bar and drops its top plate straight onto it.
     set placed {}
     foreach capacitor $capacitors {
         lassign [make_mim $cell [dict get $capacitor w] [dict get $capacitor l]] mim rects
         set xs [lmap terminal $upper {expr {[lindex $terminal 0] in [list [dict get $capacitor top] [dict get $capacitor bottom]] ? [lindex $terminal 1] : [continue]}}]
+        if {[dict get $capacitor top] eq "boost"} {
+            set xs [list $boost_low $boost_high]
+        }
         set plate [layer_rects $rects metal3]
         set low [tcl::mathfunc::min {*}[lmap rect $plate {lindex $rect 0}]]
         set high [tcl::mathfunc::max {*}[lmap rect $plate {lindex $rect 2}]]
@@ -187,7 +216,8 @@ proc draw_switch {cell} {
             set bottom_x [expr {$x + ($v1 + $v3) / 2.0}]
             set top_x {}
             for {set step [expr {$c1 + 0.4}]} {$step < $c3 - 0.4} {set step [expr {$step + 0.1}]} {
-                if {[clear_of [expr {$x + $step}] [concat $taken $bottom_x]]} {
+                set reach [expr {[dict get $capacitor top] ne "boost" || ($x + $step >= $boost_low && $x + $step <= $boost_high)}]
+                if {$reach && [clear_of [expr {$x + $step}] [concat $taken $bottom_x]]} {
                     set top_x [expr {$x + $step}]
                     break
                 }
@@ -198,7 +228,9 @@ proc draw_switch {cell} {
             set x [expr {$x + 0.5}]
         }
         lappend taken $top_x $bottom_x
-        dict lappend straps [dict get $capacitor top] $top_x
+        if {[dict get $capacitor top] ne "boost"} {
+            dict lappend straps [dict get $capacitor top] $top_x
+        }
         dict lappend straps [dict get $capacitor bottom] $bottom_x
         dict set capacitor x $x
         dict set capacitor top_x $top_x
@@ -207,11 +239,9 @@ proc draw_switch {cell} {
         set edge [expr {$x + [dict get $capacitor high]}]
     }
 
-    # Channel lines and heights. The boosted nets take the outermost lines of each channel,
-    # one line clear of the rest, since every femtofarad that they couple to a fixed net
-    # takes bootstrap charge from the gate.
-    lassign [boosted_apart $upper $straps] upper_lines upper_count
-    lassign [boosted_apart $lower {}] lower_lines lower_count
+    # Channel lines and heights
+    lassign [pack_lines $upper $straps] upper_lines upper_count
+    lassign [gate_inside $lower] lower_lines lower_count
     set upper_y [dict create]
     dict for {net line} $upper_lines {
         dict set upper_y $net [expr {$row_top + 1.0 + [lindex $line 0] * $upper_pitch}]
@@ -222,8 +252,8 @@ proc draw_switch {cell} {
     }
     set channel_top [expr {$row_top + 1.0 + ($upper_count - 1) * $upper_pitch + 0.2}]
 
-    # Devices with their stubs: strips and ring ties rise on metal2 to the metal3 lines,
-    # gates drop on metal1 to the metal2 lines
+    # Devices with their stubs: strips and ring ties rise on metal2 to the metal3 lines or the
+    # boost bar, gates drop on metal1 to the metal2 lines and strips on the gate on metal2
     foreach device $devices {
         set x0 [dict get $device x]
         set y0 [dict get $device y]
@@ -233,12 +263,20 @@ proc draw_switch {cell} {
 
         set risers {}
         foreach contact [dict get $device strips] net [strip_nets $device] {
-            lappend risers $net [expr {$x0 + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}] [expr {$y0 + [lindex $contact 3] - 0.16}]
+            set x [expr {$x0 + ([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
+            if {$net eq "gate"} {
+                set y [expr {$y0 + [lindex $contact 1] + 0.16}]
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+                rect metal2 [expr {$x - 0.13}] [expr {[dict get $lower_y gate] - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            } else {
+                lappend risers $net $x [expr {$y0 + [lindex $contact 3] - 0.16}]
+            }
         }
         set ring [lindex [lsort -real -index 0 [dict get $device rects metal1]] 0]
         lappend risers [dict get $device bulk] [ring_x $device] [expr {$y0 + [lindex $ring 3] - 0.16}]
         foreach {net x y} $risers {
-            set line [dict get $upper_y $net]
+            set line [expr {$net eq "boost" ? $boost_y : [dict get $upper_y $net]}]
             rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
             rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
             rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] $line
@@ -263,7 +301,8 @@ proc draw_switch {cell} {
         rect metal4 [expr {$x - 0.15}] [dict get $lower_y $net] [expr {$x + 0.15}] [dict get $upper_y $net]
     }
 
-    # Channel lines
+    # Boost bar and channel lines
+    rect metal3 [expr {$boost_low - 0.3}] [expr {$boost_y - 0.2}] [expr {$boost_high + 0.3}] [expr {$boost_y + 0.2}]
     dict for {net line} $upper_lines {
         lassign $line index low high
         set y [dict get $upper_y $net]
@@ -287,7 +326,8 @@ proc draw_switch {cell} {
         lassign [lindex [dict get $capacitor rects via3] 0] v1 v2 v3 v4
         foreach {plate reach} [list top [expr {$y + $c2 + 0.3}] bottom [expr {$y + $v2 + 0.3}]] {
             set strap_x [dict get $capacitor ${plate}_x]
-            set line [dict get $upper_y [dict get $capacitor $plate]]
+            set net [dict get $capacitor $plate]
+            set line [expr {$net eq "boost" ? $boost_y : [dict get $upper_y $net]}]
             via3 $strap_x $line
             rect metal4 [expr {$strap_x - 0.15}] $line [expr {$strap_x + 0.15}] $reach
         }
@@ -325,6 +365,7 @@ proc draw_switch {cell} {
             net_label $net metal2 [expr {[lindex [dict get $lower_lines $net] 2] + 0.06}] [dict get $lower_y $net]
         }
     }
+    net_label boost metal3 [expr {$boost_high + 0.1}] $boost_y
 
     full_drc
     puts "$cell size (um) = [lmap value [box size] {expr {$value * 0.005}}]"
