@@ -9,6 +9,7 @@ import numpy as np
 from stoke.post import run
 from stoke.settling import load
 
+SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "sample_switch.sp"
 SOURCE_RESISTANCE = 1e3
 LEVELS = np.round(np.arange(0.40, 1.4001, 0.05), 3)
 RAMP_SETTLE = 25e-9
@@ -39,6 +40,30 @@ def devices(cells, subcircuit="sample_switch"):
     if not found:
         raise ValueError(f"{cells}: no transistors in {subcircuit}")
     return found
+
+
+def schematic_names(mos, reference):
+    """Devices of an extraction under their schematic names and terminal order.
+
+    A device is matched by its gate, its bulk and the pair of its drain and source, so Magic's
+    swapped drains and sources still match. A device without exactly one partner on each side
+    keeps its own name.
+    """
+    def key(device):
+        _, drain, gate, source, bulk = device
+        return gate, bulk, frozenset((drain, source))
+
+    schematic, extracted = {}, {}
+    for device in reference:
+        schematic.setdefault(key(device), []).append(device)
+    for device in mos:
+        extracted.setdefault(key(device), []).append(device)
+    named = []
+    for device in mos:
+        partners = schematic.get(key(device), [])
+        unique = len(partners) == 1 and len(extracted[key(device)]) == 1
+        named.append(partners[0] if unique else device)
+    return named
 
 
 def pulses(time, level):
@@ -161,8 +186,8 @@ def supply_power(table, vdd):
     return vdd * charge / (starts[3] - starts[2])
 
 
-def report(folder, vdd):
-    mos = devices(folder / "cells.spice")
+def report(folder, vdd, schematic=SCHEMATIC):
+    mos = schematic_names(devices(folder / "cells.spice"), devices(schematic))
     nets = sorted({NET_PREFIX + net for _, *terminals in mos for net in terminals})
     table = load(folder / "switch.txt", COLUMNS + tuple(net for net in nets if net not in COLUMNS))
     ron = resistance(table)

@@ -277,3 +277,35 @@ def test_alone_fails_on_a_missing_column_or_file(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "switch_alone.txt: cannot read" in result.stderr
+
+
+def test_extracted_devices_take_their_schematic_names():
+    reference = [("XM3", "out", "gate", "in", "vss"), ("XM12", "gate", "vdda", "stack", "vss"),
+                 ("XM7", "bottom", "gate", "in", "vss")]
+    extracted = [("X8", "stack", "vdda", "gate", "vss"), ("X16", "out", "gate", "in", "vss"),
+                 ("X4", "bottom", "gate", "in", "vdda"), ("X5", "a", "b", "c", "vss")]
+    named = switch.schematic_names(extracted, reference)
+    assert named == [("XM12", "gate", "vdda", "stack", "vss"), ("XM3", "out", "gate", "in", "vss"),
+                     ("X4", "bottom", "gate", "in", "vdda"), ("X5", "a", "b", "c", "vss")]
+
+
+def test_split_or_doubled_devices_keep_their_own_names():
+    reference = [("XM3", "out", "gate", "in", "vss")]
+    extracted = [("X1", "out", "gate", "in", "vss"), ("X2", "in", "gate", "out", "vss")]
+    assert switch.schematic_names(extracted, reference) == extracted
+    doubled = reference + [("XM30", "in", "gate", "out", "vss")]
+    assert switch.schematic_names(extracted[:1], doubled) == extracted[:1]
+
+
+def test_report_names_an_extracted_device_as_the_schematic_does(tmp_path):
+    cells = (CASES / "switch_cells.spice").read_text().replace("XM1 sample_b sample vdda vdda", "X7 vdda sample sample_b vdda")
+    table = bench_table(10e-12)
+    names = list(table)
+    np.savetxt(tmp_path / "switch.txt", np.column_stack([table[name] for name in names]),
+               header=" ".join(names), comments="")
+    (tmp_path / "cells.spice").write_text(cells)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "stoke.switch"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "# closest to the limit: XM1 gate sample to source vdda" in result.stdout
