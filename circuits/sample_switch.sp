@@ -10,11 +10,14 @@ XM2 sample_b sample vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 p
 XM3 out gate in vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM4 out sample_b in vdda sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* bootstrap capacitor, c0 on the boosted side. 9 x 9 um puts the gate 0.75 to 0.85 vdda above
-* the input, which holds the resistance change to 31 Ohm at ss_cold (350 ps on the cap-high array).
+* bootstrap capacitor, c0 on the boosted side. The schematic alone needs 9 x 9 um, which puts the
+* gate 0.75 to 0.85 vdda above the input and holds the resistance change to 31 Ohm at ss_cold. The
+* drawn switch adds about 4 fF on gate and 7 fF on boost to nets that stand still while it conducts,
+* and that wiring shares the capacitor's charge, so the capacitor is 10 x 10 um to keep the
+* extracted switch near 460 ps at ss_cold on its 10 pF load.
 * It also charges stack at every turn-on.
 * It charges only while sample is low, so sample must be low for a few ns after power-up.
-XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * recharge to vdda while off, well inside the 625 ns off time; XM6 is wide so that the
 * bottom plate dips less below vss when the gate discharges
