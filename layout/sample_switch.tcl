@@ -225,6 +225,9 @@ proc draw_switch {cell} {
             if {[clear_of $bottom_x $taken] && $top_x ne ""} {
                 break
             }
+            if {[dict get $capacitor top] eq "boost" && $x + $c1 > $boost_high} {
+                error "$cell: [dict get $capacitor name] cannot reach the boost bar"
+            }
             set x [expr {$x + 0.5}]
         }
         lappend taken $top_x $bottom_x

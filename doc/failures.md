@@ -92,7 +92,11 @@ Each entry below is from building layout/sample_switch.tcl (`make layout`), from
 
 **Bench ramp taken from the wrong edge.** The first bench of the switches alone stepped the input from 0.9 V to 0.25 V inside the long sample pulse, and the ramp search took that step, 26 times steeper than the ramp, for the ramp down, so the post stopped on an empty window. The step now falls in the off time.
 
-**Bootstrap charge lost to the wiring.** The schematic's bootstrap capacitor (9 by 9 um, about 170 fF) sets the gate about 1.5 V above the input at tt. The first drawing had about 22 fF of wiring on gate and 23 fF on boost, most of it to vss, vdda, stack and sample_b, which stand still while the switch conducts. The gate sat 1.12 V to 1.28 V above the input, falling as the input rose, and the main switch on its 10 pF load gave 574 ps at tt and 2053 ps at ss_cold against 192 ps and 286 ps on the schematic. The same netlist with its wiring capacitors deleted gave 193 ps at tt, so the wiring accounts for all of it. On the schematic at ss_cold, 5 fF added from each of gate and boost to vss gave 490 ps, 10 fF gave 802 ps and 20 fF gave 2255 ps. Gathering the gate devices and the boost well into one group, placing each spine nearest the middle of its net, levelling the device tops and giving the boosted nets lines of their own brought it to 358 ps at tt and 1063 ps at ss_cold (about 10 fF on gate and 9 fF on boost to fixed nets). switch_ron_main still misses at ss_cold. The extracted main switch with the capacitor at 11 by 11 um gave 506 ps at ss_cold and at 12 by 12 um 404 ps, without the extra wiring of the larger plate. The range switch's 4.5 by 4.5 um capacitor (about 45 fF) carries about 8 fF of wiring, and switch_ron_range gives 534 ps at tt and 4788 ps at ss_cold against 36 ps and 68 ps on the schematic. Neither capacitor was resized here, so both rows stay failed.
+**Bootstrap charge lost to the wiring.** The schematic's bootstrap capacitor (9 by 9 um, about 170 fF) sets the gate about 1.5 V above the input at tt. The first drawing had about 22 fF of wiring on gate and 23 fF on boost, most of it to vss, vdda, stack and sample_b, which stand still while the switch conducts. The gate sat 1.12 V to 1.28 V above the input, falling as the input rose, and the main switch on its 10 pF load gave 574 ps at tt and 2053 ps at ss_cold against 192 ps and 286 ps on the schematic. The same netlist with its wiring capacitors deleted gave 193 ps at tt, so the wiring accounts for all of it. On the schematic at ss_cold, 5 fF added from each of gate and boost to vss gave 490 ps, 10 fF gave 802 ps and 20 fF gave 2255 ps. Gathering the gate devices and the boost well into one group, placing each spine nearest the middle of its net, levelling the device tops and giving the boosted nets lines of their own brought it to 358 ps at tt and 1063 ps at ss_cold (about 10 fF on gate and 9 fF on boost to fixed nets).
+
+**Boosted nets still on the channel lines.** That drawing still ran the gate along a metal2 line below the row, up a metal4 spine and along a metal3 line above it, with long metal1 drops from the short devices, and ran boost along the outermost line above the row on long risers. The gate's metal1 alone was about 47 um long. The cluster now stands on the floor of the row with its gate contacts at one height, the gate takes the innermost line below the row, and the drains of XM8 and XM12 drop straight to it, so the gate has neither spine nor upper line. Boost rises only to a short bar over its well, and XC1's top plate comes down onto the bar. The wiring to fixed nets fell to 4.2 fF on gate and 6.8 fF on boost, and with the same 9 by 9 um capacitor the main switch gave 230 ps at tt and 632 ps at ss_cold, and the range switch 190 ps and 1045 ps.
+
+**Bootstrap capacitor too small for the drawn wiring.** The 632 ps at ss_cold still missed switch_ron_main's aim of about 500 ps, with the converter's switch_ron_array near its 630 ps limit. On the extracted main switch at ss_cold, 10 by 10 um gave 459 ps, 11 by 11 um 364 ps and 12 by 12 um 306 ps, each with its own plate's wiring. XC1 is now 10 by 10 um, and the converter's switch bench gives 526 ps at ss_cold. The range switch's capacitor is not resized here. On its extracted cell, 5 by 5 um gave 506 ps at ss_cold and 5.5 by 5.5 um 291 ps, against 1045 ps at 4.5 by 4.5 um.
 
 **late kicked below vss.** In the first row the delay chain's devices sat at both ends, so late ran the length of the cell beside sample_b and coupled 6.8 fF to it. At the first turn-on the falling sample_b took late 0.26 V below vss, and the converter's switch bench at tt read 2.062 V (gate late to source vdda of XM15), over the 1.98 V of switch_stress. XM19, XM18, XM16, XM17 and XM15 now stand together at one end, which leaves 0.9 fF between the two nets. The same bench then read 1.919 V at tt, on XM12 (gate vdda to source stack, stack kicked below vss at the first turn-on), against 1.847 V on the schematic, and 2.105 V at tt, 1.98 V and -20 C against 2.029 V.
 
