@@ -44,7 +44,7 @@ from the lower end of their strips, so the gate has no line above the row and no
 no channel line at all. Its three strips and the well's tap rise on metal2 to a short metal3 bar
 just above the boost well, and the top plate of XC1 comes down onto that bar on one metal4 strap.
 
-| Net | Wiring to fixed nets, first drawing (fF) | Now (fF) |
+| Net | Wiring to fixed nets, previous drawing (fF) | Now (fF) |
 |---|---|---|
 | gate | 10.3 | 4.2 |
 | boost | 8.9 | 6.8 |
@@ -110,7 +110,7 @@ switch_stress stays under 1.98 V at tt and ss_cold. At tt the largest is XM12, g
 stack, where stack is kicked below vss as the switch turns on. At ff_hot the row is out of reach,
 since every CMOS node that switches at 1.98 V overshoots its rail on its edges. There the drawn
 switch reads 2.026 V on the delay chain (late above vdda as sample falls), against 2.057 V for the
-first drawing in the same bench and 2.021 V on the schematic in the last CI run.
+previous drawing in the same bench and 2.021 V on the schematic in the last CI run.
 
 ## Extraction
 
