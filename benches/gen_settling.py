@@ -120,6 +120,7 @@ def deck():
     lines = [
         "cdac settling of every bit transition",
         ".include ../circuits/sample_switch.sp",
+        ".include ../circuits/sample_switch_range.sp",
         ".include ../circuits/cdac.sp",
         ".include ../circuits/preamp.sp",
         ".include ../circuits/latch.sp",
@@ -157,8 +158,8 @@ def deck():
         "",
         "* front end as at the top level",
         "xmain cm top sample vdda vss sample_switch",
-        "xrange_high cm rngh sample vdda vss sample_switch",
-        "xrange_low cm rngl sample vdda vss sample_switch",
+        "xrange_high cm rngh sample vdda vss sample_switch_range",
+        "xrange_low cm rngl sample vdda vss sample_switch_range",
         "xarray top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda_array vss cdac",
         "",
         "* comparator held in reset, the other input at vcm",

@@ -1,5 +1,6 @@
 model mux: multiplexer switch resistance against input, in front of the sampling switch and a loaded array
 .include ../circuits/sample_switch.sp
+.include ../circuits/sample_switch_range.sp
 .include ../circuits/cdac.sp
 .include ../circuits/input_mux.sp
 
@@ -36,8 +37,8 @@ xmux ch0p cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm c
 * the shared node into the core's sampling switch, its range-unit switches and one array in its
 * sampling state
 xswitch muxp top sample vdda vss sample_switch
-xrange_high muxp rngh sample vdda vss sample_switch
-xrange_low muxp rngl sample vdda vss sample_switch
+xrange_high muxp rngh sample vdda vss sample_switch_range
+xrange_low muxp rngl sample vdda vss sample_switch_range
 xarray top rngh rngl vddd vss vss vss vss vss vss vss vss vss sample vref vdda vss cdac
 
 .control

@@ -1,5 +1,6 @@
 model switch: sampling switch resistance against input, and the capacitance it charges
 .include ../circuits/sample_switch.sp
+.include ../circuits/sample_switch_range.sp
 .include ../circuits/cdac.sp
 
 * supplies up from the start; the operating point charges the bootstrap capacitor
@@ -23,8 +24,8 @@ xbuffer sample_source vss vss vddd vddd sample sky130_fd_sc_hd__buf_2
 
 * switch under test into one array in its sampling state
 xswitch in top sample vdda_switch vss sample_switch
-xrange_high in_range rngh sample vdda vss sample_switch
-xrange_low in_range rngl sample vdda vss sample_switch
+xrange_high in_range rngh sample vdda vss sample_switch_range
+xrange_low in_range rngl sample vdda vss sample_switch_range
 xarray top rngh rngl vddd vss vss vss vss vss vss vss vss vss sample vref vdda vss cdac
 
 .control

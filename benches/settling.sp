@@ -1,5 +1,6 @@
 cdac settling of every bit transition
 .include ../circuits/sample_switch.sp
+.include ../circuits/sample_switch_range.sp
 .include ../circuits/cdac.sp
 .include ../circuits/preamp.sp
 .include ../circuits/latch.sp
@@ -128,8 +129,8 @@ xb0 d0_source vss vss vddd vddd d0 sky130_fd_sc_hd__buf_2
 
 * front end as at the top level
 xmain cm top sample vdda vss sample_switch
-xrange_high cm rngh sample vdda vss sample_switch
-xrange_low cm rngl sample vdda vss sample_switch
+xrange_high cm rngh sample vdda vss sample_switch_range
+xrange_low cm rngl sample vdda vss sample_switch_range
 xarray top rngh rngl d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 sample vref vdda_array vss cdac
 
 * comparator held in reset, the other input at vcm

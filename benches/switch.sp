@@ -1,9 +1,11 @@
 sampling switch resistance, terminal voltages and first tracking phase
 .include ../circuits/sample_switch.sp
+.include ../circuits/sample_switch_range.sp
 .include ../circuits/cdac.sp
 
 * supplies ramp up from zero, so the bootstrap capacitor starts uncharged
 vswitch vdda_switch 0 pwl(0 0 20n {vdd})
+vrange vdda_range 0 pwl(0 0 20n {vdd})
 vdda vdda 0 pwl(0 0 20n {vdd})
 vddd vddd 0 pwl(0 0 20n {vdd})
 vref vref 0 pwl(0 0 20n {vref})
@@ -16,8 +18,9 @@ vinput source 0 pwl(0 0 20n 0.9 700n 0.9 705n 1.4 1700n 1.4 1705n 0.4 2700n 0.4 
 + 3700n 1.4 3705n 0.25 4100n 0.25 4360n 1.55 4420n 1.55 4680n 0.25)
 rinput source in 1k
 
-* the range switches get their own 1 kOhm, so that the current in rinput is the switch current
-rrange source in_range 1k
+* each range switch gets its own 1 kOhm, so that the current in each resistor is its switch current
+rrange_high source in_range 1k
+rrange_low source in_low 1k
 
 * sample from the converter's kit buffer: first pulse straight after power-up, three more at 1 MS/s,
 * then a long one for the ramp. Sample stays low until 5 ns after the supplies are up, because
@@ -32,10 +35,11 @@ xbuffer sample_source vss vss vddd vddd sample sky130_fd_sc_hd__buf_4
 * with a 10 ps maximum step, in a seventh of its time.
 .options trtol=1 reltol=1e-4
 
-* switch under test into one array in its sampling state
+* switch under test, the range-unit switches on their own supply, and one array in its
+* sampling state
 xswitch in top sample vdda_switch vss sample_switch
-xrange_high in_range rngh sample vdda vss sample_switch
-xrange_low in_range rngl sample vdda vss sample_switch
+xrange_high in_range rngh sample vdda_range vss sample_switch_range
+xrange_low in_low rngl sample vdda_range vss sample_switch_range
 xarray top rngh rngl vddd vss vss vss vss vss vss vss vss vss sample vref vdda vss cdac
 
 .control
@@ -44,6 +48,8 @@ set wr_vecnames
 save source in top sample sample_source vdda_switch vss vswitch#branch
 + xswitch.sample_b xswitch.gate xswitch.boost xswitch.bottom xswitch.pass xswitch.stack
 + xswitch.late xswitch.late_b
++ in_range rngh vdda_range vrange#branch xrange_high.sample_b xrange_high.gate xrange_high.boost
++ xrange_high.bottom xrange_high.pass xrange_high.stack xrange_high.late xrange_high.late_b
 tran 0.1n 4900n
 let switch_in = v(in)
 let switch_out = v(top)
@@ -61,8 +67,26 @@ let switch_late = v(xswitch.late)
 let source_voltage = v(source)
 let sample_voltage = v(sample_source)
 let supply_charge = integ(-i(vswitch))
+
+* inner nodes of the range switch on the cap-high group
+let range_in = v(in_range)
+let range_out = v(rngh)
+let range_sample = v(sample)
+let range_vdda = v(vdda_range)
+let range_vss = v(vss)
+let range_sample_b = v(xrange_high.sample_b)
+let range_gate = v(xrange_high.gate)
+let range_boost = v(xrange_high.boost)
+let range_bottom = v(xrange_high.bottom)
+let range_pass = v(xrange_high.pass)
+let range_stack = v(xrange_high.stack)
+let range_late_b = v(xrange_high.late_b)
+let range_late = v(xrange_high.late)
+let range_charge = integ(-i(vrange))
+
 wrdata switch.txt source_voltage sample_voltage supply_charge switch_in switch_out switch_sample
 + switch_vdda switch_vss switch_sample_b switch_gate switch_boost switch_bottom switch_pass switch_stack
-+ switch_late switch_late_b
++ switch_late switch_late_b range_charge range_in range_out range_sample range_vdda range_vss
++ range_sample_b range_gate range_boost range_bottom range_pass range_stack range_late range_late_b
 .endc
 .end

@@ -11,10 +11,10 @@ Xswn vinn topn sample vdda vss sample_switch
 * range units sample through their own switches, which open after the top-plate ones
 Xdly1 sample vss vss vdda vdda sample_mid sky130_fd_sc_hd__buf_1
 Xdly2 sample_mid vss vss vdda vdda sample_range sky130_fd_sc_hd__buf_2
-Xswph vinp rnghp sample_range vdda vss sample_switch
-Xswpl vinp rnglp sample_range vdda vss sample_switch
-Xswnh vinn rnghn sample_range vdda vss sample_switch
-Xswnl vinn rngln sample_range vdda vss sample_switch
+Xswph vinp rnghp sample_range vdda vss sample_switch_range
+Xswpl vinp rnglp sample_range vdda vss sample_switch_range
+Xswnh vinn rnghn sample_range vdda vss sample_switch_range
+Xswnl vinn rngln sample_range vdda vss sample_switch_range
 
 * arrays
 Xdacp topp rnghp rnglp dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0 sample_range vref vdda vss cdac

@@ -15,6 +15,11 @@ STRESS_END = 3.65e-6
 TRACK_GUARD = 1e-9
 COLUMNS = ("time", "source_voltage", "sample_voltage", "supply_charge", "switch_in", "switch_out")
 NET_PREFIX = "switch_"
+RANGE_COLUMNS = ("range_charge", "range_in", "range_out")
+
+# label, instance on the bench, subcircuit and prefix of the saved nets
+SWITCHES = (("main", "xswitch", "sample_switch", NET_PREFIX),
+            ("range", "xrange_high", "sample_switch_range", "range_"))
 
 
 def devices(cells, subcircuit="sample_switch"):
@@ -112,17 +117,25 @@ def load_capacitance(table, levels=LEVELS):
     return capacitance
 
 
-def stress(table, mos, end=STRESS_END):
+def range_view(table):
+    """The bench as the range switch on the cap-high group sees it, for resistance() and
+    load_capacitance()."""
+    view = {name: table[name] for name in ("time", "sample_voltage", "source_voltage")}
+    view["switch_in"], view["switch_out"] = table["range_in"], table["range_out"]
+    return view
+
+
+def stress(table, mos, end=STRESS_END, prefix=NET_PREFIX):
     """Per device: largest voltage between two of gate, source and drain, the pair that
     carries it, the time, and the largest gate-bulk voltage."""
     time = table["time"][table["time"] <= end]
     result = {}
     for name, *nets in mos:
-        missing = [net for net in nets if NET_PREFIX + net not in table]
+        missing = [net for net in nets if prefix + net not in table]
         if missing:
             raise ValueError(f"{name}: net {missing[0]} was not saved")
         drain, gate, source, bulk = nets
-        wave = {net: table[NET_PREFIX + net][:len(time)] for net in nets}
+        wave = {net: table[prefix + net][:len(time)] for net in nets}
         worst = (-1.0, "", 0.0)
         roles = {"gate": gate, "drain": drain, "source": source}
         for first, second in (("gate", "source"), ("gate", "drain"), ("drain", "source")):
@@ -141,31 +154,51 @@ def closest(limits):
     return (name,) + limits[name][:3]
 
 
-def first_track_error(table):
-    """Top plate minus the input source at the end of the first tracking phase."""
+def switch_stress(table, cells):
+    """stress() of every device of both switches, keyed instance.device."""
+    limits = {}
+    for _, instance, subcircuit, prefix in SWITCHES:
+        for name, value in stress(table, devices(cells, subcircuit), prefix=prefix).items():
+            limits[f"{instance}.{name}"] = value
+    return limits
+
+
+def first_track_error(table, node="switch_out"):
+    """Switch output minus the input source at the end of the first tracking phase."""
     at = pulses(table["time"], table["sample_voltage"])[0][1] - TRACK_GUARD
     time = table["time"]
-    return np.interp(at, time, table["switch_out"]) - np.interp(at, time, table["source_voltage"])
+    return np.interp(at, time, table[node]) - np.interp(at, time, table["source_voltage"])
 
 
-def supply_power(table, vdd):
+def worse(errors):
+    """The name and magnitude of the larger of {name: error}."""
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, abs(errors[name])
+
+
+def supply_power(table, vdd, charge="supply_charge"):
     """Average supply power from the rise of the third sample pulse to the rise of the fourth."""
     starts = [start for start, _ in pulses(table["time"], table["sample_voltage"])]
     if len(starts) < 4:
         raise ValueError(f"expected at least four sample pulses, found {len(starts)}")
-    charge = np.diff(np.interp(starts[2:4], table["time"], table["supply_charge"]))[0]
-    return vdd * charge / (starts[3] - starts[2])
+    spent = np.diff(np.interp(starts[2:4], table["time"], table[charge]))[0]
+    return vdd * spent / (starts[3] - starts[2])
 
 
 def report(folder, vdd):
-    mos = devices(folder / "cells.spice")
-    nets = sorted({NET_PREFIX + net for _, *terminals in mos for net in terminals})
-    table = load(folder / "switch.txt", COLUMNS + tuple(net for net in nets if net not in COLUMNS))
+    cells = folder / "cells.spice"
+    nets = sorted({prefix + net for _, _, subcircuit, prefix in SWITCHES
+                   for _, *terminals in devices(cells, subcircuit) for net in terminals})
+    fixed = COLUMNS + RANGE_COLUMNS
+    table = load(folder / "switch.txt", fixed + tuple(net for net in nets if net not in fixed))
     ron = resistance(table)
     capacitance = load_capacitance(table)
-    limits = stress(table, mos)
-    error = first_track_error(table)
+    range_ron = resistance(range_view(table))
+    range_capacitance = load_capacitance(range_view(table))
+    limits = switch_stress(table, cells)
+    errors = {"main": first_track_error(table), "range": first_track_error(table, "range_out")}
     power = supply_power(table, vdd)
+    range_power = supply_power(table, vdd, "range_charge")
     with open(folder / "switch_resistance.txt", "w") as report:
         report.write("input_v ron_ohm\n")
         report.writelines(f"{level:.3f} {value:.2f}\n" for level, value in zip(LEVELS, ron))
@@ -179,13 +212,25 @@ def report(folder, vdd):
     print(f"array_pf = {capacitance * 1e12:.4f}")
     print(f"ron_array_ps = {change * capacitance * 1e12:.2f}")
     print(f"time_constant_ns = {ron.max() * capacitance * 1e9:.4f}")
+    print(f"range_pf = {range_capacitance * 1e12:.4f}")
+    print(f"range_ron_array_ps = {np.ptp(range_ron) * range_capacitance * 1e12:.2f}")
     name, terminal, pair, at = closest(limits)
     print(f"terminal_max_v = {terminal:.4f}")
     print(f"terminal_over_supply_v = {terminal - vdd:.4f}")
-    print(f"# closest to the limit: {name} {pair} at {at * 1e9:.2f} ns")
+    for label, instance, _, _ in SWITCHES:
+        own = {device: value for device, value in limits.items() if device.startswith(instance + ".")}
+        print(f"terminal_{label}_v = {closest(own)[1]:.4f}")
+    subcircuit = next(cell for _, instance, cell, _ in SWITCHES if name.startswith(instance + "."))
+    print(f"# closest to the limit: {name} ({subcircuit}) {pair} at {at * 1e9:.2f} ns")
     print(f"gate_bulk_max_v = {max(gate_bulk for *_, gate_bulk in limits.values()):.4f}")
-    print(f"first_track_error_mv = {abs(error) * 1e3:.4f}")
+    print(f"first_track_main_mv = {abs(errors['main']) * 1e3:.4f}")
+    print(f"first_track_range_mv = {abs(errors['range']) * 1e3:.4f}")
+    side, error = worse(errors)
+    print(f"first_track_error_mv = {error * 1e3:.4f}")
+    print(f"# first tracking phase: worse on the {side} switch")
     print(f"switch_uw = {power * 1e6:.4f}")
+    # both range-unit switches of one array
+    print(f"range_power_uw = {range_power * 1e6:.4f}")
 
 
 if __name__ == "__main__":

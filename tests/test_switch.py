@@ -77,6 +77,8 @@ def test_resistance_needs_a_ramp_over_the_range():
 def test_devices_read_only_the_switch(tmp_path):
     found = switch.devices(CASES / "switch_cells.spice")
     assert found == [("XM1", "sample_b", "sample", "vdda", "vdda"), ("XM2", "out", "gate", "in", "vss")]
+    found = switch.devices(CASES / "switch_cells.spice", "sample_switch_range")
+    assert found == [("XM1", "sample_b", "sample", "vdda", "vdda"), ("XM3", "out", "gate", "in", "vss")]
     with pytest.raises(ValueError, match="no subcircuit"):
         switch.devices(CASES / "switch_cells.spice", "cdac")
     with pytest.raises(ValueError, match="cannot read"):
@@ -124,6 +126,47 @@ def test_stress_ignores_the_ramp_and_names_unsaved_nets():
         switch.stress(data, [("XM1", "c", "vss", "vss", "vss")])
 
 
+def both_switches_table(main, second):
+    """Main XM2's gate and the range switch's XM3 gate each carry one spike."""
+    time = np.linspace(0, 5e-6, 11)
+    data = {"time": time}
+    for prefix in ("switch_", "range_"):
+        for net in ("sample_b", "sample", "vdda", "out", "gate", "in", "vss"):
+            data[prefix + net] = np.zeros(11)
+    data["switch_gate"][2] = main
+    data["range_gate"][4] = second
+    return data
+
+
+@pytest.mark.parametrize("main, second", [(2.2, 1.9), (1.9, 2.2)])
+def test_switch_stress_covers_both_switches_in_either_order(main, second):
+    result = switch.switch_stress(both_switches_table(main, second), CASES / "switch_cells.spice")
+    assert sorted(result) == ["xrange_high.XM1", "xrange_high.XM3", "xswitch.XM1", "xswitch.XM2"]
+    assert result["xswitch.XM2"][:3] == (pytest.approx(main), "gate gate to source in", pytest.approx(1e-6))
+    assert result["xrange_high.XM3"][:3] == (pytest.approx(second), "gate gate to source in", pytest.approx(2e-6))
+    worst = ("xswitch.XM2", main, 1e-6) if main > second else ("xrange_high.XM3", second, 2e-6)
+    name, value, _, at = switch.closest(result)
+    assert (name, value, at) == (worst[0], pytest.approx(worst[1]), pytest.approx(worst[2]))
+
+
+def test_switch_stress_needs_the_range_switch(tmp_path):
+    cells = tmp_path / "cells.spice"
+    text = (CASES / "switch_cells.spice").read_text()
+    cells.write_text(text[:text.index(".subckt sample_switch_range")])
+    with pytest.raises(ValueError, match="no subcircuit sample_switch_range"):
+        switch.switch_stress(both_switches_table(1.0, 1.0), cells)
+    data = both_switches_table(1.0, 1.0)
+    del data["range_in"]
+    with pytest.raises(ValueError, match="XM3: net in was not saved"):
+        switch.switch_stress(data, CASES / "switch_cells.spice")
+
+
+@pytest.mark.parametrize("main, second", [(-0.4e-3, 0.7e-3), (0.7e-3, -0.4e-3)])
+def test_worse_first_track_error_in_either_order(main, second):
+    side = "range" if abs(second) > abs(main) else "main"
+    assert switch.worse({"main": main, "range": second}) == (side, pytest.approx(0.7e-3))
+
+
 def test_first_track_error_and_power():
     time = np.arange(0, 2.6e-6, 1e-9)
     sample = np.zeros_like(time)
@@ -131,10 +174,13 @@ def test_first_track_error_and_power():
         sample[(time >= start) & (time < start + 375e-9)] = 1.8
     source = np.full_like(time, 0.9)
     out = np.where(time < 400e-9, 0.9 - 2e-3, 0.9)
+    range_out = np.where(time < 400e-9, 0.9 + 0.5e-3, 0.9)
     data = {"time": time, "sample_voltage": sample, "source_voltage": source, "switch_out": out,
-            "supply_charge": 2e-7 * time}
+            "range_out": range_out, "supply_charge": 2e-7 * time, "range_charge": 0.5e-7 * time}
     assert switch.first_track_error(data) == pytest.approx(-2e-3)
+    assert switch.first_track_error(data, "range_out") == pytest.approx(0.5e-3)
     assert switch.supply_power(data, vdd=1.8) == pytest.approx(1.8 * 2e-7)
+    assert switch.supply_power(data, vdd=1.8, charge="range_charge") == pytest.approx(1.8 * 0.5e-7)
 
 
 def bench_table(capacitance):
@@ -160,7 +206,15 @@ def bench_table(capacitance):
         "switch_gate": sample,
         "switch_vdda": np.full_like(time, 1.8),
         "switch_vss": np.zeros_like(time),
+        "range_charge": 0.5e-7 * time,
     }
+    for net in ("sample", "sample_b", "gate", "vdda", "vss"):
+        table["range_" + net] = table["switch_" + net].copy()
+
+    # the range switch at a twentieth of the load and four times the resistance
+    current = capacitance / 20 * np.gradient(source, time)
+    table["range_in"] = source - switch.SOURCE_RESISTANCE * current
+    table["range_out"] = table["range_in"] - 4 * known_resistance(table["range_in"]) * current
     return table
 
 
@@ -187,7 +241,54 @@ def test_report_prints_the_known_product(tmp_path, capacitance, product):
     assert printed["ron_change_ohm"] == pytest.approx(20, rel=2e-2)
     assert printed["array_pf"] == pytest.approx(capacitance * 1e12, rel=1e-2)
     assert printed["ron_array_ps"] == pytest.approx(product, rel=3e-2)
-    assert "# closest to the limit: XM1 gate sample to source vdda" in result.stdout
+    assert printed["range_pf"] == pytest.approx(capacitance * 1e12 / 20, rel=1e-2)
+    assert printed["range_ron_array_ps"] == pytest.approx(product / 5, rel=3e-2)
+    assert "# closest to the limit: xswitch.XM1 (sample_switch) gate sample to source vdda" in result.stdout
+    assert printed["switch_uw"] == pytest.approx(0.36, rel=1e-3)
+    assert printed["range_power_uw"] == pytest.approx(0.09, rel=1e-3)
+
+
+@pytest.mark.parametrize("main, second", [(2.3, 2.0), (2.0, 2.3)])
+def test_report_prints_the_worse_terminal_voltage_of_both_switches(tmp_path, main, second):
+    table = bench_table(10e-12)
+    spike = (table["time"] > 1.0e-6) & (table["time"] < 1.01e-6)
+    table["switch_gate"][spike] = table["switch_in"][spike] + main
+    table["range_gate"][spike] = table["range_in"][spike] + second
+    result = run_report(tmp_path, table)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["terminal_main_v"] == pytest.approx(main, abs=1e-4)
+    assert printed["terminal_range_v"] == pytest.approx(second, abs=1e-4)
+    assert printed["terminal_max_v"] == pytest.approx(max(main, second), abs=1e-4)
+    if main > second:
+        assert "# closest to the limit: xswitch.XM2 (sample_switch) gate gate to" in result.stdout
+    else:
+        assert "# closest to the limit: xrange_high.XM3 (sample_switch_range) gate gate to" in result.stdout
+
+
+@pytest.mark.parametrize("main, second", [(0.3e-3, -0.8e-3), (-0.8e-3, 0.3e-3)])
+def test_report_prints_the_worse_first_tracking_error(tmp_path, main, second):
+    table = bench_table(10e-12)
+    first = table["time"] < 400e-9
+    table["switch_out"][first] += main
+    table["range_out"][first] += second
+    result = run_report(tmp_path, table)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["first_track_main_mv"] == pytest.approx(abs(main) * 1e3, abs=2e-4)
+    assert printed["first_track_range_mv"] == pytest.approx(abs(second) * 1e3, abs=2e-4)
+    assert printed["first_track_error_mv"] == pytest.approx(0.8, abs=2e-4)
+    side = "range" if abs(second) > abs(main) else "main"
+    assert f"# first tracking phase: worse on the {side} switch" in result.stdout
+
+
+def test_report_without_the_range_switch_fails(tmp_path):
+    table = bench_table(10e-12)
+    del table["range_out"]
+    result = run_report(tmp_path, table)
+    assert result.returncode != 0
+    assert "missing columns range_out" in result.stderr
+    assert "terminal_max_v" not in result.stdout
 
 
 def test_report_without_the_ramp_fails(tmp_path):
