@@ -1,49 +1,44 @@
-* sample_switch_range: the sampling switch at about a quarter of its size, for the range units' bottom plates
-* (first cut: every width and the capacitors scaled by a quarter, the minimum width kept)
+* sample_switch_range: the sampling switch's circuit, sized for one range-unit group
 .subckt sample_switch_range in out sample vdda vss
 
-* gate inverter, twice the main PMOS gate needs, so that feedthrough moves sample_b less
+* gate inverter, a quarter of the main switch's, as its load is
 XM1 sample_b sample vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 sample_b sample vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* main pair, 6 um each for about 200 Ohm; the NMOS carries the low end of the range and the
-* PMOS flattens the top
+* main pair, 1.5 um each. The group's bottom plate is about 0.25 pF, so 0.65 to 1.35 kOhm over
+* the corners keeps the resistance change times the load under 90 ps and the time constant
+* under 0.35 ns.
 XM3 out gate in vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM4 out sample_b in vdda sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bootstrap capacitor, c0 on the boosted side. 9 x 9 um puts the gate 0.75 to 0.85 vdda above
-* the input, which holds the resistance change to 31 Ohm at ss_cold (350 ps on the cap-high array).
-* It also charges stack at every turn-on.
-* It charges only while sample is low, so sample must be low for a few ns after power-up.
+* bootstrap capacitor, c0 on the boosted side. The wire loads and the minimum-width devices on the
+* gate do not shrink with the cell, so 4.5 x 4.5 um gives 0.70 to 0.77 vdda of gate drive where
+* the main switch gets about 0.8. Do not enlarge it for more drive: a 5.5 um capacitor put 1.86 V
+* across XM12 at ss_cold.
 XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
-* recharge to vdda while off, well inside the 625 ns off time; XM6 is wide so that the
-* bottom plate dips less below vss when the gate discharges
+* recharge and bottom-plate pull-down while off
 XM5 boost gate vdda boost sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM6 bottom sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-* capacitor placed between the input and the gate while on
+* capacitor between the input and the gate while on
 XM7 bottom gate in vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM8 gate pass boost boost sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate of XM8, held at the bottom plate while on so that it never sees more than the capacitor
-* voltage. XM10 must shut XM8 quickly when the gate falls, because XM5, XM8 and the discharge
-* path otherwise conduct from vdda to vss, and XM9 must still win the turn-on fight against it.
+* gate of XM8, at the kit's minimum width
 XM9 pass sample bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM10 pass gate boost boost sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM11 pass gate bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* gate discharge; the wide cascode keeps stack near vdda less a threshold while the gate falls.
-* Stack is left to the cascode while on, so it sits a threshold below vdda. A pull-up to vdda
-* there let sample_b's rising edge kick it 60 mV above vdda, across XM13.
-XM12 gate vdda stack vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate discharge. XM13 is already at the minimum width, so XM12 is half the main switch's
+* cascode, not a quarter. At 1 um it let stack fall ahead of the gate and put 1.90 V across XM12
+* at ss_cold (the main switch's worst there is 1.76 V). A longer XM13 instead pulled stack 70 mV
+* below vss at turn-on at ff_hot.
+XM12 gate vdda stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM13 stack sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second bottom-plate pull-down, released a delay after sample rises once XM7 holds the plate,
-* because a floating bottom plate is pulled below vss while the capacitor charges the gate; the
-* delay comes from the two capacitors, which also keep edge feedthrough off the small nodes.
-* XM19 is wide to hold that dip to 25 mV, and XM18 and XC3 are large because the falling bottom
-* plate kicks late_b below vss through XM19 at turn-off.
+* delayed bottom-plate pull-down. XC2 keeps the main switch's size, because the delay must still
+* outlast the turn-on of XM7. XM18, XC3 and XM19 are at a quarter.
 XM15 late sample_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 late sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2 late vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -52,7 +47,7 @@ XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 
 XC3 late_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XM19 bottom late_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* estimated wire loads
+* estimated wire loads, kept at the main switch's
 C1 gate vss 1f
 C2 boost vss 1f
 C3 bottom vss 1f
