@@ -139,3 +139,9 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 **Tracking error hidden by a short record.** Nine samples of the 484.375 kHz sine through the multiplexer would have cut the tracking bench's time by 40%, but they cover only 50 degrees of the sine's 15.625 kHz alias, and the fitted sine takes up most of the error over so short an arc. On the same run at tt, the first nine samples read 0.037 LSB against 0.078 LSB for all fifteen. The multiplexed bench keeps the tracking bench's fifteen samples.
 
 **Multiplexed benches too slow at the core's time step.** The 66 switches add about 1,250 transistors to the front end, and each time point costs eight to ten times as much as without them. The tracking bench with the multiplexer took 10 min 8 s at tt with a 1 ns maximum step (18,247 time points), against 1 min 14 s for the core's tracking bench. A 4 ns maximum step took 6,264 points and 4 min 31 s, and moved every held value by 0.0006 LSB at most. The crosstalk bench first used the conversion bench's step guard and took 16 min 42 s at tt for 7 us (35,779 points). In a 2 us profile of the same deck, about three quarters of the time points sat inside the guard windows, because ngspice shortens the step after every breakpoint, so corners every 100 ps gave steps near 25 ps. Corners every 200 ps and a 4 ns maximum step brought it to 9 min 16 s, and the figure moved from 0.0078 LSB to 0.0155 LSB. Crosstalk below about 0.01 LSB is therefore within the bench's numerical resolution.
+
+## Range-unit switch
+
+**Cascode overstressed at a quarter of the size.** The first cut of sample_switch_range scaled every width of the sampling switch by a quarter, which took the cascode XM12 to 1 um while XM13 stayed at the kit's minimum of 0.42 um, close to the main switch's 0.5 um. At turn-off XM13 then pulled stack down faster than the gate could follow through XM12, and XM12 saw 1.90 V from drain to source at ss_cold, where the worst device of the main switch sees 1.76 V (`signoff sim signoff/sar_adc.toml switch --corner ss_cold`). XM12 at 2 um brought it to 1.73 V. Two other fixes were run on the same decks with only the cell changed. An XM13 of L = 0.5 um with XM12 at 1.5 um gave 1.70 V at ss_cold, but the long device pulled stack 70 mV below vss at turn-on at ff_hot, which put 2.05 V across XM12 against 2.03 V on the main switch. A 5.5 x 5.5 um bootstrap capacitor with the 2 um cascode raised the gate and put 1.86 V across XM12 at ss_cold. The wider cascode adds its junction to the gate, so the resistance change times the load rose from 57 ps to 87 ps at ss_cold, far inside the 630 ps of the main switch.
+
+**Main switch's terminal figure raised by the switch bench's lighter sample net.** The switch bench drives the main switch, both range switches and the array's sample input from one buf_4. With the smaller range switches on that net, the 10% to 90% rise of sample at tt went from 179 ps to 123 ps, and more of the edge couples through the main switch's XM2. Its worst pair (drain sample_b to source vss) now reads 2.033 V at ff_hot instead of 2.021 V, and 2.038 V instead of 2.023 V at ff, 1.98 V and -20 C. The converter has the range switches on sample_range, so the edge that its main switches see has not changed. The bench keeps its buffer and load, and switch_stress and switch_stress_cold stay out of reach.
