@@ -144,4 +144,4 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Cascode overstressed at a quarter of the size.** The first cut of sample_switch_range scaled every width of the sampling switch by a quarter, which took the cascode XM12 to 1 um while XM13 stayed at the kit's minimum of 0.42 um, close to the main switch's 0.5 um. At turn-off XM13 then pulled stack down faster than the gate could follow through XM12, and XM12 saw 1.90 V from drain to source at ss_cold, where the worst device of the main switch sees 1.76 V (`signoff sim signoff/sar_adc.toml switch --corner ss_cold`). XM12 at 2 um brought it to 1.73 V. Two other fixes were run on the same decks with only the cell changed. An XM13 of L = 0.5 um with XM12 at 1.5 um gave 1.70 V at ss_cold, but the long device pulled stack 70 mV below vss at turn-on at ff_hot, which put 2.05 V across XM12 against 2.03 V on the main switch. A 5.5 x 5.5 um bootstrap capacitor with the 2 um cascode raised the gate and put 1.86 V across XM12 at ss_cold. The wider cascode adds its junction to the gate, so the resistance change times the load rose from 57 ps to 87 ps at ss_cold, far inside the 630 ps of the main switch.
 
-**Main switch's terminal figure raised by the switch bench's lighter sample net.** The switch bench drives the main switch, both range switches and the array's sample input from one buf_4. With the smaller range switches on that net, the 10% to 90% rise of sample at tt went from 179 ps to 123 ps, and more of the edge couples through the main switch's XM2. Its worst pair (drain sample_b to source vss) now reads 2.033 V at ff_hot instead of 2.021 V, and 2.038 V instead of 2.023 V at ff, 1.98 V and -20 C. The converter has the range switches on sample_range, so the edge that its main switches see has not changed. The bench keeps its buffer and load, and switch_stress and switch_stress_cold stay out of reach.
+**Main switch's terminal figure raised by the switch bench's lighter sample net.** The switch bench drives the main switch, both range switches and the array's sample input from one buf_4. With the smaller range switches on that net, the 10% to 90% rise of sample at tt went from 179 ps to 123 ps, and more of the edge couples through the main switch's XM2. Its worst pair (drain sample_b to source vss) now reads 2.033 V at ff_hot instead of 2.021 V, and 2.038 V instead of 2.023 V at ff, 1.98 V and -20 C. The converter has the range switches on sample_range, so the edge that its main switches see has not changed. The tracking deck at ff_hot, run for 4.5 us with the switch bench's step settings and the P side's switches probed, gave 2.031 V on the main switch with either size of range switch, and 2.014 V on the range switches (XM17, drain late_b to source vdda) against 2.008 V at full size. The bench keeps its buffer and load, and switch_stress and switch_stress_cold stay out of reach.
