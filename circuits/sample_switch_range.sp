@@ -12,9 +12,9 @@ XM3 out gate in vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.
 XM4 out sample_b in vdda sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bootstrap capacitor, c0 on the boosted side. The wire loads and the minimum-width devices on the
-* gate do not shrink with the cell, so 4.5 x 4.5 um gives 0.70 to 0.77 vdda of gate drive where
-* the main switch gets about 0.8. Do not enlarge it for more drive: a 5.5 um capacitor put 1.86 V
-* across XM12 at ss_cold.
+* gate do not shrink with the cell, so 4.5 x 4.5 um gives 0.70 to 0.77 vdda of gate drive at the
+* three corners, where the main switch gets about 0.8. Do not enlarge it for more drive: a 5.5 um
+* capacitor put 1.86 V across XM12 at ss_cold.
 XC1 boost bottom sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
 * recharge and bottom-plate pull-down while off
