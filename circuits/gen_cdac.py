@@ -123,8 +123,8 @@ def netlist(range_units):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     # the smallest count that keeps range_spare at or above zero at every corner and crossing on
-    # the extracted array (by 1.17 mV with 16 and 3.17 mV with 17 at ff_hot, 15 would leave about -0.8 mV)
-    parser.add_argument("-b", "--range-units", type=int, default=16)
+    # the extracted array and switches: the drawn switches took 16 from 1.17 mV to -0.31 mV at ff_hot
+    parser.add_argument("-b", "--range-units", type=int, default=17)
     parser.add_argument("-o", "--output", type=Path, default=Path(__file__).with_name("cdac.sp"))
     args = parser.parse_args(argv)
     try:
