@@ -46,5 +46,19 @@ foreach probe 20u -20u 100u -100u 1m -1m 10m -10m 40m -40m
   echo "delay overdrive $probe $&evaluate $&parted"
   destroy tran1
 end
+
+* more overdrives around 1 mV, where the switching deck's last two decisions fall, for the curve
+* that places the comparator's switching point in the converter; the regeneration fit keeps to
+* the ones above
+foreach probe 300u -300u 600u -600u 1.5m -1.5m 2m -2m 3m -3m
+  alterparam overdrive = $probe
+  reset
+  tran 20p 39n 0 20p
+  let split = abs(v(xcmp.outp) - v(xcmp.outn))
+  meas tran evaluate when v(clk_cmp)=half rise=1
+  meas tran parted when split=half rise=1
+  echo "curve overdrive $probe $&evaluate $&parted"
+  destroy tran1
+end
 .endc
 .end

@@ -8,17 +8,42 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
-from stoke import comparator, conversion, model, switch
+from stoke import comparator, conversion, frontend, model, switch
 from stoke.post import run, setting
 from stoke.settling import load
+from stoke.waveform import crossings, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 ARRAY_FREQUENCIES = (1e6, 5e7)
 LOW_OVERDRIVE = 50e-6
 REGENERATION_OVERDRIVE = 1.5e-3
-BLOCK_RUNS = 3
+BLOCK_RUNS = 4
+
+# Hold deck: the held difference is read 100 ns after each sampling instant. After the range
+# switches open, their units settle to their drivers for about 40 ns at ss_cold, and 25 ns after
+# the instant the difference still lay 0.6 mV short of where the last decisions find it.
+HOLD_DELAY = 100e-9
+
+# switching deck: one conversion of a set code near each end; the controls switch a little after
+# their clock edge, as the logic's registers would
+SWITCHING_TARGETS = (-0.9, 0.9)
+SWITCHING_CONVERSION = 16 * model.CLOCK_PERIOD
+CONTROL_DELAY = 0.3e-9
+CONTROL_EDGE = 0.1e-9
+READ_BEFORE = 1e-9
+DECISION_READ = 25e-9
+GUARD_LENGTH = 8e-9
+GUARD_STEP = 200e-12
+
+# gap bench: the model's transitions nearest these levels, and the transistors' codes at these
+# offsets (LSB) around each; GAP_OUTSIDE is printed when the code changes beyond every offset
+GAP_TARGETS = (-0.9, 0.45)
+GAP_OFFSETS = (-0.15, -0.05, 0.05, 0.15)
+GAP_OUTSIDE = 0.25
+GAP_CODE_SPAN = 4
 
 # full-scale sine near Nyquist: 2039 is prime, so every code phase is visited once
 SINE_POINTS = 4096
@@ -166,11 +191,11 @@ def arrays(log, netlist):
     return found["p"], found["n"]
 
 
-def read_delays(log):
-    """[(overdrive, decision time)] that the delay deck echoes."""
+def read_delays(log, kind="delay"):
+    """[(overdrive, decision time)] that the delay deck echoes on its lines of `kind`."""
     found = []
     for line in conversion.log_text(log).splitlines():
-        if not line.startswith("delay overdrive"):
+        if not line.startswith(f"{kind} overdrive"):
             continue
         fields = line.split()
         try:
@@ -201,53 +226,237 @@ def regeneration(delays, largest=REGENERATION_OVERDRIVE):
     return intercept, -slope
 
 
-def hold_gain(log, positive, negative):
-    """Input gain of the whole front end from the range deck's two samples, over the gain that the
-    capacitors alone give (1 less the range units' share), less one. What is left is the charge
-    that the switches leave on the top plates as they open, which moves with the input."""
-    kind, step = conversion.pattern(log)
-    if kind != "range":
-        raise ValueError(f"{log}: the bench names a {kind} pattern, not a range")
-    held = conversion.logged_values(log, ["held_plus", "held_minus"])
-    measured = (held["held_plus"] - held["held_minus"]) / (2 * float(step))
-    capacitors = 1 - 0.5 * sum(array.range_units.sum() / array.total for array in (positive, negative))
-    if not 0.5 < measured / capacitors < 1.5:
-        raise ValueError(f"{log}: input gain {measured:.4f} is far from the capacitors' {capacitors:.4f}")
-    return measured / capacitors - 1
+def capacitor_difference(positive, negative, levels, vref, vcm):
+    """Top-plate difference in the sampling state that the capacitors alone give for held inputs
+    at differential `levels`."""
+    levels = np.asarray(levels, float)
+    top_p = positive.top(positive.sampled_charge(vcm + levels / 2, vref), positive.sampling, vref)
+    top_n = negative.top(negative.sampled_charge(vcm - levels / 2, vref), negative.sampling, vref)
+    return top_p - top_n
 
 
-def trip_and_delay(folder):
-    """The offset bench's trip point, then the decision times around it."""
-    offset_log = simulate(BENCHES / "offset.sp", folder / "offset")
-    offset = comparator.trip_point(comparator.read_trials(offset_log))
-    delay_log = simulate(BENCHES / "model_delay.sp", folder / "delay", {"model_trip.spice": f".param trip={offset:.9g}\n"})
-    return offset, delay_log
+def read_hold(folder, supply):
+    """(levels, held top-plate differences) of the hold deck, one a sampling instant."""
+    kind, *levels = conversion.pattern(folder / "run.log")
+    if kind != "hold":
+        raise ValueError(f"{folder / 'run.log'}: the bench names a {kind} pattern, not a hold")
+    try:
+        levels = np.array([float(level) for level in levels])
+    except ValueError:
+        raise ValueError(f"{folder / 'run.log'}: garbled hold levels {levels}") from None
+    time, (sample, positive, negative) = read_table(folder / "hold.txt", 3)
+    _, held = frontend.held_values(time, sample, positive, negative, supply, HOLD_DELAY)
+    if len(levels) < 3 or np.any(np.diff(levels) <= 0):
+        raise ValueError(f"{folder / 'run.log'}: the hold levels must rise, three at least")
+    if len(held) != len(levels):
+        raise ValueError(f"{folder / 'hold.txt'}: {len(levels)} samples expected, found {len(held)}")
+    return levels, held
+
+
+def hold_error(levels, held, positive, negative, vref, vcm):
+    """How far the front end holds each differential level from the input, referred to the input:
+    the held top-plate difference less the capacitors' own, over the capacitors' gain. What is left
+    is the charge that the switches leave on the top plates as they open."""
+    ideal = capacitor_difference(positive, negative, levels, vref, vcm)
+    gain = np.ptp(capacitor_difference(positive, negative, [-1.0, 1.0], vref, vcm)) / 2
+    measured = np.polyfit(levels, held, 1)[0]
+    if not 0.5 < measured / gain < 1.5:
+        raise ValueError(f"input gain {measured:.4f} is far from the capacitors' {gain:.4f}")
+    return (np.asarray(held) - ideal) / gain
+
+
+def trip_point(folder):
+    """The offset bench's trip point."""
+    return comparator.trip_point(comparator.read_trials(simulate(BENCHES / "offset.sp", folder / "offset")))
+
+
+def decision_times(folder, offset_run):
+    """Decision times around the offset bench's trip point, once it is known."""
+    trip = offset_run.result()
+    return simulate(BENCHES / "model_delay.sp", folder / "delay", {"model_trip.spice": f".param trip={trip:.9g}\n"})
+
+
+def delay_curve(delays):
+    """Decision time against signed overdrive, interpolated in ln|v| on each side of the trip point
+    and carried on in a straight line beyond the overdrives simulated."""
+    sides = {}
+    for sign in (1, -1):
+        kept = sorted((np.log(abs(v)), t) for v, t in delays if np.sign(v) == sign)
+        if len(kept) < 2:
+            raise ValueError(f"decision times at two {'positive' if sign > 0 else 'negative'} overdrives at least are needed")
+        sides[sign] = np.array(kept).T
+
+    def time(overdrive):
+        logs, times = sides[1 if overdrive > 0 else -1]
+        x = np.log(abs(overdrive))
+        if x < logs[0]:
+            return times[0] + (x - logs[0]) * (times[1] - times[0]) / (logs[1] - logs[0])
+        if x > logs[-1]:
+            return times[-1] + (x - logs[-1]) * (times[-1] - times[-2]) / (logs[-1] - logs[-2])
+        return np.interp(x, logs, times)
+
+    return time
+
+
+def set_code(converter, target, vcm):
+    """A code near `target` whose bits 1 and 0 differ, and the middle of its window of inputs. Its
+    D1 and D0 decisions then see residues about half an LSB either side of the switching point."""
+    near = model.code_at(converter, target, vcm)
+    code = near + 1 if near & 3 == 0 else near - 1 if near & 3 == 3 else near
+    level = target
+    if code > near:
+        level = model.reaches(converter, code, target, model.bracket(converter, target, code, +1, vcm), vcm) + 1e-7
+    elif code < near:
+        level = model.reaches(converter, near, model.bracket(converter, target, near, -1, vcm), target, vcm) - 1e-7
+    low, high = model.code_window(converter, code, level, vcm)
+    return code, (low + high) / 2
+
+
+def pwl(events, start):
+    """A PWL source text from its level at time zero and (time, level) steps, 0 or 1 of vdd."""
+    value = {0: "0", 1: "{vdd}"}
+    points = [f"0 {value[start]}"]
+    level = start
+    for time, new in events:
+        if new != level:
+            points.append(f"{time * 1e9:.4f}n {value[level]} {(time + CONTROL_EDGE) * 1e9:.4f}n {value[new]}")
+            level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def switching_sources(codes, levels):
+    """Array controls, inputs and step guard of the switching deck for one conversion of each set
+    code at its level, one after the other from time zero."""
+    lines = [f"* set codes {', '.join(map(str, codes))} at {', '.join(f'{level:+.6f} V' for level in levels)}"]
+    for side, sampling in (("p", model.SAMPLING_P), ("n", model.SAMPLING_N)):
+        for bit in reversed(range(model.BITS)):
+            events = []
+            for index, code in enumerate(codes):
+                start = index * SWITCHING_CONVERSION + CONTROL_DELAY
+                decided = (code >> bit) & 1
+                if bit < model.BITS - 1:
+                    events.append((start + (15 - bit) * model.CLOCK_PERIOD, 1 if side == "p" else 0))
+                if bit > 0:
+                    events.append((start + (16 - bit) * model.CLOCK_PERIOD, 1 - decided if side == "p" else decided))
+                events.append((start + 16 * model.CLOCK_PERIOD, int(sampling[bit])))
+            lines.append(f"vdac{side}{bit} dac{side}{bit}_src 0 {pwl(events, int(sampling[bit]))}")
+
+    for name, sign in (("vinp srcp", 1), ("vinn srcn", -1)):
+        points = [f"0 {{vcm+({sign * levels[0] / 2:.9f})}}"]
+        for index in range(1, len(levels)):
+            time = index * SWITCHING_CONVERSION + 1e-9
+            points.append(f"{time * 1e9:.1f}n {{vcm+({sign * levels[index - 1] / 2:.9f})}} "
+                          f"{(time + 1e-9) * 1e9:.1f}n {{vcm+({sign * levels[index] / 2:.9f})}}")
+        lines.append(f"{name} 0 pwl({' '.join(points)})")
+
+    # Breakpoints every 200 ps through the first 8 ns of D1 and D0. Without them the 4 ns steps
+    # flipped both decisions at tt; corners every 100 ps moved the switching points by 0.01 mV.
+    corners = ["0 0"]
+    for index in range(len(codes)):
+        for bit in (1, 0):
+            fire = index * SWITCHING_CONVERSION + (15 - bit) * model.CLOCK_PERIOD + model.CLOCK_PERIOD / 2
+            time, level = fire - 0.2e-9, 0
+            corners.append(f"{time * 1e9:.3f}n 0")
+            while time < fire + GUARD_LENGTH:
+                time += GUARD_STEP
+                level = 1 - level
+                corners.append(f"{time * 1e9:.3f}n {level}m")
+            corners.append(f"{(time + 0.25e-9) * 1e9:.3f}n 0")
+    lines.append(f"vguard guard 0 pwl({' '.join(corners)})")
+    return "\n".join(lines) + "\n"
+
+
+def read_switching(folder, supply, conversions):
+    """Every decision of the switching deck: (top-plate difference before the comparator clock,
+    decision, decision time) for bits 9 to 0 of each conversion."""
+    time, (top_p, top_n, clock, out_p, out_n, decided) = read_table(folder / "switching.txt", 6)
+    fires = crossings(time, clock, supply / 2, +1)
+    if len(fires) != model.BITS * conversions:
+        raise ValueError(f"{folder / 'switching.txt'}: {model.BITS * conversions} decisions expected, found {len(fires)}")
+    parted = crossings(time, np.abs(out_p - out_n), supply / 2, +1)
+    found = []
+    for fire in fires:
+        after = parted[(parted > fire) & (parted < fire + model.CLOCK_PERIOD / 2)]
+        if len(after) == 0:
+            raise ValueError(f"{folder / 'switching.txt'}: no decision after the clock at {fire * 1e9:.2f} ns")
+        difference = np.interp(fire - READ_BEFORE, time, top_p - top_n)
+        decision = np.interp(fire + DECISION_READ, time, decided) > supply / 2
+        # a wide residue must decide by its sign, which catches a swapped decision
+        if abs(difference) > 5e-3 and decision != (difference > 0):
+            raise ValueError(f"{folder / 'switching.txt'}: decided {int(decision)} on {difference * 1e3:+.3f} mV "
+                             f"at {fire * 1e9:.2f} ns")
+        found.append((difference, bool(decision), after[0] - fire))
+    return [found[index * model.BITS:(index + 1) * model.BITS] for index in range(conversions)]
+
+
+def switching_point(decisions, curve):
+    """Top-plate difference at which the comparator's decision changes, from D1 and D0 of one
+    conversion, which must fall on either side of it. The decision times place it between them: each
+    time, less the stand-alone time at its distance from the point, leaves the same shift."""
+    last = decisions[-2:]
+    ones = [each for each in last if each[1]]
+    zeros = [each for each in last if not each[1]]
+    if len(ones) != 1 or len(zeros) != 1:
+        raise ValueError("D1 and D0 decided alike, so the set code did not straddle the switching point")
+    (high, _, high_time), (low, _, low_time) = ones[0], zeros[0]
+    if high <= low:
+        raise ValueError(f"the decision on {high * 1e3:+.4f} mV was 1 and on {low * 1e3:+.4f} mV was 0")
+
+    def shift(point):
+        return (high_time - curve(high - point)) - (low_time - curve(low - point))
+
+    margin = (high - low) * 1e-9
+    return brentq(shift, low + margin, high - margin, xtol=1e-9)
+
+
+def switching(folder, preliminary, vcm):
+    """Convert one set code near each end of the range on the front end, with the inputs where the
+    model (with the stand-alone trip point) puts the middle of its window."""
+    setups = [set_code(preliminary, target, vcm) for target in SWITCHING_TARGETS]
+    codes, levels = [code for code, _ in setups], [level for _, level in setups]
+    log = simulate(BENCHES / "model_switching.sp", folder / "switching",
+                   {"model_switching.spice": switching_sources(codes, levels)})
+    return levels, log
 
 
 def parameters(folder, netlist, vref, temperature, supply, vcm):
     """Simulate every block into folder and build the converter's model."""
     folder = Path(folder)
 
-    # The block runs are independent but for the delay deck, which needs the trip point, so they run
-    # side by side, one ngspice thread each, which halves the time of a model run.
+    # The block runs go side by side, one ngspice thread each. The delay deck needs the trip point,
+    # and the switching deck the arrays, hold and trip point, so those two start last.
     with ThreadPoolExecutor(max_workers=BLOCK_RUNS) as pool:
+        hold_run = pool.submit(simulate, BENCHES / "model_hold.sp", folder / "hold")
+        offset_run = pool.submit(trip_point, folder)
         array_run = pool.submit(simulate, BENCHES / "model_array.sp", folder / "array")
         switch_run = pool.submit(simulate, BENCHES / "model_switch.sp", folder / "switch")
-        range_run = pool.submit(simulate, BENCHES / "range.sp", folder / "range")
-        comparator_run = pool.submit(trip_and_delay, folder)
+        delay_run = pool.submit(decision_times, folder, offset_run)
         noise_run = pool.submit(simulate, BENCHES / "noise.sp", folder / "noise")
-        array_log, switch_log, range_log = array_run.result(), switch_run.result(), range_run.result()
-        (offset, delay_log), noise_log = comparator_run.result(), noise_run.result()
 
-    positive, negative = arrays(array_log, netlist)
-    table = load(switch_log.parent / "switch.txt", switch.COLUMNS)
-    sampling_switch = model.Switch(switch.LEVELS, switch.resistance(table), switch.load_capacitance(table),
-                                   hold_gain=hold_gain(range_log, positive, negative), common_mode=vcm)
-    intercept, tau = regeneration(read_delays(delay_log))
+        positive, negative = arrays(array_run.result(), netlist)
+        table = load(switch_run.result().parent / "switch.txt", switch.COLUMNS)
+        levels, held = read_hold(hold_run.result().parent, supply)
+        sampling_switch = model.Switch(switch.LEVELS, switch.resistance(table), switch.load_capacitance(table),
+                                       hold_levels=levels,
+                                       hold_error=hold_error(levels, held, positive, negative, vref, vcm))
+        offset = offset_run.result()
+        preliminary = model.Converter(p=positive, n=negative, switch=sampling_switch,
+                                      comparator=model.Comparator(offset=offset, noise=0.0, intercept=0.0, tau=1e-15),
+                                      vref=vref, temperature=temperature + 273.15)
+        switching_run = pool.submit(switching, folder, preliminary, vcm)
+        delay_log, noise_log = delay_run.result(), noise_run.result()
+        switching_levels, switching_log = switching_run.result()
+
+    delays = read_delays(delay_log)
+    intercept, tau = regeneration(delays)
+    curve = delay_curve(delays + read_delays(delay_log, "curve"))
+    decisions = read_switching(switching_log.parent, supply, len(SWITCHING_TARGETS))
+    points = [switching_point(each, curve) for each in decisions]
     noise = comparator.noise_estimate(noise_log.parent, supply)["total"]
 
     return model.Converter(p=positive, n=negative, switch=sampling_switch,
-                           comparator=model.Comparator(offset=offset, noise=noise, intercept=intercept, tau=tau),
+                           comparator=model.Comparator(offset=offset, noise=noise, intercept=intercept, tau=tau,
+                                                       switching_levels=switching_levels, switching_points=points),
                            vref=vref, temperature=temperature + 273.15)
 
 
@@ -278,8 +487,22 @@ def describe(converter):
         "driver_tau_ps": max(p.time_constants.max(), n.time_constants.max()) * 1e12,
         "switch_ron_max_ohm": converter.switch.resistance.max(),
         "switch_load_pf": converter.switch.load * 1e12,
-        "hold_gain_ppm": converter.switch.hold_gain * 1e6,
+        "hold_gain_ppm": hold_gain(converter.switch) * 1e6,
+        "hold_curve_uv": hold_curve(converter.switch) * 1e6,
+        **{f"switching_{name}_mv": point * 1e3 for name, point in
+           zip(("low", "high"), converter.comparator.switching_points or [])},
     }
+
+
+def hold_gain(held):
+    """Gain of the held difference beyond the capacitors' over the whole range, end to end."""
+    return (held.hold_error[-1] - held.hold_error[0]) / (held.hold_levels[-1] - held.hold_levels[0])
+
+
+def hold_curve(held):
+    """Largest departure of the hold error from its line through the two ends."""
+    line = held.hold_error[0] + hold_gain(held) * (held.hold_levels - held.hold_levels[0])
+    return np.max(np.abs(held.hold_error - line))
 
 
 def save(converter, path):
@@ -370,5 +593,73 @@ def bench_dc(folder, supply):
     print(f"model_error_lsb = {np.max(np.abs(predicted - codes)):.4f}")
 
 
+def gap_reading(codes, below, above, offsets=GAP_OFFSETS):
+    """Distance (LSB, a magnitude) from the model's transition between codes `below` and `above`
+    to where the transistors' code changes, from their codes at the levels `offsets` (LSB) around it,
+    and the notes that go with it. Each change between a level at or under `below` and the next at
+    or over `above` lies between those two levels, so the farther of the two bounds it. With no such
+    change the code changes beyond every level, and GAP_OUTSIDE stands for a gap past them."""
+    codes = [int(code) for code in codes]
+    if len(codes) != len(offsets):
+        raise ValueError(f"{len(offsets)} codes expected around the transition, found {len(codes)}")
+    if list(offsets) != sorted(offsets) or above <= below:
+        raise ValueError("the levels must rise and the code above the transition must be the higher")
+    far = [code for code in codes if code < below - GAP_CODE_SPAN or code > above + GAP_CODE_SPAN]
+    if far:
+        raise ValueError(f"codes {codes} are far from the model's {below} and {above}, so the levels or codes are out of order")
+    bounds, notes = [], []
+    for index in range(len(codes) - 1):
+        first, second = codes[index], codes[index + 1]
+        if (first <= below and second >= above) or (first >= above and second <= below):
+            bounds.append(max(abs(offsets[index]), abs(offsets[index + 1])))
+    if any(second < first for first, second in zip(codes, codes[1:])):
+        notes.append(f"codes {codes} are not monotonic; the figure bounds every change between {below} and {above}")
+    if not bounds:
+        side = "above" if all(code <= below for code in codes) else "below" if all(code >= above for code in codes) else "around"
+        notes.append(f"the code does not change from {below} to {above} between the levels, so it changes {side} them, "
+                     f"more than {max(map(abs, offsets)):g} LSB from the model's transition; {GAP_OUTSIDE:g} stands for that")
+        return GAP_OUTSIDE, notes
+    return max(bounds), notes
+
+
+def bench_gap(folder, supply):
+    """The gap bench: the model's code transitions nearest the gap targets, then the whole converter
+    on transistors at levels either side of each, in one run."""
+    vcm = setting("SIGNOFF_VCM")
+    converter = parameters(folder / "model", netlist_path(), setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply,
+                           vcm)
+    places = [model.transition(converter, target, vcm) for target in GAP_TARGETS]
+    levels = [level + offset * frontend.LSB for level, _, _ in places for offset in GAP_OFFSETS]
+    log = simulate(BENCHES / "model_gap.sp", folder / "adc",
+                   {"gap_levels.spice": "".join(f".param level{index + 1}={level:.9f}\n"
+                                                for index, level in enumerate(levels))})
+    kind, *_ = conversion.pattern(log)
+    if kind != "gap":
+        raise ValueError(f"the bench names a {kind} pattern, not gap")
+    _, codes = conversion.read_codes(log.parent, supply)
+    if len(codes) != len(levels):
+        raise ValueError(f"{len(levels)} conversions expected after the warm-up, found {len(codes)}")
+
+    worst, notes = 0.0, []
+    count = len(GAP_OFFSETS)
+    for index, ((level, below, above), target) in enumerate(zip(places, GAP_TARGETS)):
+        group = codes[index * count:(index + 1) * count]
+        gap, place_notes = gap_reading(group, below, above)
+        name = f"{'minus' if target < 0 else 'plus'}_{abs(target) * 100:.0f}"
+        print(f"transition_{name}_v = {level:.7f}")
+        print(f"model_below_{name} = {below}")
+        print(f"model_above_{name} = {above}")
+        for position, code in enumerate(group):
+            print(f"code_{name}_{position} = {code}")
+        print(f"gap_{name}_lsb = {gap:.4f}")
+        notes += [f"note: near {target:+g} V, {note}" for note in place_notes]
+        worst = max(worst, gap)
+    for name, value in describe(converter).items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
+    print(f"gap_lsb = {worst:.4f}")
+
+
 if __name__ == "__main__":
-    run("stoke.blocks", {"sndr": bench_sndr, "dc": bench_dc})
+    run("stoke.blocks", {"sndr": bench_sndr, "dc": bench_dc, "gap": bench_gap})

@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 BOLTZMANN = 1.380649e-23
 BITS = 10
@@ -54,16 +55,17 @@ class Array:
 
 @dataclass
 class Switch:
-    """Sampling switch: on resistance against input level, the capacitance it charges, and the
-    charge it leaves as it opens, as a gain on the held input's distance from the common mode.
+    """Sampling switch: on resistance against input level and the capacitance it charges. The
+    charge that the switches leave as they open moves the held difference away from the input, by
+    hold_error at each differential level of hold_levels (interpolated, held flat beyond the ends).
     series is the resistance of a switch in front of it at the same levels (the multiplexer's),
     zero when the core is driven straight."""
 
     levels: np.ndarray
     resistance: np.ndarray
     load: float
-    hold_gain: float = 0.0
-    common_mode: float = 0.9
+    hold_levels: np.ndarray = None
+    hold_error: np.ndarray = None
     series: np.ndarray = None
 
     def __post_init__(self):
@@ -78,35 +80,66 @@ class Switch:
             raise ValueError("switch levels must rise and resistance and load be positive")
         if np.any(self.series < 0) or not np.all(np.isfinite(self.series)):
             raise ValueError("the series resistance must be finite and not negative")
+        self.hold_levels = np.array([-1.0, 1.0]) if self.hold_levels is None else np.asarray(self.hold_levels, float)
+        self.hold_error = np.zeros_like(self.hold_levels) if self.hold_error is None else np.asarray(self.hold_error, float)
+        if self.hold_levels.shape != self.hold_error.shape or len(self.hold_levels) < 2:
+            raise ValueError("the hold error needs a value at two levels at least")
+        if np.any(np.diff(self.hold_levels) <= 0) or not np.all(np.isfinite(self.hold_error)):
+            raise ValueError("hold levels must rise and the hold error be finite")
 
     def time_constant(self, level):
         resistance = np.interp(level, self.levels, self.resistance + self.series)
         return (SOURCE_RESISTANCE + resistance) * self.load
 
-    def track(self, level, slope):
-        """Held value of an input moving at `slope`: a first-order lag by the local time constant,
-        then the charge the switch leaves as it opens."""
-        lagged = level - self.time_constant(level) * slope
-        return self.common_mode + (1 + self.hold_gain) * (lagged - self.common_mode)
+    def lag(self, level, slope):
+        """A moving input is held one local time constant late."""
+        return level - self.time_constant(level) * slope
+
+    def hold(self, lagged_p, lagged_n):
+        """Both sides as the switches leave them: each moves by half the hold error at the
+        differential level, in opposite directions."""
+        difference = np.clip(lagged_p - lagged_n, self.hold_levels[0], self.hold_levels[-1])
+        error = PchipInterpolator(self.hold_levels, self.hold_error)(difference)
+        return lagged_p + error / 2, lagged_n - error / 2
 
 
 @dataclass
 class Comparator:
-    """Offset and noise referred to the input, and decision time t = intercept - tau ln|v|."""
+    """Offset and noise referred to the input, and decision time t = intercept - tau ln|v|.
+    offset is the stand-alone trip point. Where the switching point inside the converter is known
+    at two or more input levels, the decisions take it instead, interpolated by level."""
 
     offset: float
     noise: float
     intercept: float
     tau: float
     available: float = CLOCK_PERIOD / 2 - 1.25e-9
+    switching_levels: list = None
+    switching_points: list = None
+
+    def __post_init__(self):
+        if (self.switching_levels is None) != (self.switching_points is None):
+            raise ValueError("switching points need their levels")
+        if self.switching_levels is not None:
+            levels, points = np.asarray(self.switching_levels, float), np.asarray(self.switching_points, float)
+            if levels.shape != points.shape or len(levels) < 2 or np.any(np.diff(levels) <= 0):
+                raise ValueError("switching points need two rising levels at least, one point each")
+            if not np.all(np.isfinite(points)):
+                raise ValueError("switching points must be finite")
+
+    def threshold(self, level):
+        """Top-plate difference at which the decision changes, for differential input `level`."""
+        if self.switching_levels is None:
+            return np.full(np.shape(level), self.offset)
+        return np.interp(level, self.switching_levels, self.switching_points)
 
     def decision_time(self, overdrive):
         return self.intercept - self.tau * np.log(np.maximum(np.abs(overdrive), 1e-30))
 
-    def decide(self, difference, previous, rng=None):
+    def decide(self, difference, previous, rng=None, threshold=None):
         """Decisions on the top-plate difference. One not made in the available time leaves the
         output latch holding the previous decision."""
-        overdrive = difference - self.offset
+        overdrive = difference - (self.offset if threshold is None else threshold)
         if rng is not None and self.noise > 0:
             overdrive = overdrive + rng.normal(0.0, self.noise, np.shape(overdrive))
         decided = overdrive > 0
@@ -137,8 +170,8 @@ class Converter:
         A seed turns on the comparator noise and the kT/C noise of both top plates."""
         vinp, vinn = np.broadcast_arrays(np.asarray(vinp, float), np.asarray(vinn, float))
         rng = np.random.default_rng(seed) if seed is not None else None
-        held_p = self.switch.track(vinp, slope_p)
-        held_n = self.switch.track(vinn, slope_n)
+        held_p, held_n = self.switch.hold(self.switch.lag(vinp, slope_p), self.switch.lag(vinn, slope_n))
+        threshold = self.comparator.threshold(vinp - vinn).ravel()
         if rng is not None:
             held_p = held_p + rng.normal(0.0, np.sqrt(BOLTZMANN * self.temperature / self.p.total), held_p.shape)
             held_n = held_n + rng.normal(0.0, np.sqrt(BOLTZMANN * self.temperature / self.n.total), held_n.shape)
@@ -158,7 +191,7 @@ class Converter:
             final_n = self.n.top(charge_n, state_n, self.vref)
             top_p = final_p - self.residue(self.p, bit) * (final_p - last_p)
             top_n = final_n - self.residue(self.n, bit) * (final_n - last_n)
-            decision, late = self.comparator.decide((top_p - top_n).ravel(), previous, rng)
+            decision, late = self.comparator.decide((top_p - top_n).ravel(), previous, rng, threshold)
             late_count += int(np.count_nonzero(late))
             code |= decision.astype(int) << bit
             last_p, last_n = final_p, final_n
@@ -170,6 +203,57 @@ class Converter:
             previous = decision
         self.notes["late_decisions"] = late_count
         return code.reshape(held_p.shape)
+
+
+def code_at(converter, level, vcm=0.9):
+    """Code of one differential DC input, noise off."""
+    return int(converter.convert(vcm + level / 2, vcm - level / 2).item())
+
+
+def reaches(converter, code, low, high, vcm=0.9, tolerance=1e-9):
+    """The differential level between low and high at which the code first reaches `code`, by
+    bisection; the code must be below it at low and at or above it at high."""
+    if not code_at(converter, low, vcm) < code <= code_at(converter, high, vcm):
+        raise ValueError(f"code {code} is not reached between {low:+.6f} V and {high:+.6f} V")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if code_at(converter, middle, vcm) < code:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def bracket(converter, level, code, direction, vcm=0.9, steps=64):
+    """The first level from `level` in steps of a quarter LSB in `direction` (+1 or -1) whose code
+    is at or above `code` (upwards) or below it (downwards)."""
+    step = direction * converter.vref / CODES / 2
+    for index in range(1, steps + 1):
+        probe = level + index * step
+        found = code_at(converter, probe, vcm)
+        if (found >= code) if direction > 0 else (found < code):
+            return probe
+    raise ValueError(f"no code {'from' if direction > 0 else 'below'} {code} within {steps} steps of {level:+.4f} V")
+
+
+def transition(converter, level, vcm=0.9):
+    """The code transition nearest the differential level `level`, noise off: (level of the
+    transition, code below it, code above it)."""
+    code = code_at(converter, level, vcm)
+    down = reaches(converter, code, bracket(converter, level, code, -1, vcm), level, vcm)
+    up = reaches(converter, code + 1, level, bracket(converter, level, code + 1, +1, vcm), vcm)
+    if level - down <= up - level:
+        return down, code_at(converter, down - 1e-6, vcm), code
+    return up, code, code_at(converter, up + 1e-6, vcm)
+
+
+def code_window(converter, code, level, vcm=0.9):
+    """Lower and upper edge of the input levels that read `code`, searched from a level inside."""
+    if code_at(converter, level, vcm) != code:
+        raise ValueError(f"{level:+.6f} V does not read {code}")
+    low = reaches(converter, code, bracket(converter, level, code, -1, vcm), level, vcm)
+    high = reaches(converter, code + 1, level, bracket(converter, level, code + 1, +1, vcm), vcm)
+    return low, high
 
 
 def through_mux(converter, series):

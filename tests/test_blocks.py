@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stoke import blocks, model, switch
+from stoke import blocks, comparator, model, switch
 
 CASES = blocks.ROOT / "tests" / "cases"
 UNIT = 10e-15
+LSB = 2.0 / 1024
 TOTAL = 1024 * UNIT + 30e-15
 
 
@@ -166,35 +167,75 @@ def test_parameters_round_trip(tmp_path):
         blocks.restore(tmp_path / "bad.json")
 
 
-def range_log(tmp_path, plus, minus, kind="range"):
-    path = tmp_path / "run.log"
-    path.write_text(f"held_plus           =  {plus:.6e}\nheld_minus          =  {minus:.6e}\npattern {kind} 0.5\n")
-    return path
+HOLD_LEVELS = np.linspace(-1.0, 1.0, 9)
 
 
-def test_hold_gain_is_the_gain_beyond_the_capacitors(tmp_path):
+def hold_table(folder, held, levels=HOLD_LEVELS, supply=1.8, kind="hold", delay=blocks.HOLD_DELAY):
+    """A hold deck's table and log: sample high for 375 ns in every 500 ns, and the top plates
+    holding `held` from each sampling instant on (before it they sit at zero difference)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for index, value in enumerate(held):
+        start = index * 500e-9
+        for time, sample, difference in ((start, 0, 0.0), (start + 0.1e-9, supply, 0.0), (start + 375e-9, supply, 0.0),
+                                         (start + 375.1e-9, 0, value), (start + 499.9e-9, 0, value)):
+            rows.append((time, sample, 0.9 + difference / 2, 0.9 - difference / 2))
+    (folder / "hold.txt").write_text("".join(f"{time:.6e} {sample:.6e} {time:.6e} {top_p:.9e} {time:.6e} {top_n:.9e}\n"
+                                             for time, sample, top_p, top_n in rows))
+    (folder / "run.log").write_text(f"pattern {kind} {' '.join(str(level) for level in levels)}\n")
+    return folder
+
+
+def ideal_with_range_units():
     converter = model.ideal()
     unit = converter.p.bits[0]
     for array in (converter.p, converter.n):
         array.range_units[[9, 8]] = 16 * unit
-    capacitors = 1 - 32 / 1024
-    # 0.1% more gain than the capacitors give, with an offset that must not count
-    log = range_log(tmp_path, 0.5 * capacitors * 1.001 + 3e-3, -0.5 * capacitors * 1.001 + 3e-3)
-    assert blocks.hold_gain(log, converter.p, converter.n) == pytest.approx(1e-3, rel=1e-4)
-    log = range_log(tmp_path, 0.5 * capacitors * 0.998, -0.5 * capacitors * 0.998)
-    assert blocks.hold_gain(log, converter.p, converter.n) == pytest.approx(-2e-3, rel=1e-4)
+    return converter
 
 
-def test_hold_gain_refuses_a_wrong_or_broken_log(tmp_path):
-    converter = model.ideal()
-    with pytest.raises(ValueError, match="not a range"):
-        blocks.hold_gain(range_log(tmp_path, 0.5, -0.5, kind="dc"), converter.p, converter.n)
+def test_hold_error_is_what_the_capacitors_do_not_explain(tmp_path):
+    converter = ideal_with_range_units()
+    # the capacitors pass 1 - 32/1024 of the input, and the front end adds 0.1% of gain, a cubic
+    # of 0.2 mV at full scale and an offset of 0.05 mV, all referred to the input
+    gain = 1 - 32 / 1024
+    error = 1e-3 * HOLD_LEVELS + 0.2e-3 * HOLD_LEVELS ** 3 + 0.05e-3
+    levels, held = blocks.read_hold(hold_table(tmp_path / "hold", gain * (HOLD_LEVELS + error)), 1.8)
+    assert levels.tolist() == pytest.approx(HOLD_LEVELS.tolist())
+    found = blocks.hold_error(levels, held, converter.p, converter.n, 1.0, 0.9)
+    assert found == pytest.approx(error, abs=1e-9)
+    switch = model.Switch([0.4, 1.4], [1.0, 1.0], 1e-15, hold_levels=levels, hold_error=found)
+    assert blocks.hold_gain(switch) == pytest.approx(1.2e-3, rel=1e-6)
+    # the cubic departs from the line through the ends by 0.2 mV times x - x^3, most at 0.5 V
+    assert blocks.hold_curve(switch) == pytest.approx(0.2e-3 * 0.375, rel=1e-4)
+
+
+def test_hold_error_of_either_sign(tmp_path):
+    converter = ideal_with_range_units()
+    gain = 1 - 32 / 1024
+    for error in (-2e-3 * HOLD_LEVELS, 3e-4 * np.sign(HOLD_LEVELS)):
+        levels, held = blocks.read_hold(hold_table(tmp_path / "hold", gain * (HOLD_LEVELS + error)), 1.8)
+        assert blocks.hold_error(levels, held, converter.p, converter.n, 1.0, 0.9) == pytest.approx(error, abs=1e-9)
+
+
+def test_hold_refuses_a_wrong_or_broken_table(tmp_path):
+    converter = ideal_with_range_units()
+    with pytest.raises(ValueError, match="not a hold"):
+        blocks.read_hold(hold_table(tmp_path / "dc", HOLD_LEVELS, kind="dc"), 1.8)
+    with pytest.raises(ValueError, match="9 samples expected, found 8"):
+        blocks.read_hold(hold_table(tmp_path / "short", HOLD_LEVELS[:8]), 1.8)
+    with pytest.raises(ValueError, match="garbled"):
+        blocks.read_hold(hold_table(tmp_path / "words", HOLD_LEVELS, levels=["-1", "x"] + [0] * 7), 1.8)
+    folder = hold_table(tmp_path / "torn", HOLD_LEVELS)
+    (folder / "hold.txt").write_text((folder / "hold.txt").read_text().replace("e-07 ", "e-0? ", 1))
+    with pytest.raises(ValueError, match="not a numeric table"):
+        blocks.read_hold(folder, 1.8)
+    with pytest.raises(ValueError, match="no such file"):
+        blocks.read_hold(tmp_path / "absent", 1.8)
+    # the top plates moving against the input
+    levels, held = blocks.read_hold(hold_table(tmp_path / "swapped", -HOLD_LEVELS), 1.8)
     with pytest.raises(ValueError, match="far from"):
-        blocks.hold_gain(range_log(tmp_path, -0.5, 0.5), converter.p, converter.n)
-    path = tmp_path / "short.log"
-    path.write_text("held_plus = 0.5\npattern range 0.5\n")
-    with pytest.raises(ValueError, match="held_minus"):
-        blocks.hold_gain(path, converter.p, converter.n)
+        blocks.hold_error(levels, held, converter.p, converter.n, 1.0, 0.9)
 
 
 def test_model_bench_needs_its_seed(tmp_path, monkeypatch):
@@ -231,9 +272,57 @@ def flat(ohms):
     return lambda level: np.full_like(np.asarray(level, float), ohms)
 
 
+# the comparator of the fake benches switches this far from its stand-alone trip point inside the
+# converter, and decides in t = 1 ns - 150 ps ln|v| with a shift of its own there
+SWITCHING_SHIFT = 0.4e-3
+CONVERTER_DELAY = 0.2e-9
+
+
+def fake_delay(overdrive):
+    return 1e-9 - 150e-12 * np.log(abs(overdrive))
+
+
+def switching_table(folder, decisions, supply=1.8):
+    """A switching deck's table from (top-plate difference, decision, decision time) for bits 9 to 0
+    of each conversion: the comparator clock rises at each decision's time in the deck, the
+    latch outputs part by the supply at the decision time after it, and the decision is held."""
+    rows = {}
+    for index, (difference, decision, delay) in enumerate(decisions):
+        conversion, bit = divmod(index, 10)
+        fire = conversion * blocks.SWITCHING_CONVERSION + (6 + bit) * model.CLOCK_PERIOD + model.CLOCK_PERIOD / 2
+        part = fire + delay
+        out = supply if decision else 0.0
+        for time, clock, parted, held in ((fire - 25e-9, 0, 0, 0), (fire - 0.05e-9, 0, 0, 0), (fire + 0.05e-9, 1, 0, 0),
+                                          (part - 0.05e-9, 1, 0, 0), (part + 0.05e-9, 1, 1, 0), (fire + 5e-9, 1, 1, 1),
+                                          (fire + 30e-9, 1, 1, 1), (fire + 30.2e-9, 0, 0, 1)):
+            rows[time] = (0.9 + difference / 2, 0.9 - difference / 2, clock * supply,
+                          parted * out, parted * (supply - out), held * out)
+    lines = [" ".join(f"{time:.12e} {value:.9e}" for value in values) for time, values in sorted(rows.items())]
+    (Path(folder) / "switching.txt").write_text("\n".join(lines) + "\n")
+
+
+def switching_decisions(codes, trip, point=None):
+    """Decisions of the set codes with the comparator switching at `point` (the trip point and the
+    fake shift): 20 mV residues of each set bit's sign above D1, then D1 and D0 either side."""
+    point = trip + SWITCHING_SHIFT if point is None else point
+    decisions = []
+    for code in codes:
+        for bit in reversed(range(2, 10)):
+            decided = bool((code >> bit) & 1)
+            decisions.append((point + (20e-3 if decided else -20e-3), decided, 0.5e-9))
+        # bits 1 and 0 of the set code differ, so D1 and D0 lie a whole LSB apart about the point
+        upper = bool((code >> 1) & 1)
+        first = point + (0.7e-3 if upper else -0.7e-3)
+        second = first + (-1.95e-3 if upper else 1.95e-3)
+        for difference in (first, second):
+            decisions.append((difference, difference > point, fake_delay(difference - point) + CONVERTER_DELAY))
+    return decisions
+
+
 def fake_benches(monkeypatch, array_log, mux=flat(300.0), load=1e-12):
-    """blocks.simulate replaced by a writer of known logs for each deck: a switch of 200 Ohm, a hold
-    gain of zero, a comparator with no noise and a fast latch."""
+    """blocks.simulate replaced by a writer of known logs for each deck: a switch of 200 Ohm, no hold
+    error, a comparator with no noise and a fast latch that switches SWITCHING_SHIFT above its
+    stand-alone trip point in the converter."""
 
     def simulate(deck, folder, extra=None):
         folder = Path(folder)
@@ -248,15 +337,24 @@ def fake_benches(monkeypatch, array_log, mux=flat(300.0), load=1e-12):
         elif name == "model_mux.sp":
             ramp_table(folder / "mux.txt", mux, load)
             log.write_text("")
-        elif name == "range.sp":
+        elif name == "model_hold.sp":
             positive, negative = blocks.arrays(array_log, CASES / "model_cdac.spice")
-            gain = 1 - 0.5 * sum(each.range_units.sum() / each.total for each in (positive, negative))
-            log.write_text(f"held_plus = {0.5 * gain:.9e}\nheld_minus = {-0.5 * gain:.9e}\npattern range 0.5\n")
+            hold_table(folder, blocks.capacitor_difference(positive, negative, HOLD_LEVELS, 1.0, 0.9))
         elif name == "offset.sp":
             log.write_text("offset trial -0.001 -0.5\noffset trial 0.001 0.5\noffset trial 0 0.5\n")
         elif name == "model_delay.sp":
-            log.write_text("".join(f"delay overdrive {probe} 2.0e-08 {2e-8 + 1e-9 - 150e-12 * np.log(value):.6e}\n"
-                                   for probe, value in (("20u", 20e-6), ("100u", 1e-4), ("-1m", 1e-3), ("1m", 1e-3))))
+            log.write_text("".join(f"{kind} overdrive {probe} 2.0e-08 {2e-8 + fake_delay(value):.6e}\n"
+                                   for kind, probe, value in (("delay", "20u", 20e-6), ("delay", "-20u", -20e-6),
+                                                              ("delay", "100u", 1e-4), ("delay", "-1m", -1e-3),
+                                                              ("delay", "1m", 1e-3), ("delay", "-10m", -1e-2),
+                                                              ("curve", "2m", 2e-3), ("curve", "-2m", -2e-3),
+                                                              ("curve", "3m", 3e-3), ("curve", "-3m", -3e-3))))
+        elif name == "model_switching.sp":
+            codes = [int(code) for code in
+                     extra["model_switching.spice"].split("set codes ")[1].split(" at")[0].split(", ")]
+            trip = comparator.trip_point(comparator.read_trials(folder.parent / "offset" / "run.log"))
+            switching_table(folder, switching_decisions(codes, trip))
+            log.write_text("")
         elif name == "noise.sp":
             log.write_text("")
         else:
@@ -351,3 +449,71 @@ def test_model_bench_prints_both_records(tmp_path, monkeypatch, capsys):
     # a flat series resistance only delays the sine, so the record keeps its SNDR
     assert float(printed["sndr_mux_db"]) == pytest.approx(float(printed["sndr_db"]), abs=0.3)
     assert (tmp_path / "run" / "parameters.json").exists()
+
+
+# the comparator's switching point inside the converter
+
+def test_switching_point_from_decision_times(tmp_path):
+    curve = blocks.delay_curve([(v, fake_delay(v)) for v in (20e-6, -20e-6, 1e-4, -1e-4, 1e-3, -1e-3, 1e-2, -1e-2)])
+    # set codes ending 10 and 01, with the point 0.3 mV and -0.2 mV off the trip point
+    for codes, point in (([61, 962], 0.3e-3), ([962, 61], -0.2e-3)):
+        switching_table(tmp_path, switching_decisions(codes, 0.0, point))
+        decisions = blocks.read_switching(tmp_path, 1.8, 2)
+        assert [len(each) for each in decisions] == [10, 10]
+        assert decisions[0][0][2] == pytest.approx(0.5e-9, abs=1e-12)
+        for each in decisions:
+            assert blocks.switching_point(each, curve) == pytest.approx(point, abs=1e-7)
+
+
+def test_switching_point_needs_d1_and_d0_either_side(tmp_path):
+    curve = blocks.delay_curve([(v, fake_delay(v)) for v in (1e-4, -1e-4, 1e-3, -1e-3)])
+    decisions = switching_decisions([61], 0.0, 0.0)
+    # both below the point
+    alike = decisions[:8] + [(-0.5e-3, False, 1e-9), (-2.5e-3, False, 1e-9)]
+    with pytest.raises(ValueError, match="decided alike"):
+        blocks.switching_point(alike, curve)
+    # decisions against their residues
+    swapped = decisions[:8] + [(-0.5e-3, True, 1e-9), (1.5e-3, False, 1e-9)]
+    with pytest.raises(ValueError, match="was 1 and on"):
+        blocks.switching_point(swapped, curve)
+    with pytest.raises(ValueError, match="two positive"):
+        blocks.delay_curve([(1e-3, 1e-9), (-1e-3, 1e-9), (-1e-4, 2e-9)])
+
+
+def test_switching_table_refuses_a_wrong_polarity_or_missing_decisions(tmp_path):
+    decisions = switching_decisions([61, 962], 0.0, 0.0)
+    wrong = [(difference, not decided, delay) if index == 3 else (difference, decided, delay)
+             for index, (difference, decided, delay) in enumerate(decisions)]
+    switching_table(tmp_path, wrong)
+    with pytest.raises(ValueError, match="decided"):
+        blocks.read_switching(tmp_path, 1.8, 2)
+    switching_table(tmp_path, decisions[:19])
+    with pytest.raises(ValueError, match="20 decisions expected, found 19"):
+        blocks.read_switching(tmp_path, 1.8, 2)
+    with pytest.raises(ValueError, match="no such file"):
+        blocks.read_switching(tmp_path / "absent", 1.8, 2)
+
+
+def test_switching_sources_follow_the_set_code():
+    text = blocks.switching_sources([0b0000111101, 0b1111000010], [-0.9, 0.9])
+    lines = {line.split()[0]: line for line in text.splitlines() if not line.startswith("*")}
+    start = blocks.CONTROL_DELAY * 1e9
+    # P bit 9 stays at vref for the first code (D9 = 0) and leaves it at cycle 7 of the second
+    assert lines["vdacp9"] == f"vdacp9 dacp9_src 0 pwl(0 {{vdd}} {1000 + 7 * 62.5 + start:.4f}n {{vdd}} " \
+                              f"{1000 + 7 * 62.5 + start + 0.1:.4f}n 0 {2000 + start:.4f}n 0 {2000 + start + 0.1:.4f}n {{vdd}})"
+    # N bit 0 drops while D0 is tested (cycle 15) and is back at vref for the next sampling
+    assert f"{15 * 62.5 + start:.4f}n {{vdd}} {15 * 62.5 + start + 0.1:.4f}n 0" in lines["vdacn0"]
+    assert f"{1000 + start:.4f}n 0 {1000 + start + 0.1:.4f}n {{vdd}}" in lines["vdacn0"]
+    assert "{vcm+(-0.450000000)}" in lines["vinp"] and "{vcm+(0.450000000)}" in lines["vinn"]
+    assert lines["vguard"].count("m ") > 100
+
+
+def test_set_code_straddles_the_last_two_decisions():
+    converter = model.ideal()
+    for target in (-0.9, 0.9, 0.45):
+        code, level = blocks.set_code(converter, target, 0.9)
+        assert code & 3 in (1, 2)
+        assert model.code_at(converter, level) == code
+        # the middle of the code's window: half an LSB from each edge
+        assert (level / LSB) % 1 == pytest.approx(0.5, abs=1e-6)
+        assert abs(level - target) < 2 * LSB

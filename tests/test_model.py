@@ -127,8 +127,8 @@ def test_late_decisions_hold_the_previous_one():
 def test_switch_lag_follows_its_time_constant():
     switch = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12)
     assert switch.time_constant(np.array([0.4, 0.9, 1.4])) == pytest.approx([12e-9, 13e-9, 14e-9])
-    assert switch.track(0.4, 1e6) == pytest.approx(0.4 - 12e-3)
-    assert switch.track(1.4, -1e6) == pytest.approx(1.4 + 14e-3)
+    assert switch.lag(0.4, 1e6) == pytest.approx(0.4 - 12e-3)
+    assert switch.lag(1.4, -1e6) == pytest.approx(1.4 + 14e-3)
 
 
 def test_slow_drivers_leave_a_residue():
@@ -176,14 +176,58 @@ def test_arrays_refuse_missing_values():
         model.Switch([1.0, 0.5], [100, 100], 1e-12)
 
 
-def test_hold_gain_scales_the_distance_from_the_common_mode():
-    switch = model.Switch([0.4, 1.4], [1e-9, 1e-9], 1e-30, hold_gain=0.01, common_mode=0.9)
-    assert switch.track(np.array([1.0, 0.8, 0.9]), 0.0) == pytest.approx([1.001, 0.799, 0.9])
+def test_hold_error_moves_both_sides_apart_by_the_table():
+    # 1% of gain, and 0.2 mV more at +0.5 V than the line gives
+    switch = model.Switch([0.4, 1.4], [1e-9, 1e-9], 1e-30, hold_levels=[-1.0, -0.5, 0.0, 0.5, 1.0],
+                          hold_error=[-0.01, -0.005, 0.0, 0.0052, 0.01])
+    held_p, held_n = switch.hold(np.array([1.4, 0.9, 1.15, 0.65]), np.array([0.4, 0.9, 0.65, 1.15]))
+    assert held_p == pytest.approx([1.405, 0.9, 1.1526, 0.6475])
+    assert held_n == pytest.approx([0.395, 0.9, 0.6474, 1.1525])
+    # held flat beyond the table
+    assert switch.hold(np.array([1.5]), np.array([0.3]))[0] == pytest.approx([1.505])
+
+
+def test_hold_error_moves_the_codes():
     converter = model.ideal()
-    converter.switch.hold_gain = 0.01
-    # 200.5 LSB held 1% larger reads as 202.5
-    level = 200.5 * LSB
-    assert converter.convert(0.9 + level / 2, 0.9 - level / 2) == 512 + 202
+    converter.switch.hold_error = converter.switch.hold_levels * 0.01
+    # 200.5 LSB held 1% larger reads as 202.5, and -200.5 LSB as -202.5
+    level = np.array([200.5, -200.5]) * LSB
+    assert converter.convert(0.9 + level / 2, 0.9 - level / 2).tolist() == [512 + 202, 512 - 203]
+
+
+def test_hold_table_refuses_bad_values():
+    with pytest.raises(ValueError, match="two levels"):
+        model.Switch([0.4, 1.4], [200.0, 200.0], 1e-12, hold_levels=[0.0], hold_error=[0.0])
+    with pytest.raises(ValueError, match="rise"):
+        model.Switch([0.4, 1.4], [200.0, 200.0], 1e-12, hold_levels=[1.0, -1.0], hold_error=[0.0, 0.0])
+    with pytest.raises(ValueError, match="two levels"):
+        model.Switch([0.4, 1.4], [200.0, 200.0], 1e-12, hold_levels=[-1.0, 1.0], hold_error=[0.0])
+
+
+def test_switching_points_replace_the_offset_by_level():
+    comparator = model.Comparator(offset=5e-3, noise=0.0, intercept=0.0, tau=1e-15,
+                                  switching_levels=[-0.9, 0.9], switching_points=[1e-3, 2e-3])
+    assert comparator.threshold(np.array([-1.0, -0.9, 0.0, 0.45, 1.0])) == pytest.approx(
+        [1e-3, 1e-3, 1.5e-3, 1.75e-3, 2e-3])
+    assert model.Comparator(offset=5e-3, noise=0.0, intercept=0.0, tau=1e-15).threshold(np.zeros(2)) == \
+        pytest.approx([5e-3, 5e-3])
+    with pytest.raises(ValueError, match="levels"):
+        model.Comparator(offset=0.0, noise=0.0, intercept=0.0, tau=1e-15, switching_points=[0.0, 0.0])
+    with pytest.raises(ValueError, match="two rising"):
+        model.Comparator(offset=0.0, noise=0.0, intercept=0.0, tau=1e-15, switching_levels=[0.9, -0.9],
+                         switching_points=[0.0, 0.0])
+
+
+def test_switching_points_shift_the_codes_by_level():
+    # 3 LSB at the low end and none at the high end: the codes move by 3 there, by 1.5 at mid-scale
+    # (rounded by where the input sits in its code) and not at all at the top
+    converter = model.ideal()
+    converter.comparator.switching_levels = [-0.9, 0.9]
+    converter.comparator.switching_points = [3 * LSB, 0.0]
+    inputs = np.array([-0.9 + 0.5 * LSB, 0.2 * LSB, 0.9 + 0.5 * LSB])
+    shifted = converter.convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    plain = model.ideal().convert(0.9 + inputs / 2, 0.9 - inputs / 2)
+    assert (plain - shifted).tolist() == [3, 2, 0]
 
 
 def test_mux_resistance_adds_in_series():
@@ -192,9 +236,9 @@ def test_mux_resistance_adds_in_series():
     # time constant times the slope
     muxed = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, series=[1200.0, 1400.0])
     assert muxed.time_constant(np.array([0.4, 0.9, 1.4])) == pytest.approx([24e-9, 26e-9, 28e-9])
-    assert muxed.track(0.4, 1e6) == pytest.approx(0.4 - 24e-3)
-    assert muxed.track(1.4, -1e6) == pytest.approx(1.4 + 28e-3)
-    assert switch.track(0.4, 1e6) == pytest.approx(0.4 - 12e-3)
+    assert muxed.lag(0.4, 1e6) == pytest.approx(0.4 - 24e-3)
+    assert muxed.lag(1.4, -1e6) == pytest.approx(1.4 + 28e-3)
+    assert switch.lag(0.4, 1e6) == pytest.approx(0.4 - 12e-3)
 
 
 def test_mux_lag_moves_the_codes():
@@ -213,7 +257,7 @@ def test_mux_lag_moves_the_codes():
 
 def test_zero_mux_resistance_leaves_the_codes():
     converter = model.ideal()
-    converter.switch = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, hold_gain=1e-3)
+    converter.switch = model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, hold_levels=[-1.0, 1.0], hold_error=[-1e-3, 1e-3])
     converter.comparator.noise = 0.3 * LSB
     plain = model.sine_record(converter, 1.0, CYCLES, POINTS, seed=4)
     muxed = model.sine_record(model.through_mux(converter, [0.0, 0.0]), 1.0, CYCLES, POINTS, seed=4)
@@ -226,3 +270,28 @@ def test_zero_mux_resistance_leaves_the_codes():
 def test_mux_resistance_refuses_bad_values(series):
     with pytest.raises(ValueError):
         model.Switch([0.4, 1.4], [200.0, 400.0], 10e-12, series=series)
+
+
+# code transitions, noise off: the ideal converter changes code at whole multiples of the LSB
+
+@pytest.mark.parametrize("level, expected, below", [(-0.9, -461, 50), (-0.9 + 0.4 * LSB, -460, 51),
+                                                    (0.45, 230, 741), (0.45 + 0.2 * LSB, 231, 742)])
+def test_transition_nearest_a_level(level, expected, below):
+    # -0.9 V lies 0.2 LSB above the change to code 51 and 0.8 LSB below the one to 52, and 0.45 V
+    # lies 0.4 LSB above the change to 742; the other two levels are nearer the change above them
+    found, code_below, code_above = model.transition(model.ideal(), level)
+    assert found == pytest.approx(expected * LSB, abs=1e-8)
+    assert (code_below, code_above) == (below, below + 1)
+
+
+def test_transition_follows_an_offset_and_refuses_a_flat_code():
+    converter = model.ideal()
+    converter.comparator.offset = 0.3 * LSB
+    found, _, _ = model.transition(converter, 0.45)
+    assert found == pytest.approx(230.3 * LSB, abs=1e-8)
+    assert model.code_window(converter, 742, 230.5 * LSB) == pytest.approx((230.3 * LSB, 231.3 * LSB), abs=1e-8)
+    with pytest.raises(ValueError, match="does not read"):
+        model.code_window(converter, 742, 0.0)
+    # past full scale the code never changes
+    with pytest.raises(ValueError, match="no code"):
+        model.transition(converter, 1.5)
