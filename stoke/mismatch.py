@@ -65,7 +65,7 @@ def worst_dnl(positive, negative):
 
 def converter(positive, negative, vref, celsius, vcm):
     """The model around the two arrays: switch, comparator and drivers ideal, kT/C noise kept."""
-    switch = model.Switch([0.0, 2.0], [1e-9, 1e-9], 1e-30, common_mode=vcm)
+    switch = model.Switch([0.0, 2.0], [1e-9, 1e-9], 1e-30)
     comparator = model.Comparator(offset=0.0, noise=0.0, intercept=0.0, tau=1e-15)
     return model.Converter(p=positive, n=negative, switch=switch, comparator=comparator, vref=vref,
                            temperature=celsius + 273.15)
