@@ -35,7 +35,8 @@ CONTROL_DELAY = 0.3e-9
 CONTROL_EDGE = 0.1e-9
 READ_BEFORE = 1e-9
 DECISION_READ = 25e-9
-GUARD_LENGTH = 8e-9
+GUARD_LENGTH = 5e-9
+GUARD_LAST = 8e-9
 GUARD_STEP = 200e-12
 
 # gap bench: the model's transitions nearest these levels, and the transistors' codes at these
@@ -349,15 +350,16 @@ def switching_sources(codes, levels):
                           f"{(time + 1e-9) * 1e9:.1f}n {{vcm+({sign * levels[index] / 2:.9f})}}")
         lines.append(f"{name} 0 pwl({' '.join(points)})")
 
-    # Breakpoints every 200 ps through the first 8 ns of D1 and D0. Without them the 4 ns steps
-    # flipped both decisions at tt; corners every 100 ps moved the switching points by 0.01 mV.
+    # Breakpoints every 200 ps through the first 5 ns of every decision and the first 8 ns of D1 and
+    # D0, which may regenerate from a few uV. At 4 ns steps without them decisions flipped, at tt on
+    # D1 and D0 and at ff_hot in a mismatch draw on D6, D3 and D2 (12, 3 and 5 mV from the point).
     corners = ["0 0"]
     for index in range(len(codes)):
-        for bit in (1, 0):
+        for bit in reversed(range(model.BITS)):
             fire = index * SWITCHING_CONVERSION + (15 - bit) * model.CLOCK_PERIOD + model.CLOCK_PERIOD / 2
             time, level = fire - 0.2e-9, 0
             corners.append(f"{time * 1e9:.3f}n 0")
-            while time < fire + GUARD_LENGTH:
+            while time < fire + (GUARD_LAST if bit < 2 else GUARD_LENGTH):
                 time += GUARD_STEP
                 level = 1 - level
                 corners.append(f"{time * 1e9:.3f}n {level}m")
@@ -381,24 +383,21 @@ def read_switching(folder, supply, conversions):
             raise ValueError(f"{folder / 'switching.txt'}: no decision after the clock at {fire * 1e9:.2f} ns")
         difference = np.interp(fire - READ_BEFORE, time, top_p - top_n)
         decision = np.interp(fire + DECISION_READ, time, decided) > supply / 2
-        # a wide residue must decide by its sign, which catches a swapped decision
-        if abs(difference) > 5e-3 and decision != (difference > 0):
-            raise ValueError(f"{folder / 'switching.txt'}: decided {int(decision)} on {difference * 1e3:+.3f} mV "
-                             f"at {fire * 1e9:.2f} ns")
         found.append((difference, bool(decision), after[0] - fire))
     return [found[index * model.BITS:(index + 1) * model.BITS] for index in range(conversions)]
 
 
 def switching_point(decisions, curve):
-    """Top-plate difference at which the comparator's decision changes, from D1 and D0 of one
-    conversion, which must fall on either side of it. The decision times place it between them: each
-    time, less the stand-alone time at its distance from the point, leaves the same shift."""
-    last = decisions[-2:]
-    ones = [each for each in last if each[1]]
-    zeros = [each for each in last if not each[1]]
-    if len(ones) != 1 or len(zeros) != 1:
-        raise ValueError("D1 and D0 decided alike, so the set code did not straddle the switching point")
-    (high, _, high_time), (low, _, low_time) = ones[0], zeros[0]
+    """Top-plate difference at which the comparator's decision changes, from the decisions of one
+    conversion. Every decision of 1 must lie above every decision of 0, and the nearest on either side
+    (D1 and D0 when the set code is placed well) bracket the point. Their decision times place it:
+    each time, less the stand-alone time at its distance from the point, leaves the same shift."""
+    ones = [each for each in decisions if each[1]]
+    zeros = [each for each in decisions if not each[1]]
+    if not ones or not zeros:
+        raise ValueError(f"every decision was {int(bool(ones))}, so the switching point lies outside the residues")
+    high, high_time = min((difference, delay) for difference, _, delay in ones)
+    low, low_time = max((difference, delay) for difference, _, delay in zeros)
     if high <= low:
         raise ValueError(f"the decision on {high * 1e3:+.4f} mV was 1 and on {low * 1e3:+.4f} mV was 0")
 

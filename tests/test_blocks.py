@@ -465,28 +465,32 @@ def test_switching_point_from_decision_times(tmp_path):
             assert blocks.switching_point(each, curve) == pytest.approx(point, abs=1e-7)
 
 
-def test_switching_point_needs_d1_and_d0_either_side(tmp_path):
-    curve = blocks.delay_curve([(v, fake_delay(v)) for v in (1e-4, -1e-4, 1e-3, -1e-3)])
-    decisions = switching_decisions([61], 0.0, 0.0)
-    # both below the point
-    alike = decisions[:8] + [(-0.5e-3, False, 1e-9), (-2.5e-3, False, 1e-9)]
-    with pytest.raises(ValueError, match="decided alike"):
-        blocks.switching_point(alike, curve)
-    # decisions against their residues
-    swapped = decisions[:8] + [(-0.5e-3, True, 1e-9), (1.5e-3, False, 1e-9)]
+def test_switching_point_from_the_nearest_decisions_either_side(tmp_path):
+    curve = blocks.delay_curve([(v, fake_delay(v)) for v in (1e-4, -1e-4, 1e-3, -1e-3, 1e-2, -1e-2)])
+    # a point 2.5 mV off where the set code was placed: D2, D1 and D0 all decide 0, and the point
+    # lies between D0 and the nearest decision of 1 above it (D3)
+    point = 2.5e-3
+    decisions = [(difference, difference > point, fake_delay(difference - point) + CONVERTER_DELAY)
+                 for difference in (-0.8, -0.38, -0.13, -5e-3, 55e-3, 25e-3, 10e-3, 2.3e-3, -0.9e-3, 1.05e-3)]
+    assert blocks.switching_point(decisions, curve) == pytest.approx(point, abs=1e-7)
+    # every decision alike
+    with pytest.raises(ValueError, match="every decision was 0"):
+        blocks.switching_point([(difference, False, 1e-9) for difference, _, _ in decisions], curve)
+    # a decision against its residue
+    swapped = decisions[:8] + [(-0.9e-3, True, 1e-9), (1.05e-3, False, 1e-9)]
     with pytest.raises(ValueError, match="was 1 and on"):
         blocks.switching_point(swapped, curve)
     with pytest.raises(ValueError, match="two positive"):
         blocks.delay_curve([(1e-3, 1e-9), (-1e-3, 1e-9), (-1e-4, 2e-9)])
 
 
-def test_switching_table_refuses_a_wrong_polarity_or_missing_decisions(tmp_path):
+def test_switching_table_refuses_swapped_or_missing_decisions(tmp_path):
     decisions = switching_decisions([61, 962], 0.0, 0.0)
-    wrong = [(difference, not decided, delay) if index == 3 else (difference, decided, delay)
-             for index, (difference, decided, delay) in enumerate(decisions)]
-    switching_table(tmp_path, wrong)
-    with pytest.raises(ValueError, match="decided"):
-        blocks.read_switching(tmp_path, 1.8, 2)
+    curve = blocks.delay_curve([(v, fake_delay(v)) for v in (1e-4, -1e-4, 1e-3, -1e-3, 1e-2, -1e-2)])
+    switching_table(tmp_path, [(difference, not decided, delay) for difference, decided, delay in decisions])
+    for each in blocks.read_switching(tmp_path, 1.8, 2):
+        with pytest.raises(ValueError, match="was 1 and on"):
+            blocks.switching_point(each, curve)
     switching_table(tmp_path, decisions[:19])
     with pytest.raises(ValueError, match="20 decisions expected, found 19"):
         blocks.read_switching(tmp_path, 1.8, 2)
@@ -505,7 +509,9 @@ def test_switching_sources_follow_the_set_code():
     assert f"{15 * 62.5 + start:.4f}n {{vdd}} {15 * 62.5 + start + 0.1:.4f}n 0" in lines["vdacn0"]
     assert f"{1000 + start:.4f}n 0 {1000 + start + 0.1:.4f}n {{vdd}}" in lines["vdacn0"]
     assert "{vcm+(-0.450000000)}" in lines["vinp"] and "{vcm+(0.450000000)}" in lines["vinn"]
-    assert lines["vguard"].count("m ") > 100
+    # corners every 200 ps from 0.2 ns before the clock through 5 ns of eight decisions and 8 ns
+    # of the last two, in both conversions
+    assert lines["vguard"].count("m ") == 2 * (8 * 26 + 2 * 41)
 
 
 def test_set_code_straddles_the_last_two_decisions():

@@ -139,3 +139,13 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 **Tracking error hidden by a short record.** Nine samples of the 484.375 kHz sine through the multiplexer would have cut the tracking bench's time by 40%, but they cover only 50 degrees of the sine's 15.625 kHz alias, and the fitted sine takes up most of the error over so short an arc. On the same run at tt, the first nine samples read 0.037 LSB against 0.078 LSB for all fifteen. The multiplexed bench keeps the tracking bench's fifteen samples.
 
 **Multiplexed benches too slow at the core's time step.** The 66 switches add about 1,250 transistors to the front end, and each time point costs eight to ten times as much as without them. The tracking bench with the multiplexer took 10 min 8 s at tt with a 1 ns maximum step (18,247 time points), against 1 min 14 s for the core's tracking bench. A 4 ns maximum step took 6,264 points and 4 min 31 s, and moved every held value by 0.0006 LSB at most. The crosstalk bench first used the conversion bench's step guard and took 16 min 42 s at tt for 7 us (35,779 points). In a 2 us profile of the same deck, about three quarters of the time points sat inside the guard windows, because ngspice shortens the step after every breakpoint, so corners every 100 ps gave steps near 25 ps. Corners every 200 ps and a 4 ns maximum step brought it to 9 min 16 s, and the figure moved from 0.0078 LSB to 0.0155 LSB. Crosstalk below about 0.01 LSB is therefore within the bench's numerical resolution.
+
+## Model gap
+
+**Held value read before the range units had settled.** The first hold bench read the held top-plate difference 25 ns after each sampling instant, as the crosstalk bench does. At ss_cold the range units were then still settling to their drivers through the isolation gates, and the difference at -0.9 V lay 0.6 mV short of where the last decisions of a conversion find it. Fitted over the range, that settling looked like an S-shaped hold curve of 0.24 mV, and the model built on it moved its transition near -0.9 V about 0.3 LSB away from the transistors' instead of nearer. The switching bench showed it: its residues sat about 0.5 mV off the model's at every bit of the low-end conversion and about 0.3 mV off at the high end. The difference settles within 40 ns, and the bench now reads it 100 ns after the instant. The hold curve at ss_cold fell to 21 uV.
+
+**Hold bench at the default tolerance.** At reltol 1e-3 the held values at ss_cold strayed by up to 0.18 mV from those at 1e-4, which agree with trtol=1 on top within 0.01 mV. The hold bench runs at 1e-4. The whole-converter decks keep the default: the gap deck at ss_cold gave the same eight codes at both tolerances.
+
+**Switching point placed on a coarse delay curve.** The switching bench places the comparator's switching point between the residues of D1 and D0 from their decision times, read against the stand-alone comparator's decision time at the same distances. With the delay deck's first overdrives (20 uV, 100 uV, 1 mV and 10 mV) the curve at ss_cold is interpolated across a bend, since the time per e-fold of overdrive falls from 530 ps below 1 mV to 210 ps above it. Two placements of D1 and D0 (0.6 mV and 1.3 mV from the point, then 1.0 mV and 0.9 mV) gave switching points 0.15 mV apart. The delay deck now adds ten overdrives from 0.3 mV to 3 mV for the curve, which brought the two placements within 0.06 mV of each other. The regeneration fit keeps to the first overdrives, so tau is unchanged.
+
+**Decisions flipped without the step guard.** The switching deck first ran at a 4 ns maximum step with no guard, and at tt D1 and D0 both decided against their residues (-0.84 mV read 1, +1.08 mV read 0). The deck now puts corners every 200 ps through the first 8 ns of D1 and D0. Corners every 100 ps took 18% more time points and moved the switching points by about 0.01 mV.
