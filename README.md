@@ -334,6 +334,7 @@ code have their own tests in tests/.
 | offset | bisection on the differential input, 40 mismatch draws | offset_mv |
 | conversion | whole converter and logic, eight conversions of a 125 kHz sine at 0.9 of full scale through 1 kOhm | error_lsb, analog_uw |
 | adc_dc | command: whole converter and logic for five DC inputs from -0.9 V to 0.9 V, then the model with its noise off for the same inputs | error_lsb, model_error_lsb |
+| gap | command: the model's code transitions nearest -0.9 V and +0.45 V, then the whole converter and logic for a warm-up and four levels around each, 0.05 LSB and 0.15 LSB either side | gap_lsb, the transitions and every code |
 | switch | one switch into an array, from power-up | ron_array_ps, array_pf, terminal_max_v (and the device and pair closest to it), first_track_error_mv |
 | settling | every bit's worst transition in both directions | error_lsb |
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
@@ -359,12 +360,14 @@ The kT/C noise of the array and the noise of the sampling switch are not part of
 The behavioural model (stoke/model.py) converts with the equations of the circuit. Each side
 tracks through 1 kOhm and the switch's resistance at the input level into the capacitance that
 the switch charges, so a moving input is held one local time constant late, and kT/C noise of the
-whole top-plate capacitance is added. The charge that the switch leaves as it opens moves with the
-input, and the model takes it as a small gain on the held input's distance from the common mode. The held charge is then shared on the array as the
-capacitors say: the top plate sits at the held charge plus vref times the capacitance of the bits
-at vref, over the total, with the range units holding no charge from sampling and the parasitic in
-the total. The comparator decides on the top-plate difference less its offset plus Gaussian noise
-(seeded by the mismatch draw). Its decision time is t0 - tau ln|v|, and a decision not made by
+whole top-plate capacitance is added. The charge that the switches leave as they open moves the
+held difference away from the input by an error that depends on the level, and the model takes it
+from a table against the differential input, half on each side. The held charge is then shared on
+the array as the capacitors say: the top plate sits at the held charge plus vref times the
+capacitance of the bits at vref, over the total, with the range units holding no charge from
+sampling and the parasitic in the total. The comparator decides on the top-plate difference less
+its switching point in the converter plus Gaussian noise (seeded by the mismatch draw). The
+switching point is known at both ends of the range and interpolated by input level in between. Its decision time is t0 - tau ln|v|, and a decision not made by
 1.25 ns before the next rising edge leaves the output latch on the previous decision. Each
 decision sees the residue of the last array step, from the driver's time constant over the 28 ns
 that the settling row allows. The SAR loop is the logic's own: conventional switching, D9 first.
@@ -374,14 +377,44 @@ gives it, at the same corner and draw, and takes nothing from other benches: the
 signal with vref as the stimulus (every bit's capacitance on both arrays, the top-plate total and
 parasitic, and each driver's time constant), the switch on a ramp (benches/model_switch.sp), the
 offset by the offset bench's bisection, the decision time at ten overdrives around that trip point
-(benches/model_delay.sp), the noise bench's estimate, and the front end's input gain from the range
-bench's two samples, which gives the switch's hold gain as the gain beyond the capacitor ratios
-(about 0.1%), and the mux switch on a ramp of its own (benches/model_mux.sp). The block runs go
-side by side, one ngspice thread each, and the longest is the mux switch's ramp (27 s at tt), so a
-model run takes about 33 s of wall time on the extracted arrays, where one after another took 70 s. The
-range units' share of bits 9 and 8 is read from the array's unit count in the netlist. adc_dc runs
+and ten more from 0.3 mV to 3 mV (benches/model_delay.sp), the noise bench's estimate, the hold
+error and the comparator's switching point from two front-end benches (below), and the mux switch on
+a ramp of its own (benches/model_mux.sp). The block runs go side by side, one ngspice thread each.
+The range units' share of bits 9 and 8 is read from the array's unit count in the netlist.
+
+The hold bench (benches/model_hold.sp) samples nine DC levels from -1 V to +1 V in one transient,
+with the arrays in the sampling state and the comparator in reset, and reads the held top-plate
+difference 100 ns after each sampling instant. The range units take about 40 ns at ss_cold to
+settle to their drivers after their switches open, and a read at 25 ns lay 0.6 mV short near
+-0.9 V. What the capacitors do not explain, referred to the input, is the hold error at that level.
+It is mostly a gain of 0.08% to 0.14%, but at ff_hot it departs from a straight line by 85 uV, so
+the model interpolates the nine values (PCHIP) rather than fitting a gain. The bench runs at reltol
+1e-4, because at the default the held values at ss_cold moved by up to 0.18 mV.
+
+The switching bench (benches/model_switching.sp) holds switches, arrays and comparator through
+sar_adc, with every control from a kit buffer driven by a source and no logic. It converts one set
+code near each end of the range: the arrays step through the code's successive-approximation states
+and the comparator is clocked as in a conversion. The model, with the offset bench's trip point,
+puts each input in the middle of a code whose last two bits differ, so D1 and D0 see residues about
+half an LSB either side of the switching point, and the bench writes those controls and inputs
+for each run. It reads the top-plate difference 1 ns before each comparator clock and each decision
+time. The switching point lies between the nearest decisions of 1 and 0, where their two times, each
+less the stand-alone comparator's time at its distance from the point, leave the same shift. For
+example, at ss_cold the low end read -0.87 mV (decided 0, 2.64 ns) and +1.05 mV (decided 1,
+2.71 ns), which puts the point at 0.18 mV, against 0.17 mV from the offset bench. The model takes
+that point at both ends in place of the trip point. In a mismatch draw the switching bench's
+comparator is a draw of its own, so its points can lie several mV from the offset bench's. adc_dc runs
 the whole converter and then the same blocks and the model with its noise off for the same five
-inputs, and prints the largest code difference. Longer records on the model (a ramp histogram
+inputs, and prints the largest code difference.
+
+The gap bench (`python3 -m stoke.blocks gap`) builds the model at the corner, finds its code
+transitions nearest -0.9 V and +0.45 V with the noise off, and converts four levels around each
+(0.05 LSB and 0.15 LSB either side) on the whole converter in one run of a warm-up and eight
+conversions (benches/model_gap.sp). The transistors' change lies between the two levels that bracket
+it, and gap_lsb is the farther of those two from the model's transition, the worse of the two
+places. When the code changes outside the four levels, 0.25 is printed with a note. Codes that are
+not monotonic are read at every change and noted. model_gap holds the gap at 0.15 LSB, and a gap
+read on the held top-plate difference alone would miss the comparator's part. Longer records on the model (a ramp histogram
 with at least 64 hits a code, SNDR against frequency and amplitude) are `make records`, outside CI,
 with the results in doc/records.md.
 

@@ -148,4 +148,6 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 **Switching point placed on a coarse delay curve.** The switching bench places the comparator's switching point between the residues of D1 and D0 from their decision times, read against the stand-alone comparator's decision time at the same distances. With the delay deck's first overdrives (20 uV, 100 uV, 1 mV and 10 mV) the curve at ss_cold is interpolated across a bend, since the time per e-fold of overdrive falls from 530 ps below 1 mV to 210 ps above it. Two placements of D1 and D0 (0.6 mV and 1.3 mV from the point, then 1.0 mV and 0.9 mV) gave switching points 0.15 mV apart. The delay deck now adds ten overdrives from 0.3 mV to 3 mV for the curve, which brought the two placements within 0.06 mV of each other. The regeneration fit keeps to the first overdrives, so tau is unchanged.
 
-**Decisions flipped without the step guard.** The switching deck first ran at a 4 ns maximum step with no guard, and at tt D1 and D0 both decided against their residues (-0.84 mV read 1, +1.08 mV read 0). The deck now puts corners every 200 ps through the first 8 ns of D1 and D0. Corners every 100 ps took 18% more time points and moved the switching points by about 0.01 mV.
+**Decisions flipped without the step guard.** The switching deck first ran at a 4 ns maximum step with no guard, and at tt D1 and D0 both decided against their residues (-0.84 mV read 1, +1.08 mV read 0). A guard on D1 and D0 alone held them at nominal, but at ff_hot in the first mismatch draw D6, D3 and D2 then decided against residues 13, 2.5 and 5 mV from the point, with decision times up to 4 ns where 1.6 ns was due, and the model bench stopped. The deck now puts corners every 200 ps through the first 5 ns of every decision and the first 8 ns of D1 and D0. On D1 and D0, corners every 100 ps took 18% more time points and moved the switching points by about 0.01 mV.
+
+**Set codes placed from the offset bench's draw.** The model places the switching deck's inputs with the offset bench's trip point, so that D1 and D0 fall either side of the switching point. Without mismatch the two lie within 0.4 mV of each other. In the mismatch draws at ff_hot they lay up to 10 mV apart (-4.99 mV from the offset bench against +5.1 mV in the switching deck). We take this to mean that each deck draws the mismatch of its own instances, so the two comparators are different draws. D1 and D0 then often decided alike. The switching point is now placed between the nearest decisions either side of it, whichever bits they are, and every decision of 1 must still lie above every decision of 0. In a mismatch draw the model therefore takes the switching deck's draw of the comparator, not the offset bench's.
