@@ -27,7 +27,7 @@ BLOCK_RUNS = 4
 # the instant the difference still lay 0.6 mV short of where the last decisions find it.
 HOLD_DELAY = 100e-9
 
-# switching deck: one conversion of a set code near each end; the controls switch a little after
+# Switching deck: one conversion of a set code near each end; the controls switch a little after
 # their clock edge, as the logic's registers would
 SWITCHING_TARGETS = (-0.9, 0.9)
 SWITCHING_CONVERSION = 16 * model.CLOCK_PERIOD
@@ -39,7 +39,7 @@ GUARD_LENGTH = 5e-9
 GUARD_LAST = 8e-9
 GUARD_STEP = 200e-12
 
-# gap bench: the model's transitions nearest these levels, and the transistors' codes at these
+# Gap bench: the model's transitions nearest these levels, and the transistors' codes at these
 # offsets (LSB) around each; GAP_OUTSIDE is printed when the code changes beyond every offset
 GAP_TARGETS = (-0.9, 0.45)
 GAP_OFFSETS = (-0.15, -0.05, 0.05, 0.15)
