@@ -142,6 +142,8 @@ What is left is edge feedthrough that no resizing removes. With the buf_2 that t
 
 ## Model gap
 
+The hold, tolerance, delay-curve and first step-guard checks below were plain `ngspice -b` runs of the decks that the model bench assembles, on the netlists that signoff wrote for the corner, but without signoff's own simulator settings. Their top-plate figures differ from signoff's runs by up to about 0.2 mV. The settling of the held value (0.63 mV at -1 V at ss_cold between 25 ns and 100 ns, within 4 uV by 40 ns) was confirmed on signoff's own run of the hold bench.
+
 **Held value read before the range units had settled.** The first hold bench read the held top-plate difference 25 ns after each sampling instant, as the crosstalk bench does. At ss_cold the range units were then still settling to their drivers through the isolation gates, and the difference at -0.9 V lay 0.6 mV short of where the last decisions of a conversion find it. Fitted over the range, that settling looked like an S-shaped hold curve of 0.24 mV, and the model built on it moved its transition near -0.9 V about 0.3 LSB away from the transistors' instead of nearer. The switching bench showed it: its residues sat about 0.5 mV off the model's at every bit of the low-end conversion and about 0.3 mV off at the high end. The difference settles within 40 ns, and the bench now reads it 100 ns after the instant. The hold curve at ss_cold fell to 21 uV.
 
 **Hold bench at the default tolerance.** At reltol 1e-3 the held values at ss_cold strayed by up to 0.18 mV from those at 1e-4, which agree with trtol=1 on top within 0.01 mV. The hold bench runs at 1e-4. The whole-converter decks keep the default: the gap deck at ss_cold gave the same eight codes at both tolerances.
