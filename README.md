@@ -380,7 +380,11 @@ offset by the offset bench's bisection, the decision time at ten overdrives arou
 and ten more from 0.3 mV to 3 mV (benches/model_delay.sp), the noise bench's estimate, the hold
 error and the comparator's switching point from two front-end benches (below), and the mux switch on
 a ramp of its own (benches/model_mux.sp). The block runs go side by side, one ngspice thread each.
-The range units' share of bits 9 and 8 is read from the array's unit count in the netlist.
+The longest chain is now the hold bench and then the switching bench, which needs the arrays, the
+hold error and the trip point. Five draws at ff_hot took 3 min 35 s of wall time and 516 CPU-s,
+against 2 min 37 s and 354 CPU-s before the two benches came in, both runs side by side with
+other simulations. The range units' share of bits 9 and 8 is read from the array's unit count in
+the netlist.
 
 The hold bench (benches/model_hold.sp) samples nine DC levels from -1 V to +1 V in one transient,
 with the arrays in the sampling state and the comparator in reset, and reads the held top-plate
