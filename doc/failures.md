@@ -163,3 +163,17 @@ Each entry below is from building layout/sample_switch.tcl (`make layout`), from
 **Cascode overstressed at a quarter of the size.** The first cut of sample_switch_range scaled every width of the sampling switch by a quarter, which took the cascode XM12 to 1 um while XM13 stayed at the kit's minimum of 0.42 um, close to the main switch's 0.5 um. At turn-off XM13 then pulled stack down faster than the gate could follow through XM12, and XM12 saw 1.90 V from drain to source at ss_cold, where the worst device of the main switch sees 1.76 V (`signoff sim signoff/sar_adc.toml switch --corner ss_cold`). XM12 at 2 um brought it to 1.73 V. Two other fixes were run on the same decks with only the cell changed. An XM13 of L = 0.5 um with XM12 at 1.5 um gave 1.70 V at ss_cold, but the long device pulled stack 70 mV below vss at turn-on at ff_hot, which put 2.05 V across XM12 against 2.03 V on the main switch. A 5.5 x 5.5 um bootstrap capacitor with the 2 um cascode raised the gate and put 1.86 V across XM12 at ss_cold. The wider cascode adds its junction to the gate, so the resistance change times the load rose from 57 ps to 87 ps at ss_cold, far inside the 630 ps of the main switch.
 
 **Main switch's terminal figure raised by the switch bench's lighter sample net.** The switch bench drives the main switch, both range switches and the array's sample input from one buf_4. With the smaller range switches on that net, the 10% to 90% rise of sample at tt went from 179 ps to 123 ps, and more of the edge couples through the main switch's XM2. Its worst pair (drain sample_b to source vss) now reads 2.033 V at ff_hot instead of 2.021 V, and 2.038 V instead of 2.023 V at ff, 1.98 V and -20 C. The converter has the range switches on sample_range, so the edge that its main switches see has not changed. The tracking deck at ff_hot, run for 4.5 us with the switch bench's step settings and the P side's switches probed, gave 2.031 V on the main switch with either size of range switch, and 2.014 V on the range switches (XM17, drain late_b to source vdda) against 2.008 V at full size. The bench keeps its buffer and load, and switch_stress and switch_stress_cold stay out of reach.
+
+## Model gap
+
+The hold, tolerance, delay-curve and first step-guard checks below were plain `ngspice -b` runs of the decks that the model bench assembles, on the netlists that signoff wrote for the corner, but without signoff's own simulator settings. Their top-plate figures differ from signoff's runs by up to about 0.2 mV. The settling of the held value (0.63 mV at -1 V at ss_cold between 25 ns and 100 ns, within 4 uV by 40 ns) was confirmed on signoff's own run of the hold bench.
+
+**Held value read before the range units had settled.** The first hold bench read the held top-plate difference 25 ns after each sampling instant, as the crosstalk bench does. At ss_cold the range units were then still settling to their drivers through the isolation gates, and the difference at -0.9 V lay 0.6 mV short of where the last decisions of a conversion find it. Fitted over the range, that settling looked like an S-shaped hold curve of 0.24 mV, and the model built on it moved its transition near -0.9 V about 0.3 LSB away from the transistors' instead of nearer. The switching bench showed it: its residues sat about 0.5 mV off the model's at every bit of the low-end conversion and about 0.3 mV off at the high end. The difference settles within 40 ns, and the bench now reads it 100 ns after the instant. The hold curve at ss_cold fell to 21 uV.
+
+**Hold bench at the default tolerance.** At reltol 1e-3 the held values at ss_cold strayed by up to 0.18 mV from those at 1e-4, which agree with trtol=1 on top within 0.01 mV. The hold bench runs at 1e-4. The whole-converter decks keep the default: the gap deck at ss_cold gave the same eight codes at both tolerances.
+
+**Switching point placed on a coarse delay curve.** The switching bench places the comparator's switching point between the residues of D1 and D0 from their decision times, read against the stand-alone comparator's decision time at the same distances. With the delay deck's first overdrives (20 uV, 100 uV, 1 mV and 10 mV) the curve at ss_cold is interpolated across a bend, since the time per e-fold of overdrive falls from 530 ps below 1 mV to 210 ps above it. Two placements of D1 and D0 (0.6 mV and 1.3 mV from the point, then 1.0 mV and 0.9 mV) gave switching points 0.15 mV apart. The delay deck now adds ten overdrives from 0.3 mV to 3 mV for the curve, which brought the two placements within 0.06 mV of each other. The regeneration fit keeps to the first overdrives, so tau is unchanged.
+
+**Decisions flipped without the step guard.** The switching deck first ran at a 4 ns maximum step with no guard, and at tt D1 and D0 both decided against their residues (-0.84 mV read 1, +1.08 mV read 0). A guard on D1 and D0 alone held them at nominal, but at ff_hot in the first mismatch draw D6, D3 and D2 then decided against residues 13, 2.5 and 5 mV from the point, with decision times up to 4 ns where 1.6 ns was due, and the model bench stopped. The deck now puts corners every 200 ps through the first 5 ns of every decision and the first 8 ns of D1 and D0. On D1 and D0, corners every 100 ps took 18% more time points and moved the switching points by about 0.01 mV.
+
+**Set codes placed from the offset bench's draw.** The model places the switching deck's inputs with the offset bench's trip point, so that D1 and D0 fall either side of the switching point. Without mismatch the two lie within 0.4 mV of each other. In the mismatch draws at ff_hot they lay up to 10 mV apart (-4.99 mV from the offset bench against +5.1 mV in the switching deck). We take this to mean that each deck draws the mismatch of its own instances, so the two comparators are different draws. D1 and D0 then often decided alike. The switching point is now placed between the nearest decisions either side of it, whichever bits they are, and every decision of 1 must still lie above every decision of 0. In a mismatch draw the model therefore takes the switching deck's draw of the comparator, not the offset bench's.
