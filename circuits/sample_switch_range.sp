@@ -37,12 +37,14 @@ XM12 gate vdda stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XM13 stack sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delayed bottom-plate pull-down. XC2 keeps the main switch's size, because the delay must still
-* outlast the turn-on of XM7. XM18, XC3 and XM19 are at a quarter.
+* outlast the turn-on of XM7. XC3 and XM19 are at a quarter. XM18 is at half, because in the drawn
+* cell the falling bottom plate kicked late_b 84 mV below vss at ff_hot with 0.5 um; a larger XC3
+* held it as well but cost 0.2 uW a switch.
 XM15 late sample_b vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM16 late sample_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC2 late vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XM17 late_b late vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM18 late_b late vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC3 late_b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XM19 bottom late_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
