@@ -194,6 +194,49 @@ def switch_stress(table, cells, circuits=CIRCUITS):
     return limits
 
 
+def kinds(cells, subcircuit):
+    """"n" or "p" for each MOS of a subcircuit, in the order devices() gives them."""
+    text = re.sub(r"\n\+", " ", Path(cells).read_text())
+    body = re.search(rf"^\.subckt\s+{subcircuit}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    found = [re.search(r"([np])fet", line).group(1) for line in body.group(1).splitlines()
+             if len(line.split()) > 5 and line.split()[0][0] in "xX" and re.search(r"[np]fet", line.split()[5])]
+    return found
+
+
+def junctions(table, mos, polarity, end=STRESS_END, prefix=NET_PREFIX):
+    """Per device: the largest reverse bias of its drain or source junction to the bulk, and the
+    largest forward bias with its time. An NMOS junction is reversed when the diffusion is above
+    the bulk, a PMOS one when it is below."""
+    if len(polarity) != len(mos):
+        raise ValueError(f"{len(polarity)} device types for {len(mos)} devices")
+    time = table["time"][table["time"] <= end]
+    result = {}
+    for (name, drain, _, source, bulk), kind in zip(mos, polarity):
+        if kind not in ("n", "p"):
+            raise ValueError(f"{name}: unknown device type {kind!r}")
+        missing = [net for net in (drain, source, bulk) if prefix + net not in table]
+        if missing:
+            raise ValueError(f"{name}: net {missing[0]} was not saved")
+        sign = 1.0 if kind == "n" else -1.0
+        across = np.array([sign * (table[prefix + net][:len(time)] - table[prefix + bulk][:len(time)])
+                           for net in (drain, source)])
+        reverse = float(across.max())
+        index = np.unravel_index(int(np.argmin(across)), across.shape)
+        result[name] = (reverse, float(-across[index]), float(time[index[1]]))
+    return result
+
+
+def switch_junctions(table, cells, circuits=CIRCUITS):
+    """junctions() of every device of both switches, keyed instance.device."""
+    found = {}
+    for _, instance, subcircuit, prefix in SWITCHES:
+        extracted = devices(cells, subcircuit)
+        mos = schematic_names(extracted, devices(circuits / f"{subcircuit}.sp", subcircuit))
+        for name, value in junctions(table, mos, kinds(cells, subcircuit), prefix=prefix).items():
+            found[f"{instance}.{name}"] = value
+    return found
+
+
 def first_track_error(table, node="switch_out"):
     """Switch output minus the input source at the end of the first tracking phase."""
     at = pulses(table["time"], table["sample_voltage"])[0][1] - TRACK_GUARD
@@ -253,7 +296,16 @@ def report(folder, vdd, circuits=CIRCUITS):
         print(f"terminal_{label}_v = {closest(own)[1]:.4f}")
     subcircuit = next(cell for _, instance, cell, _ in SWITCHES if name.startswith(instance + "."))
     print(f"# closest to the limit: {name} ({subcircuit}) {pair} at {at * 1e9:.2f} ns")
-    print(f"gate_bulk_max_v = {max(gate_bulk for *_, gate_bulk in limits.values()):.4f}")
+    gate_bulk = max(limits, key=lambda device: limits[device][3])
+    print(f"gate_bulk_max_v = {limits[gate_bulk][3]:.4f}")
+    print(f"# largest gate to bulk: {gate_bulk}")
+    bias = switch_junctions(table, cells, circuits)
+    reverse = max(bias, key=lambda device: bias[device][0])
+    forward = max(bias, key=lambda device: bias[device][1])
+    print(f"junction_reverse_max_v = {bias[reverse][0]:.4f}")
+    print(f"# largest reverse junction: {reverse}")
+    print(f"junction_forward_max_v = {max(bias[forward][1], 0.0):.4f}")
+    print(f"# largest forward junction: {forward} at {bias[forward][2] * 1e9:.2f} ns")
     print(f"first_track_main_mv = {abs(errors['main']) * 1e3:.4f}")
     print(f"first_track_range_mv = {abs(errors['range']) * 1e3:.4f}")
     side, error = worse(errors)

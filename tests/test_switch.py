@@ -246,6 +246,8 @@ def test_report_prints_the_known_product(tmp_path, capacitance, product):
     assert "# closest to the limit: xswitch.XM1 (sample_switch) gate sample to source vdda" in result.stdout
     assert printed["switch_uw"] == pytest.approx(0.36, rel=1e-3)
     assert printed["range_power_uw"] == pytest.approx(0.09, rel=1e-3)
+    assert printed["junction_reverse_max_v"] >= 0 and printed["junction_forward_max_v"] >= 0
+    assert "# largest reverse junction: x" in result.stdout
 
 
 @pytest.mark.parametrize("main, second", [(2.3, 2.0), (2.0, 2.3)])
@@ -410,3 +412,39 @@ def test_report_names_an_extracted_device_as_the_schematic_does(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "# closest to the limit: xswitch.XM1 (sample_switch) gate sample to source vdda" in result.stdout
+
+
+def junction_table(drain, source):
+    """One NMOS and one PMOS over three points: the NMOS drain and the PMOS source move."""
+    time = np.array([0.0, 1e-6, 2e-6])
+    return {"time": time, "switch_d": np.array([0.0, drain, 0.0]), "switch_s": np.array([1.8, 1.8, 1.8 + source]),
+            "switch_vss": np.zeros(3), "switch_well": np.full(3, 1.8), "switch_g": np.zeros(3)}
+
+
+@pytest.mark.parametrize("drain, source", [(2.9, 0.4), (1.2, 0.7)])
+def test_junctions_take_each_polarity_the_right_way(drain, source):
+    mos = [("XN", "d", "g", "vss", "vss"), ("XP", "vss", "g", "s", "well")]
+    result = switch.junctions(junction_table(drain, source), mos, ["n", "p"])
+    # NMOS: drain above its bulk is reverse bias; PMOS: source above its well is forward bias
+    assert result["XN"][0] == pytest.approx(drain)
+    assert result["XP"][1] == pytest.approx(source)
+    assert result["XP"][2] == pytest.approx(2e-6)
+    # the PMOS drain at vss sits 1.8 V below its well, reversed
+    assert result["XP"][0] == pytest.approx(1.8)
+    swapped = switch.junctions(junction_table(drain, source), mos, ["p", "n"])
+    assert swapped["XN"][1] == pytest.approx(drain)
+
+
+def test_junctions_refuse_missing_types_and_nets():
+    mos = [("XN", "d", "g", "vss", "vss")]
+    with pytest.raises(ValueError, match="1 device types for 2 devices"):
+        switch.junctions(junction_table(1.0, 0.1), mos * 2, ["n"])
+    with pytest.raises(ValueError, match="unknown device type"):
+        switch.junctions(junction_table(1.0, 0.1), mos, ["x"])
+    with pytest.raises(ValueError, match="net q was not saved"):
+        switch.junctions(junction_table(1.0, 0.1), [("XN", "q", "g", "vss", "vss")], ["n"])
+
+
+def test_kinds_follow_the_device_order():
+    assert switch.kinds(CASES / "switch_cells.spice", "sample_switch") == ["p", "n"]
+    assert switch.kinds(CASES / "switch_cells.spice", "sample_switch_range") == ["p", "n"]
