@@ -173,7 +173,8 @@ capacitors have not charged before its tracking phase.
 
 | Block | File | Ports |
 |---|---|---|
-| sample_switch | circuits/sample_switch.sp | in out sample vdda vss |
+| sample_switch | circuits/sample_switch.sp; drawn by layout/sample_switch.tcl | in out sample vdda vss |
+| sample_switch_range | circuits/sample_switch_range.sp; drawn by layout/sample_switch.tcl | in out sample vdda vss |
 | cdac | circuits/cdac.sp, typed out by circuits/gen_cdac.py; drawn by layout/cdac.tcl | top rngh rngl d9..d0 sample vref vdda vss |
 | preamp | circuits/preamp.sp | inp inn clk dip din vdda vss |
 | latch | circuits/latch.sp | dip din clkb outp outn vdda vss |
@@ -186,18 +187,28 @@ capacitors have not charged before its tracking phase.
 | sar_logic_mux | rtl/sar_logic_mux.sv and rtl/channel_sequencer.sv (SystemVerilog) | clk rst_n cmp ch_enable[31:0] sample cmp_en dacp[9:0] dacn[9:0] data[9:0] valid channel[4:0] select[32:0] |
 
 The sampling switch is a transmission gate whose NMOS gate is bootstrapped to the input plus about
-0.75 vdda while tracking. A plain gate barely conducts near mid-rail at ss, 1.62 V and -20 C.
+0.75 vdda while tracking. A plain gate barely conducts near mid-rail at ss, 1.62 V and -20 C. It
+comes in two sizes of the same circuit. sample_switch charges a top plate (about 10 pF at tt) and is
+also the multiplexer's switch. sample_switch_range charges a range-unit group's bottom plate (about
+0.29 pF) and is about a quarter of the size, with a 2 um cascode on the gate discharge and a 1 um
+late_b pull-down, which hold its terminal voltages to the main switch's. Both are drawn as Magic
+cells by layout/sample_switch.tcl, which reads every size from the two schematics
+(doc/sample_switch_layout.md), and every bench that holds a switch simulates Magic's extraction of
+it. The wiring on the boosted gate and boost nets shares the bootstrap charge, so the capacitors are
+sized on the drawn cells: 10 x 10 um for the main switch and 5.5 x 5.5 um for the range switch.
+
+![Sampling switch layout](doc/sample_switch_layout.png)
 
 Each array has 1024 unit MIM capacitors of 2 x 2 um (9.25 fF at tt, 11.24 fF at ss_cold and
 7.52 fF at ff_hot, about 9.5 pF a side at tt). We use 2 um units rather than 1 um units so that the
-array holds its DNL row under the kit's larger MIM mismatch figure too (doc/failures.md, Array). 16
-units of bit 9 and 16 of bit 8 are range units. They sample the input on both plates through
+array holds its DNL row under the kit's larger MIM mismatch figure too (doc/failures.md, Array). 17
+units of bit 9 and 17 of bit 8 are range units. They sample the input on both plates through
 switches of their own and join their bit's driver after sampling, which gives back the range that
-the top-plate parasitic takes. 16 is the smallest count that keeps the spare half range at or above
-zero at every corner and crossing on the extracted arrays, because range beyond that costs SNR:
-`signoff sim signoff/sar_adc.toml range --corner ff_hot` on the extracted arrays gave 1.17 mV with
-16 units and 3.17 mV with 17, so each unit buys about 2 mV and 15 would leave about -0.8 mV. The
-schematic's estimate of 30 fF of top-plate wiring had allowed 14; the drawn array has 76.7 fF. Each bit's driver is an inverter from vref, sized for
+the top-plate parasitic takes. 17 is the smallest count that keeps the spare half range at or above
+zero at every corner on the extracted arrays and switches, because range beyond that costs SNR:
+`signoff sim signoff/sar_adc.toml range --corner ff_hot` gave -0.31 mV with 16 units once the
+switches were drawn and 1.68 mV with 17, so each unit buys about 2 mV. The schematic's estimate of
+30 fF of top-plate wiring had allowed 14, and the drawn array (76.7 fF) 16. Each bit's driver is an inverter from vref, sized for
 its own worst rising step at ss_cold (bit k rising while bit k+1 falls), not scaled by weight from
 the MSB.
 
@@ -219,7 +230,7 @@ Each array is one Magic cell too, drawn by layout/cdac.tcl and held twice by the
 32 by 32 grid of 2 um units with every bit's centroid on the array's centre, a ring of dummy units
 on vss, each bit's bottom plates joined on metal3 and metal2 tracks down to its driver, a metal4
 top-plate mesh, and the drivers and range isolation gates in one row under the grid in bit order.
-The two layout scripts share their geometry helpers in layout/geometry.tcl. The cell is 299.9 um by
+The two layout scripts share their geometry helpers in layout/geometry.tcl. The cell is 300.8 um by
 169.7 um (the size that layout/cdac.tcl prints in `make layout`), most of its width the driver row. doc/cdac_layout.md describes it. Every bench that holds
 an array simulates build/layout/cdac.spice: Magic's capacitance-only extraction of the flattened
 array with no coupling threshold (layout/extract.tcl), with each transistor's fingers merged into one

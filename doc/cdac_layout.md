@@ -6,7 +6,7 @@ script reads the unit counts and every transistor's size from circuits/cdac.sp, 
 device generators for the transistors, and draws the units and every wire itself. It sources
 layout/geometry.tcl, the few helpers that it shares with layout/comparator.tcl. `make layout` runs
 it headless and writes build/layout/cdac.gds, and `make picture` renders the picture below from
-that GDS. The cell is 299.9 um by 169.7 um, and Magic's full rules find no error in it (the size
+that GDS. The cell is 300.8 um by 169.7 um, and Magic's full rules find no error in it (the size
 and the error count that the script prints in `make layout`).
 
 ![Array layout](cdac_layout.png)
@@ -22,7 +22,7 @@ bottom plate and its top plate on vss.
 |---|---|
 | 9, 8, 7, 6 | whole column pairs, each pair mirrored about the centre line (bit 9 in eight pairs, bit 8 in four, bit 7 in two, bit 6 in one) |
 | 5 to 0 and the dummy | the centre pair, nested about the centre four units a step outward, bit 5 outermost |
-| range units (16 a group) | spread over the columns of their bit (rngh over bit 9's, rngl over bit 8's) in point-symmetric pairs |
+| range units (17 a group) | spread over the columns of their bit (rngh over bit 9's, rngl over bit 8's) in point-symmetric pairs |
 
 Every bit fills whole columns or symmetric places about the centre, so each bit's centroid lies on
 the array's centre, and so does each range group's.

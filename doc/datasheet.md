@@ -245,7 +245,7 @@ The comparator layout (22.5 um by 34.8 um), clean in DRC and matched in LVS:
 
 ![Comparator layout](comparator_layout.png)
 
-One capacitor array (299.9 um by 169.7 um; the converter holds two), clean in DRC and matched in
+One capacitor array (300.8 um by 169.7 um; the converter holds two), clean in DRC and matched in
 LVS: the 32 by 32 grid of 2 um MIM units in its ring of dummies, and the drivers and range
 isolation gates in one row below it (doc/cdac_layout.md):
 

@@ -164,6 +164,12 @@ Each entry below is from building layout/sample_switch.tcl (`make layout`), from
 
 **Main switch's terminal figure raised by the switch bench's lighter sample net.** The switch bench drives the main switch, both range switches and the array's sample input from one buf_4. With the smaller range switches on that net, the 10% to 90% rise of sample at tt went from 179 ps to 123 ps, and more of the edge couples through the main switch's XM2. Its worst pair (drain sample_b to source vss) now reads 2.033 V at ff_hot instead of 2.021 V, and 2.038 V instead of 2.023 V at ff, 1.98 V and -20 C. The converter has the range switches on sample_range, so the edge that its main switches see has not changed. The tracking deck at ff_hot, run for 4.5 us with the switch bench's step settings and the P side's switches probed, gave 2.031 V on the main switch with either size of range switch, and 2.014 V on the range switches (XM17, drain late_b to source vdda) against 2.008 V at full size. The bench keeps its buffer and load, and switch_stress and switch_stress_cold stay out of reach.
 
+**Range-unit bootstrap capacitor too small for the drawn cell.** The quarter-size cell kept a 4.5 by 4.5 um bootstrap capacitor, which was enough on the schematic, but the drawn cell's gate and boost wiring does not shrink with the devices. On the extracted cell alone switch_ron_range read 1045 ps at ss_cold (`signoff run signoff/sample_switch.toml`), against 630 ps. 5.5 by 5.5 um brings it to 412 ps with the 2 um cascode.
+
+**Range units short once the switches were drawn.** With both switch sizes extracted, the main switch's own wiring and junctions add to each top plate, and `signoff sim signoff/sar_adc.toml range --corner ff_hot` gave -0.31 mV of spare range with 16 range units a group (1.17 mV on the schematic switches). 17 units give 1.68 mV at ff_hot, 4.33 mV at tt and 7.18 mV at ss_cold (circuits/gen_cdac.py sets the count, and the array's script places it).
+
+**late_b kicked below vss in the drawn range switch.** On the extracted range switch the falling bottom plate pulled late_b 84 mV below vss through XM19 at turn-off at ff_hot, which put 2.064 V across XM17 (drain late_b to source vdda), against 2.028 V for the main switch's worst pair. A 3 by 3 um XC3 gave 2.051 V. A 4 by 4 um XC3 with XM18 at 1 um gave 2.032 V but took the two range switches' supply power at ff_hot from 0.99 uW to 1.18 uW. XM18 at 1 um alone with the 2 by 2 um XC3 gives 2.036 V for 1.00 uW, and is kept.
+
 ## Model gap
 
 The hold, tolerance, delay-curve and first step-guard checks below were plain `ngspice -b` runs of the decks that the model bench assembles, on the netlists that signoff wrote for the corner, but without signoff's own simulator settings. Their top-plate figures differ from signoff's runs by up to about 0.2 mV. The settling of the held value (0.63 mV at -1 V at ss_cold between 25 ns and 100 ns, within 4 uV by 40 ns) was confirmed on signoff's own run of the hold bench.
