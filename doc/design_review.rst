@@ -218,6 +218,7 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        top plate carries 76.7 fF to vss against the 30 fF estimated, and 14 range units left
        -0.03 mV at tt, so each group now has 16, the fewest that keep range_spare at or above
        zero everywhere: 0.98 mV at the least of the crossings (ff_low_hot, `make crossings`).
+       Once the switches were drawn, 16 left -0.31 mV at ff_hot, so each group has 17.
      - row range_spare on the extracted arrays at every corner, and the crossings in
        doc/crossings.md
    * - R23
@@ -261,6 +262,45 @@ corner unless the row says otherwise. Status is from the last whole run recorded
      - medium
      - The row holds the count: at most 2 of 200 draws reach 1 LSB (0.32 expected).
      - row array_mismatch
+   * - R31
+     - The four range-unit switches were full copies of the sampling switch with about a
+       twenty-fifth of its load, and drew 1.82 uW of the 2.70 uW that the switches took at tt. The
+       comparator's latch draws 5.28 uW at tt, mostly as shoot-through while the preamp outputs
+       are still high.
+     - medium
+     - The range-unit switches are a second cell of the same circuit, sample_switch_range, at about
+       a quarter of the size (a 1.5 um pair, a 2 um cascode, a 1 um late_b pull-down and a
+       5.5 um bootstrap capacitor sized on the drawn cell). On the schematic the four drew 0.60 uW
+       at tt against 1.74 uW as full copies (switch bench). Drawn, the wiring that the bootstrap
+       charges takes them to RANGE_POWER uW, beside MAIN_POWER uW for the two main switches. The
+       latch's shoot-through is left to the power step (step 7), which is not built yet.
+     - the switch bench's switch_uw and range_power_uw; rows range_spare, tracking,
+       switch_power_up, switch_ron_array and switch_stress on the drawn range switch; the power
+       split and the analog power at every corner come with step 7
+   * - R32
+     - The model's code transitions sat 0.09 LSB (ss_cold, -0.9 V), 0.10 LSB (+0.9 V) and
+       0.23 LSB (ff_hot, +0.45 V) from the transistors', because the comparator switches in the
+       converter at a level that differs from the offset bench's and moves with the input, and
+       the hold gain was fitted at half scale.
+     - medium
+     - The model takes the held error from a table of nine DC levels across the range
+       (benches/model_hold.sp, read 100 ns after each sampling instant, when the range units have
+       settled) and the comparator's switching point at both ends of the range from a front-end
+       bench in the converter's own context (benches/model_switching.sp), interpolated by level.
+     - row model_gap at every corner (GAP_FIGURES), and model_agreement
+   * - R33
+     - The switch_stress analysis counted only gate, source and drain pairs, while a gate-to-bulk
+       of 2.93 V and a drain-to-bulk above 1.98 V went unexplained, and the analysis ended on
+       attempt 5's figures.
+     - low
+     - The analysis in doc/out_of_reach states why the bulk pairs are outside the rows: the
+       inverted channel screens the oxide from the bulk, and a reversed drain or source junction
+       is inside the kit's VDS and VBS ranges and far below the junction's breakdown. The switch
+       bench now prints the largest gate-to-bulk, reverse and forward junction voltages with their
+       devices. It found XM5's junction forward-biased by up to 0.69 V for a fraction of a
+       nanosecond at each turn-off at ff_hot, beyond the PMOS's VBS range, which the analysis and
+       the datasheet give as a finding with no row.
+     - the analysis, with the figures of RUN_NAME; the datasheet's sampling switch table
    * - R34
      - Tests and records claimed more than they held. This table gave R23 to R26 as built. R21's
        test fed kelvin to the model, so dropping the conversion from Celsius passed it. The
@@ -279,3 +319,12 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        (a finger on another drain, gate, source or bulk stays apart), tests/test_mismatch.py (a
        unit lost or gained, and the extracted weights at tt passing), and the time of
        ``make convert``
+   * - R39
+     - A gap measured on the held top-plate difference cannot see the comparator's share, and
+       passes 0.25 LSB before any repair.
+     - low
+     - The gap is measured where the codes change. ``python3 -m stoke.blocks gap`` finds the
+       model's transitions nearest -0.9 V and +0.45 V and converts four levels around each (0.05
+       and 0.15 LSB either side) on the transistors in one run.
+     - row model_gap at every corner
+
