@@ -183,7 +183,9 @@ signoff: all
 	done; \
 	exit $$status
 
-test: pytest signoff
+# pytest runs beside the sign-off, which keeps its minute and a half off the CI's wall time
+test: all
+	$(MAKE) -j2 pytest signoff
 
 clean:
 	rm -rf build

@@ -135,7 +135,7 @@ a fresh clone:
 
 ```
 make convert   # converts the bench pattern at typical on transistors and prints the codes
-make test      # pytest, then signoff run on each configuration in signoff/
+make test      # pytest beside signoff run on each configuration in signoff/
 ```
 
 `make convert` builds the logic libraries, both layouts and the array's extracted netlist, and runs
