@@ -75,6 +75,33 @@ With 14 range units a group, before the arrays were drawn, the same benches on t
 arrays gave range_spare of 1.54 mV to 5.24 mV at the crossings. On the extracted arrays 14 units
 left -0.03 mV at tt, and 16 are now used (doc/failures.md, Array).
 
+## Drawn switches
+
+Once both switch sizes were drawn and each range group took 17 units, the benches that hold a
+switch and its load ran again at every crossing, without mismatch, on the extracted switches,
+arrays and comparator, on commit a04c6d2:
+
+```
+signoff sim benches/crossings.toml switch range tracking \
+    --corner ss_low_hot,ff_low_hot,ff_high_cold,ss_low_rc,ff_high_rc -j 5 --out build/crossings-sw
+```
+
+It took 5 min of wall time on 5 cores. The table above keeps the earlier figures for the other
+benches, which hold no switch.
+
+| Row | Limit | ss_low_hot | ff_low_hot | ff_high_cold | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|
+| switch_ron_array (ps) | at most 630 | 448 | 342 | 65 | 532 | 303 |
+| switch_stress (V) | at most 1.98 | 1.695 | 1.686 | **2.041** | 1.735 | **2.032** |
+| switch_stress at 1.98 V and -20 C (V) | at most 1.98 | **2.067** | **2.041** | **2.041** | **2.070** | **2.038** |
+| switch_power_up (mV) | at most 0.98 | 0.0009 | 0.0025 | 0.0005 | 0.0006 | 0.0021 |
+| tracking (LSB) | at most 0.5 | 0.086 | 0.061 | 0.051 | 0.041 | 0.063 |
+| range_spare (mV) | at least 0 | 6.74 | 1.85 | 1.89 | 2.00 | 6.54 |
+
+The terminal voltage still misses only at 1.98 V. The highest figure, 2.070 V with slow devices
+and low passives at 1.98 V and -20 C, is on the main switch's XM12 (gate vdda to source stack), and
+the figure at ff_high_cold is on the range switch's XM19, as at ff_hot.
+
 ## Whole converter at the worst crossings
 
 ss_low_hot has the slowest comparator and the largest switch product, and ff_low_hot the least
