@@ -154,31 +154,16 @@ load cdac
 box values 0 0 0 0
 
 set cells [dict create]
-set devices {}
-set x 0.0
-set previous {}
+set shaped {}
 foreach device $transistors {
     set key [list [dict get $device kind] [format %.4g [dict get $device w]] [dict get $device l] [dict get $device nf]]
     if {![dict exists $cells $key]} {
         dict set cells $key [make_device cdac {*}$key mixed {viagl 100}]
     }
     lassign [dict get $cells $key] cell shape
-    set device [dict merge $device $shape [dict create cell $cell]]
-    lassign [dict get $device bbox] b1 b2 b3 b4
-    if {$previous ne ""} {
-        set space $gap
-        if {[dict get $previous kind] eq "pfet" && [dict get $device kind] eq "pfet"
-                && [dict get $previous bulk] ne [dict get $device bulk]} {
-            set space $well_gap
-        }
-        set x [expr {$x + $space}]
-    }
-    dict set device x [on_grid [expr {$x - $b1}]]
-    set x [expr {$x + $b3 - $b1}]
-    lappend devices $device
-    set previous $device
+    lappend shaped [dict merge $device $shape [dict create cell $cell]]
 }
-set devices_width $x
+lassign [place_row $shaped $gap $well_gap] devices devices_width
 set array_centre [expr {(($size - 1) * $pitch_x + $side) / 2.0}]
 set shift [on_grid [expr {$array_centre - $devices_width / 2.0}]]
 set devices [lmap device $devices {dict set device x [expr {[dict get $device x] + $shift}]}]
@@ -252,37 +237,8 @@ foreach net $bus_nets {
     dict set links $net $best
 }
 
-# Channel lines: nets whose extents keep 1 um apart share a height
-proc pack {terminals extra} {
-    set extents [dict create]
-    foreach terminal $terminals {
-        lassign $terminal net x
-        dict lappend extents $net $x
-    }
-    dict for {net xs} $extra {
-        dict lappend extents $net {*}$xs
-    }
-    set spans [lsort -real -index 1 [lmap {net xs} $extents {list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]}]]
-    set ends {}
-    set lines [dict create]
-    foreach span $spans {
-        lassign $span net low high
-        set line 0
-        while {$line < [llength $ends] && [lindex $ends $line] + 1.0 > $low} {
-            incr line
-        }
-        if {$line == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $line $high
-        }
-        dict set lines $net [list $line $low $high]
-    }
-    return [list $lines [llength $ends]]
-}
-
-lassign [pack $upper {}] upper_lines upper_count
-lassign [pack $lower {}] lower_lines lower_count
+lassign [pack_lines $upper] upper_lines upper_count
+lassign [pack_lines $lower] lower_lines lower_count
 set bus_extra [dict create]
 foreach net $bus_nets {
     dict set bus_extra $net [concat [dict get $links $net] [lmap {key x} $tracks {expr {[lindex $key 1] eq $net ? $x : [continue]}}]]

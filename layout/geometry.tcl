@@ -197,6 +197,31 @@ proc make_mim {parent w l} {
     return [list $cell $rects]
 }
 
+# Devices side by side from the left in the order given, gap apart, and well_gap apart where
+# two PMOS sit on different bulks. Each device needs its bbox, kind and bulk. Returns
+# {devices width}, each device with its x.
+proc place_row {devices gap well_gap} {
+    set x 0.0
+    set previous {}
+    set placed {}
+    foreach device $devices {
+        lassign [dict get $device bbox] b1 b2 b3 b4
+        if {$previous ne ""} {
+            set space $gap
+            if {[dict get $previous kind] eq "pfet" && [dict get $device kind] eq "pfet"
+                    && [dict get $previous bulk] ne [dict get $device bulk]} {
+                set space $well_gap
+            }
+            set x [expr {$x + $space}]
+        }
+        dict set device x [on_grid [expr {$x - $b1}]]
+        set x [expr {$x + $b3 - $b1}]
+        lappend placed $device
+        set previous $device
+    }
+    return [list $placed $x]
+}
+
 # Lines of a routing channel: nets whose extents keep 1 um apart share a line. terminals
 # holds {net x} pairs and extra more x for a net. Returns {lines count}, where lines maps
 # each net to {line low high}.

@@ -81,9 +81,7 @@ proc draw_switch {cell} {
 
     # Device row, tops level, so that the source and drain risers of small devices stay short
     # and couple little to each other
-    set devices {}
-    set x 0.0
-    set previous {}
+    set shaped {}
     foreach name $order {
         set device [dict get $transistors $name]
         set key [list [dict get $device kind] [format %.4g [dict get $device w]] [dict get $device l] [dict get $device nf]]
@@ -96,21 +94,9 @@ proc draw_switch {cell} {
         if {[llength $gate_y] > 1} {
             error "$cell: $name has gate contacts on both sides; draw it with fewer fingers"
         }
-        lassign [dict get $device bbox] b1 b2 b3 b4
-        if {$previous ne ""} {
-            set space $gap
-            if {[dict get $previous kind] eq "pfet" && [dict get $device kind] eq "pfet"
-                    && [dict get $previous bulk] ne [dict get $device bulk]} {
-                set space $well_gap
-            }
-            set x [expr {$x + $space}]
-        }
-        dict set device x [on_grid [expr {$x - $b1}]]
-        set x [expr {$x + $b3 - $b1}]
-        lappend devices $device
-        set previous $device
+        lappend shaped $device
     }
-    set row_width $x
+    lassign [place_row $shaped $gap $well_gap] devices row_width
     set row_top [tcl::mathfunc::max {*}[lmap device $devices {expr {[lindex [dict get $device bbox] 3] - [lindex [dict get $device bbox] 1]}}]]
 
     # The cluster stands on the row's floor, so that its gate contacts meet the gate line
