@@ -10,30 +10,14 @@ source layout/geometry.tcl
 # Schematic: unit counts per bottom net, unit size and the devices in netlist order
 set counts [dict create]
 set transistors {}
-set handle [open circuits/cdac.sp]
-foreach line [split [read $handle] "\n"] {
-    set fields [regexp -all -inline {\S+} $line]
-    set model [lsearch -inline -glob $fields sky130_fd_pr__*]
-    if {![string match X* [lindex $fields 0]] || $model eq ""} {
-        continue
-    }
-    set values [dict create nf 1]
-    foreach field [lrange $fields [expr {[lsearch $fields $model] + 1}] end] {
-        lassign [split $field =] key value
-        dict set values [string tolower $key] $value
-    }
-    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
-        dict incr counts [lindex $fields 2]
-        set side [dict get $values w]
+foreach device [read_subckt circuits/cdac.sp cdac] {
+    if {[dict get $device kind] eq "mim"} {
+        dict incr counts [dict get $device bottom]
+        set side [dict get $device w]
     } else {
-        lassign $fields name drain gate source bulk
-        regexp {sky130_fd_pr__(.)fet_01v8} $model -> kind
-        set nf [dict get $values nf]
-        lappend transistors [dict create name $name kind ${kind}fet drain $drain gate $gate source $source \
-            bulk $bulk w [expr {[dict get $values w] / double($nf)}] l [dict get $values l] nf $nf]
+        lappend transistors $device
     }
 }
-close $handle
 
 # Unit grid. A capm keeps 1.34 um from any metal3 but its own (capm.11), and the via
 # to each unit's track sits on a rim under the unit, 0.1 um clear of the capm.
