@@ -31,6 +31,8 @@ HOLD_DELAY = 100e-9
 # their clock edge, as the logic's registers would
 SWITCHING_TARGETS = (-0.9, 0.9)
 SWITCHING_CONVERSION = 16 * model.CLOCK_PERIOD
+SWITCHING_RUNS = 4
+SWITCHING_STEP = 1e-3
 CONTROL_DELAY = 0.3e-9
 CONTROL_EDGE = 0.1e-9
 READ_BEFORE = 1e-9
@@ -408,14 +410,39 @@ def switching_point(decisions, curve):
     return brentq(shift, low + margin, high - margin, xtol=1e-9)
 
 
-def switching(folder, preliminary, vcm):
+def placed(decisions, step=SWITCHING_STEP):
+    """How far to move a set code's input so that its decisions bracket the switching point: zero
+    when they already do. When every decision agrees, the residues all lie on one side of the
+    point, so the input moves until the nearest residue sits a step past it."""
+    residues = [difference for difference, _, _ in decisions]
+    decided = [decision for _, decision, _ in decisions]
+    if all(decided):
+        return -(min(residues) + step)
+    if not any(decided):
+        return -max(residues) + step
+    return 0.0
+
+
+def switching(folder, preliminary, vcm, supply):
     """Convert one set code near each end of the range on the front end, with the inputs where the
-    model (with the stand-alone trip point) puts the middle of its window."""
+    model (with the stand-alone trip point) puts the middle of its window. In a mismatch draw the
+    deck draws its own devices, so a set code can miss its comparator's switching point; such a
+    code is converted again with its input moved 1, 4 and 16 mV past its nearest residue, up to
+    SWITCHING_RUNS runs in all."""
     setups = [set_code(preliminary, target, vcm) for target in SWITCHING_TARGETS]
     codes, levels = [code for code, _ in setups], [level for _, level in setups]
-    log = simulate(BENCHES / "model_switching.sp", folder / "switching",
-                   {"model_switching.spice": switching_sources(codes, levels)})
-    return levels, log
+    for attempt in range(SWITCHING_RUNS):
+        name = "switching" if attempt == 0 else f"switching_{attempt + 1}"
+        log = simulate(BENCHES / "model_switching.sp", folder / name,
+                       {"model_switching.spice": switching_sources(codes, levels)})
+        decisions = read_switching(log.parent, supply, len(codes))
+        # a point beyond the nearest residue plus a step needs a longer step the next time
+        moves = [placed(each, SWITCHING_STEP * 4 ** attempt) for each in decisions]
+        if not any(moves):
+            return levels, decisions
+        levels = [level + move for level, move in zip(levels, moves)]
+    raise ValueError(f"{folder}: after {SWITCHING_RUNS} runs of the switching deck every decision of a "
+                     "set code still agreed")
 
 
 def parameters(folder, netlist, vref, temperature, supply, vcm):
@@ -442,14 +469,13 @@ def parameters(folder, netlist, vref, temperature, supply, vcm):
         preliminary = model.Converter(p=positive, n=negative, switch=sampling_switch,
                                       comparator=model.Comparator(offset=offset, noise=0.0, intercept=0.0, tau=1e-15),
                                       vref=vref, temperature=temperature + 273.15)
-        switching_run = pool.submit(switching, folder, preliminary, vcm)
+        switching_run = pool.submit(switching, folder, preliminary, vcm, supply)
         delay_log, noise_log = delay_run.result(), noise_run.result()
-        switching_levels, switching_log = switching_run.result()
+        switching_levels, decisions = switching_run.result()
 
     delays = read_delays(delay_log)
     intercept, tau = regeneration(delays)
     curve = delay_curve(delays + read_delays(delay_log, "curve"))
-    decisions = read_switching(switching_log.parent, supply, len(SWITCHING_TARGETS))
     points = [switching_point(each, curve) for each in decisions]
     noise = comparator.noise_estimate(noise_log.parent, supply)["total"]
 
@@ -566,27 +592,42 @@ def bench_sndr(folder, supply):
         print(f"{name}_mux_db = {figures_mux[name + '_db']:.4f}")
 
 
-def bench_dc(folder, supply):
-    """The DC bench: the whole converter on transistors for five inputs, then the model with its
-    noise off for the same inputs at the same corner."""
-    log = simulate(BENCHES / "adc_dc.sp", folder / "adc")
-    kind, *levels = conversion.pattern(log)
-    if kind != "dc":
-        raise ValueError(f"the bench names a {kind} pattern, not dc")
-    inputs = np.array([float(level) for level in levels])
-    _, codes = conversion.read_codes(log.parent, supply)
-    if len(codes) != len(inputs):
-        raise ValueError(f"{len(inputs)} conversions expected after the warm-up, found {len(codes)}")
-    _, residual = conversion.fit_line(inputs, codes)
+def supply_offset():
+    """vddd's offset from vdda in this run: the deck's default of zero unless a row sets it."""
+    return setting("SIGNOFF_VDDD_OFFSET") if "SIGNOFF_VDDD_OFFSET" in os.environ else 0.0
 
+
+def bench_dc(folder, supply):
+    """The DC bench: the whole converter on transistors for five inputs, and beside it the model
+    with its noise off for the same inputs at the same corner. model_agreement is judged with vdda
+    and vddd equal, so the runs with vddd offset convert on transistors alone."""
     vcm = setting("SIGNOFF_VCM")
-    converter = parameters(folder / "model", netlist_path(), setting("SIGNOFF_VREF"), setting("SIGNOFF_TEMP"), supply,
-                           vcm)
-    predicted = converter.convert(vcm + inputs / 2, vcm - inputs / 2)
-    for index, (code, guess) in enumerate(zip(codes, predicted)):
+    offset = supply_offset()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_run = None
+        if offset == 0:
+            model_run = pool.submit(parameters, folder / "model", netlist_path(), setting("SIGNOFF_VREF"),
+                                    setting("SIGNOFF_TEMP"), supply, vcm)
+        log = simulate(BENCHES / "adc_dc.sp", folder / "adc")
+        kind, *levels = conversion.pattern(log)
+        if kind != "dc":
+            raise ValueError(f"the bench names a {kind} pattern, not dc")
+        inputs = np.array([float(level) for level in levels])
+        _, codes = conversion.read_codes(log.parent, supply)
+        if len(codes) != len(inputs):
+            raise ValueError(f"{len(inputs)} conversions expected after the warm-up, found {len(codes)}")
+        _, residual = conversion.fit_line(inputs, codes)
+        converter = model_run.result() if model_run else None
+
+    for index, code in enumerate(codes):
         print(f"code_{index} = {code}")
-        print(f"model_code_{index} = {guess}")
     print(f"error_lsb = {np.max(np.abs(residual)):.4f}")
+    if converter is None:
+        print(f"# vddd {offset * 1e3:+.0f} mV from vdda: the model is not built in this run")
+        return
+    predicted = converter.convert(vcm + inputs / 2, vcm - inputs / 2)
+    for index, guess in enumerate(predicted):
+        print(f"model_code_{index} = {guess}")
     for name, value in describe(converter).items():
         print(f"{name} = {value:.6g}")
     print(f"model_error_lsb = {np.max(np.abs(predicted - codes)):.4f}")

@@ -126,11 +126,17 @@ def write_run_folder(run_dir, libs):
     return config
 
 
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def run_flow(run_dir, config):
     home = flow_home()
     # Yosys's abc hangs under a long TMPDIR. make runs from the run folder, so that a file that a
-    # tool drops in its working directory stays out of the flow's own installation.
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(THREADS))
+    # tool drops in its working directory stays out of the flow's own installation. A parallel
+    # make above us (make -j2 test) would hand the flow its jobserver, and the flow's own
+    # Makefile races under -j, so its make starts clean of the caller's flags.
+    environment = {key: value for key, value in os.environ.items() if key not in MAKE_VARIABLES}
+    environment.update(TMPDIR="/tmp", NUM_CORES=str(THREADS))
     command = ["make", "-C", str(run_dir), "-f", str(home / "Makefile"), f"DESIGN_CONFIG={config}",
                f"WORK_HOME={run_dir}", f"FLOW_HOME={home}", "finish"]
     with open(run_dir / "flow.log", "w") as log:

@@ -523,3 +523,57 @@ def test_set_code_straddles_the_last_two_decisions():
         # the middle of the code's window: half an LSB from each edge
         assert (level / LSB) % 1 == pytest.approx(0.5, abs=1e-6)
         assert abs(level - target) < 2 * LSB
+
+
+# a set code that misses the switching point of its deck's own draw
+@pytest.mark.parametrize("residues", [(-64e-3, -2.1e-3, -5e-3), (-5e-3, -64e-3, -2.1e-3)])
+def test_placement_moves_the_input_past_the_nearest_residue(residues):
+    below = [(difference, False, 1e-9) for difference in residues]
+    assert blocks.placed(below, 1e-3) == pytest.approx(3.1e-3)
+    above = [(-difference, True, 1e-9) for difference in residues]
+    assert blocks.placed(above, 1e-3) == pytest.approx(-3.1e-3)
+    mixed = below[:2] + [(1e-3, True, 1e-9)]
+    assert blocks.placed(mixed, 1e-3) == 0.0
+
+
+def test_switching_converts_a_missed_set_code_again(tmp_path, monkeypatch):
+    runs = []
+
+    def simulate(deck, folder, extra=None):
+        runs.append(extra["model_switching.spice"])
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder / "run.log"
+
+    # the deck's point lies 6 mV above the highest residue of the first placement, so the input
+    # moves 3.1, 3.0 and 12.0 mV before a residue lies above it
+    def read_switching(folder, supply, conversions):
+        shift = float(runs[-1].split(" at ")[1].split(" V")[0]) + 0.9
+        return [[(difference + shift, difference + shift > 6e-3, 1e-9) for difference in (-64e-3, -2.1e-3, -5e-3)]
+                for _ in range(conversions)]
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    monkeypatch.setattr(blocks, "read_switching", read_switching)
+    monkeypatch.setattr(blocks, "set_code", lambda converter, target, vcm: (60, target))
+    levels, decisions = blocks.switching(tmp_path, None, 0.9, 1.8)
+    assert len(runs) == 4
+    assert levels == pytest.approx([-0.9 + 18.1e-3, 0.9 + 18.1e-3], abs=1e-6)
+    assert any(decided for _, decided, _ in decisions[0]) and not all(decided for _, decided, _ in decisions[0])
+
+
+def test_switching_gives_up_after_its_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", lambda deck, folder, extra=None: Path(folder) / "run.log")
+    monkeypatch.setattr(blocks, "read_switching",
+                        lambda folder, supply, conversions: [[(-1e-3, False, 1e-9)]] * conversions)
+    monkeypatch.setattr(blocks, "set_code", lambda converter, target, vcm: (60, target))
+    with pytest.raises(ValueError, match="after 4 runs"):
+        blocks.switching(tmp_path, None, 0.9, 1.8)
+
+
+def test_supply_offset_reads_the_row_setting(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD_OFFSET", raising=False)
+    assert blocks.supply_offset() == 0.0
+    monkeypatch.setenv("SIGNOFF_VDDD_OFFSET", "-0.1")
+    assert blocks.supply_offset() == pytest.approx(-0.1)
+    monkeypatch.setenv("SIGNOFF_VDDD_OFFSET", "low")
+    with pytest.raises(ValueError, match="not a number"):
+        blocks.supply_offset()

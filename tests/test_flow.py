@@ -293,3 +293,20 @@ def test_missing_flow_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert flow.main([str(tmp_path / "run")]) == 1
     assert "FLOW_HOME" in capsys.readouterr().err
+
+
+def test_the_flow_runs_clean_of_a_parallel_make_above_it(tmp_path, monkeypatch):
+    home = tmp_path / "flow"
+    home.mkdir()
+    # a stand-in for the flow's Makefile that writes down the flags its make was started with
+    (home / "Makefile").write_text("finish:\n\t@echo \"flags=[$(MAKEFLAGS)] level=[$(MAKELEVEL)]\" > seen.txt\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setenv("MAKEFLAGS", "j2 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    flow.run_flow(run_dir, run_dir / "config.mk")
+    seen = (run_dir / "seen.txt").read_text()
+    # make lists the command line's variables after "--"; no option may come before them
+    assert re.search(r"flags=\[\s*(--.*)?\] level=\[0\]", seen), seen
+    assert "jobserver" not in seen
