@@ -463,7 +463,7 @@ supply_skew_* are the project's own, from the design review (doc/design_review.r
 rows run the converter with vddd 100 mV below vdda at ff_hot (codes and analog power) and 100 mV
 above it at ss_cold (codes), through the benches' vddd_offset parameter. array_mismatch is a model
 figure: signoff's device models draw each 2 um MIM unit at 0.22%, and the kit's libs.ref model at
-1.4%, the figure the unit was chosen for, which the mismatch bench draws on the model. Six
+1.4%, the figure the unit was chosen for, which the mismatch bench draws on the model. Seven
 planted faults live in tests/faults/:
 
 | Fault | Slip | Caught by |
@@ -471,7 +471,8 @@ planted faults live in tests/faults/:
 | latch_inputs_swapped | the integration nodes reach the latch swapped, in the schematic and the layout alike | decision_delay, extracted, at every corner |
 | cap_via_dropped | a via3 missing under the integration capacitors' straps | LVS of the comparator |
 | cdac_lsb_via_dropped | bit 0's unit loses the via from its bottom plate to its track, so the plate floats | LVS of the array |
-| cdac_bits_swapped | the array's port list names d4 before d5, in the schematic and the layout alike, so bits 5 and 4 swap weights | sndr, through the model |
+| cdac_bits_swapped | the array's port list names d4 before d5, in the schematic and the layout alike, so bits 5 and 4 swap weights | array_dnl of the array's own configuration (16.1 LSB) |
+| switch_cap_via_dropped | the via under the main switch's bootstrap capacitor bottom plate is left out | LVS of the sampling switch |
 | data_lsb_dropped | data takes dacn alone, so the last decision is lost | logic_bench |
 | select_overlap | the sequencer picks the next channel at the sampling instant, so its select rises while the sampled channel's is still high | logic_bench |
 
