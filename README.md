@@ -328,13 +328,17 @@ SNDR through the mux beside the core's, and sndr_mux holds it at 56 dB with the 
 
 ## Verification
 
-Three signoff configurations judge the design. signoff/sar_adc.toml (kind models) holds every row
-of the specification and our own rows, and simulates the drawn comparator and both drawn arrays
-from their extracted netlists (capacitance only) in every bench that holds them, except the noise
-bench, which the specification asks for on the schematic. signoff/comparator.toml (kind analog)
-checks the comparator's DRC and LVS and its extracted decision delay. signoff/cdac.toml (kind
-analog) checks the array's DRC and LVS, checks that the netlist the benches simulate matches the
-schematic, and judges array_dnl on two extracted arrays alone (benches/cdac.sp, 20 draws at tt). Each bench is a plain ngspice deck in benches/ with a Python post
+Four signoff configurations judge the design. signoff/sar_adc.toml (kind models) holds every row
+of the specification and our own rows, and simulates the drawn comparator, both drawn arrays and
+both drawn switch sizes from their extracted netlists (capacitance only) in every bench that holds
+them, except the noise bench, which the specification asks for on the schematic.
+signoff/comparator.toml (kind analog) checks the comparator's DRC and LVS and its extracted
+decision delay. signoff/cdac.toml (kind analog) checks the array's DRC and LVS, checks that the
+netlist the benches simulate matches the schematic, and judges array_dnl on two extracted arrays
+alone (benches/cdac.sp, 20 draws at tt). signoff/sample_switch.toml (kind analog) checks both
+switch cells' DRC and LVS and judges each one's resistance change times the load it charges, on
+the extracted cell alone (benches/switch_alone.sp: 10.03 pF for the top plate and 0.40 pF for a
+range group, kit MIM capacitors). Each bench is a plain ngspice deck in benches/ with a Python post
 script in stoke/ that reads the deck's tables and prints the figures. The post scripts and the gm/ID
 code have their own tests in tests/.
 
@@ -344,9 +348,10 @@ code have their own tests in tests/.
 | noise | .noise on the frozen integration phase and on the frozen latch, with a clocked copy for the window and gain | input_noise_mv (an estimate) |
 | offset | bisection on the differential input, 40 mismatch draws | offset_mv |
 | conversion | whole converter and logic, eight conversions of a 125 kHz sine at 0.9 of full scale through 1 kOhm | error_lsb, analog_uw |
-| adc_dc | command: whole converter and logic for five DC inputs from -0.9 V to 0.9 V, then the model with its noise off for the same inputs | error_lsb, model_error_lsb |
+| adc_dc | command: whole converter and logic for five DC inputs from -0.9 V to 0.9 V, and beside it the model with its noise off for the same inputs (the runs with vddd offset from vdda convert on transistors alone, since model_agreement is judged with the supplies equal) | error_lsb, model_error_lsb |
 | gap | command: the model's code transitions nearest -0.9 V and +0.45 V, then the whole converter and logic for a warm-up and four levels around each, 0.05 LSB and 0.15 LSB either side | gap_lsb, the transitions and every code |
-| switch | one switch into an array, from power-up | ron_array_ps, array_pf, terminal_max_v (and the device and pair closest to it), first_track_error_mv |
+| switch | the main switch and both range-unit switches into an array, from power-up | ron_array_ps, array_pf, range_ron_array_ps, terminal_max_v over both switches (and the device and pair closest to it), first_track_error_mv (worse of the top plate and the range units' bottom plate), gate_bulk_max_v, junction_reverse_max_v, junction_forward_max_v, switch_uw, range_power_uw |
+| switch_alone | each switch size alone on a MIM load (signoff/sample_switch.toml) | main_ron_load_ps, range_ron_load_ps |
 | settling | every bit's worst transition in both directions | error_lsb |
 | tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
 | range | the input gain and the arrays' whole span | spare_mv |
@@ -418,9 +423,12 @@ less the stand-alone comparator's time at its distance from the point, leave the
 example, at ss_cold the low end read -0.87 mV (decided 0, 2.64 ns) and +1.05 mV (decided 1,
 2.71 ns), which puts the point at 0.18 mV, against 0.17 mV from the offset bench. The model takes
 that point at both ends in place of the trip point. In a mismatch draw the switching bench's
-comparator is a draw of its own, so its points can lie several mV from the offset bench's. adc_dc runs
-the whole converter and then the same blocks and the model with its noise off for the same five
-inputs, and prints the largest code difference.
+comparator is a draw of its own, so its points can lie several mV from the offset bench's, and a
+set code can then miss its point, with every decision alike. Such a code is converted again with
+its input moved past its nearest residue by 1 mV, then 4 mV and 16 mV, four runs at most (one draw
+of 15 in the CI runs needed all four). adc_dc runs the whole converter and, beside it, the same
+blocks and the model with its noise off for the same five inputs, and prints the largest code
+difference.
 
 The gap bench (`python3 -m stoke.blocks gap`) builds the model at the corner, finds its code
 transitions nearest -0.9 V and +0.45 V with the noise off, and converts four levels around each
