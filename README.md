@@ -31,78 +31,88 @@ differential peak to peak, so one LSB is 1.953 mV.
 
 The datasheet (doc/datasheet.md) gives the pins, the conversion timing and every characteristic
 with its source. The figures here are from the CI run (`.ci/run` on a clean clone, with an empty
-HOME) of commit 96e2781 on 2026-12-26, which ran `signoff run` on signoff/cdac.toml,
-signoff/comparator.toml and signoff/sar_adc.toml side by side (their spec/values.csv and the
-benches' logs). Every figure of the core is the same as in the run of commit b694500 before the
-multiplexer was added.
-The comparator and both capacitor arrays are drawn, and every bench that holds them simulates
-their layouts, extracted with capacitance only ("extracted" below); the sampling switches, the
-clock gate and the kit's buffers are schematics with junction areas. The noise estimate stays on
-the schematic as the specification asks, with the drawn comparator's wire loads in its bench. The
-sndr row comes from the behavioural model, with its parameters simulated at the same corner and
-draw on the same netlists. signoff prints "met on the schematic" for every row of the converter's
-configuration, because some of its cells have no layout.
+HOME) of commit 5fbe5c0 on 2026-12-26, which ran `signoff run` on signoff/cdac.toml,
+signoff/comparator.toml, signoff/sample_switch.toml and signoff/sar_adc.toml side by side (their
+spec/values.csv and the benches' logs).
+The comparator, both capacitor arrays and both sizes of the sampling switch are drawn, and every
+bench that holds them simulates their layouts, extracted with capacitance only ("extracted"
+below); the clock gate and the kit's buffers are schematics with junction areas. The noise
+estimate stays on the schematic as the specification asks, with the drawn comparator's wire loads
+in its bench. The sndr row comes from the behavioural model, with its parameters simulated at the
+same corner and draw on the same netlists. signoff prints "met on the schematic" for every row of
+the converter's configuration, because the kit's cells in it have no layout.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
 | decision_delay | Comparator decision at 1 mV overdrive (ns) | at most 5 | 2.21 | 2.94 | 1.91 | extracted comparator, signoff/comparator.toml |
 | input_noise | Comparator input-referred noise (mV) | at most 0.6 (stretch 0.4) | 0.292 | 0.229 | 0.380 | schematic, estimate from .noise |
-| offset | Comparator offset, worst of 40 draws (mV) | at most 15 | 6.77 | 6.67 | 7.01 | extracted comparator, kit mismatch models |
-| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.18 | - | - | whole converter, extracted comparator and arrays |
-| dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.30 | whole converter, extracted |
-| analog_power | Analog power at 1 MS/s (uW) | at most 80 | 35.9 | - | - | whole converter, extracted |
-| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.32 | 60.41 | 59.58 | model, on the extracted blocks |
-| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 1 | 1 | model and whole converter, extracted |
+| offset | Comparator offset, worst of 40 draws (mV) | at most 15 | 6.77 | 6.67 | 7.02 | extracted comparator, kit mismatch models |
+| conversion_typical | Bench pattern, worst error against a best-fit sine (LSB) | at most 1 | 0.18 | - | - | whole converter, extracted |
+| dc_linearity | Five DC inputs, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted |
+| analog_power | Analog power at 1 MS/s (uW) | at most 80 | 36.1 | - | - | whole converter, extracted |
+| sndr | SNDR near Nyquist, worst of 5 draws (dB) | at least 56 (stretch 59) | 59.95 | 60.23 | 59.39 | model, on the extracted blocks |
+| model_agreement | Model codes against transistors (LSB) | at most 1 | 0 | 0 | 0 | model and whole converter, extracted |
 | logic_bench | Failures of the self-checking logic testbench | 0 | 0 | - | - | RTL in Icarus |
 | logic_reset | Outputs unknown after reset | 0 | 0 | - | - | RTL in Icarus |
 | route_violations | Violations after detailed routing | 0 | 0 | - | - | routed logic |
 | setup_slack_slow, hold_slack_slow | Slow-corner slack, worse of ss_n40C_1v60 and ss_100C_1v60, 5% derate (ns) | at least 0 | 0.198, 0.583 | - | - | routed logic of the multiplexed mode, OpenSTA |
 | setup_slack_fast, hold_slack_fast | Fast-corner slack, worse of ff_n40C_1v95 and ff_100C_1v95, 5% derate (ns) | at least 0 | 1.589, 0.143 | - | - | routed logic of the multiplexed mode, OpenSTA |
-| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 193 | 360 | 230 | schematic switch, extracted arrays |
-| switch_stress | Largest switch terminal voltage (V) | at most 1.98 | 1.847 | 1.752 | 2.021 (open) | schematic switch, extracted arrays |
-| switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.023 (open) | schematic switch, extracted arrays |
-| switch_power_up | First tracking phase after power-up, error (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0020 | schematic switch, extracted arrays |
-| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.043 | 0.049 | 0.039 | extracted |
-| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 3.97 | 5.68 | 1.17 | extracted |
+| switch_ron_array | Switch resistance change times the capacitance it charges (ps) | at most 630 | 182 | 505 | 215 | extracted switches and arrays |
+| switch_stress | Largest switch terminal voltage, both switch sizes (V) | at most 1.98 | 1.871 | 1.711 | 2.036 (open) | extracted switches and arrays |
+| switch_stress_cold | The same at ff, 1.98 V and -20 C (V) | at most 1.98 | - | - | 2.041 (open) | extracted switches and arrays |
+| switch_power_up | First tracking phase after power-up, error, worse of the top plate and the range units (mV) | at most 0.98 | 0.0006 | 0.0005 | 0.0015 | extracted switches and arrays |
+| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.099 | 0.078 | 0.072 | extracted |
+| range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 4.33 | 7.18 | 1.68 | extracted |
 | settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.010 | 0.036 | 0.008 | extracted arrays |
-| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.230 | - | - | extracted, kit mismatch models |
+| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.245 | - | - | extracted, kit mismatch models |
 | array_mismatch | Draws of 200 at 1.4% unit sigma with a worst DNL of 1 LSB or more | at most 2 | 0 | - | - | model, on the extracted arrays' weights |
 | decision_hold | Comparator output departure while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted comparator |
-| supply_skew_low_codes | Five DC inputs with vddd 100 mV below vdda (LSB) | at most 1 | - | - | 0.30 | whole converter, extracted |
-| supply_skew_low_power | Analog power with vddd 100 mV below vdda (uW) | at most 80 | - | - | 51.5 | whole converter, extracted |
+| supply_skew_low_codes | Five DC inputs with vddd 100 mV below vdda (LSB) | at most 1 | - | - | 0.40 | whole converter, extracted |
+| supply_skew_low_power | Analog power with vddd 100 mV below vdda (uW) | at most 80 | - | - | 51.0 | whole converter, extracted |
 | supply_skew_high_codes | Five DC inputs with vddd 100 mV above vdda (LSB) | at most 1 | - | 0.40 | - | whole converter, extracted |
-| mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 1 | - | - | whole converter with the mux, extracted |
-| mux_power | Analog power in the multiplexed mode (uW) | at most 80 | 34.1 | - | - | whole converter with the mux, extracted |
-| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0155 | 0.0068 | 0.0094 | front end with the mux, extracted |
-| mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted |
-| sndr_mux | SNDR near Nyquist through the mux switch, worst of 5 draws (dB) | at least 56 | 59.95 | 59.75 | 59.50 | model, on the extracted blocks |
+| mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 0 | - | - | whole converter with the mux, extracted |
+| mux_power | Analog power in the multiplexed mode (uW) | at most 80 | 34.9 | - | - | whole converter with the mux, extracted |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted |
+| mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted |
+| sndr_mux | SNDR near Nyquist through the mux switch, worst of 5 draws (dB) | at least 56 | 59.58 | 59.04 | 59.31 | model, on the extracted blocks |
+| model_gap | Distance from the model's code transitions near -0.9 V and +0.45 V to the transistors' (LSB) | at most 0.15 | 0.05 | 0.05 | 0.05 | model and whole converter, extracted |
 
-The rows from switch_ron_array down are the project's own: those of the design review, and the
-multiplexed mode's five, which Multiplexed mode below describes. The converter's
+The rows from switch_ron_array down are the project's own: those of the design review, the
+multiplexed mode's five, which Multiplexed mode below describes, and model_gap. The converter's
 configuration also simulates decision_delay on the extracted comparator (2.20, 2.92 and 1.90 ns),
-with the kit's clock gate and buffers on the schematic. The comparator's and the array's own
-configurations are clean in DRC (the kit's KLayout deck and Magic), match in LVS and end in
-SIGNOFF PASS; the array's gives array_dnl of 0.256 LSB at worst on two extracted arrays alone, 20
-draws at tt. The analog power splits into 16.8 uW from vdda, 18.0 uW from vref and 1.10 uW from
-vcm, against 28.4 uW on the schematic arrays: the drawn arrays' bottom plates carry more wiring
-than the schematic's estimate (235 fF to vss on bit 9 against 76 fF), the extraction adds 7% to 8%
-to each bit in coupling to the top plate, and each range group has two more units. The eight codes
-of the bench pattern at tt were 958, 876, 581, 245, 65, 147, 442 and 778. The bench-pattern error is
+with the kit's clock gate and buffers on the schematic. The comparator's, the array's and the
+switch's own configurations are clean in DRC (the kit's KLayout deck and Magic), match in LVS and
+end in SIGNOFF PASS. The array's gives array_dnl of 0.265 LSB at worst on two extracted arrays
+alone, 20 draws at tt. The switch's gives the resistance change times the load of each drawn cell
+alone: 181, 459 and 229 ps for the main switch on 10 pF and 108, 412 and 19 ps for the range
+switch on 0.4 pF (tt, ss_cold, ff_hot), against 630 ps. The analog power splits into 16.9 uW from
+vdda, 18.0 uW from vref and 1.18 uW from vcm, against 28.4 uW on the schematic arrays: the drawn
+arrays' bottom plates carry more wiring than the schematic's estimate (235 fF to vss on bit 9
+against 76 fF), the extraction adds 7% to 8% to each bit in coupling to the top plate, and each
+range group has three more units. The switches take 1.42 uW (the two main switches) and 1.44 uW
+(the four range-unit switches) of the vdda share at tt in the switch bench. The eight codes of the
+bench pattern at tt were 958, 876, 581, 245, 65, 147, 442 and 778. The bench-pattern error is
 against a sine fitted to eight codes, so quantization alone can take it to half an LSB.
-array_mismatch's bench also printed a 99th percentile of 0.769 LSB for the worst |DNL| of its 200
-draws, a median SNDR of 60.97 dB and a lowest of 58.94 dB (model, ideal switch, comparator and
+array_mismatch's bench also printed a 99th percentile of 0.784 LSB for the worst |DNL| of its 200
+draws, a median SNDR of 60.86 dB and a lowest of 58.88 dB (model, ideal switch, comparator and
 drivers).
 
-model_agreement was 0 at every corner on the schematic arrays. On the extracted arrays the model
-reads one code lower than the transistors at one of the five inputs at ss_cold (-0.9 V: 60 against
-61) and at ff_hot (0.45 V: 737 against 738), within the row's 1 LSB. Where the model loses that
-fraction of an LSB has not been found.
+model_agreement is 0 at every corner, and model_gap 0.05 LSB at both places at every corner: the
+transistors' code changes between the two levels 0.05 LSB either side of the model's transition,
+the closest that the bench reads. Before the model took the hold error over the whole range and the
+comparator's switching point in the converter, it read one code lower than the transistors at
+-0.9 V at ss_cold and at 0.45 V at ff_hot, and the gap was 0.09 to 0.23 LSB. The model's SNDR at
+ff_hot is now 59.39 dB against 59.58 dB before. Recomputed from the saved parameters of the 15
+draws of an earlier CI run (commit 312f75b), the same model without the hold table and the
+switching point reads 0.03 to 0.24 dB higher, so most of that drop is the model's own, not the
+circuit's.
 
 The switch's terminal-voltage rows are open and recorded as out of reach. Every node that a CMOS
 gate switches at vdda = 1.98 V overshoots its rail on its edges, the kit's buffer that drives
-sample included, which puts a switch device above 1.98 V for tens of picoseconds whenever vdda is
-1.98 V. The attempts and the analysis are in doc/out_of_reach and doc/failures.md, and the
-crossings in doc/crossings.md.
+sample included, and the falling bottom plate of the range switch kicks its late_b below vss at
+turn-off, which puts a switch device above 1.98 V for tens of picoseconds whenever vdda is 1.98 V.
+The attempts and the analysis, which also says why the pairs with the bulk are outside the rows,
+are in doc/out_of_reach and doc/failures.md, and the crossings in doc/crossings.md.
 
 One conversion simulates in about 30 s on one core. The conversion bench (9.5 us of transient, one
 warm-up and eight measured conversions with the logic in d_cosim and the extracted comparator and
@@ -110,10 +120,15 @@ arrays) took 4 min 25 s of wall time for one run of `signoff sim signoff/sar_adc
 --corner tt -j 1` on this machine, beside four to six other simulations. The same run on the
 arrays as Magic extracts them, one device a finger, took 20 min beside as many. A conversion of the
 multiplexed converter simulates in about 2.5 min on one core (Multiplexed mode below). The whole CI
-run must fit in 30 minutes on 8 cores: the run of commit 96e2781 (pytest, then the three
-configurations side by side with every row and the six planted faults) took 28 min 26 s of wall
-time and 183 CPU-minutes on this machine. Of that, the converter's rows took 22 min, the planted
-faults after them 4 min and pytest 1.5 min. One run of the model bench takes about 33 s.
+run must fit in 30 minutes on 8 cores: the run of commit 5fbe5c0 (pytest beside the four
+configurations, side by side with every row and the seven planted faults) took 24 min 53 s of wall
+time on this machine. Its CPU time was not recorded. The converter's rows took 23 min 37 s, the
+longest of them the multiplexed conversion, and its three planted faults 29 s after them. Three
+bench changes made the room for the gap bench and the model's two new block benches: the offset
+bench's maximum step went from 20 ps to 100 ps (trip points within 6 uV, in 40% of the time), the
+crosstalk bench lost its step guard (the same figures within 0.0002 LSB, in 40% of the time), and
+the array's bit-swap fault moved to the array's own configuration, where array_dnl catches it in a
+few minutes instead of 15 model runs. One run of the model bench takes about 2.5 min of one core.
 
 ## Getting started
 
@@ -293,14 +308,13 @@ next report. One enabled channel is converted at 1 MS/s, and 32 at 31.25 kS/s ea
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| crosstalk | 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0155 | 0.0068 | 0.0094 | front end with the mux, extracted arrays and comparator |
-| mux_tracking | Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted arrays |
-| mux_conversion | Three neighbouring channels at +0.95 V, -0.95 V and 0 V through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 1 | - | - | whole converter with the mux and logic, extracted |
-| mux_power | Analog power in the multiplexed mode at 1 MS/s (uW) | at most 80 | 34.1 | - | - | whole converter with the mux and logic, extracted |
-| sndr_mux | SNDR near Nyquist through the mux, worst of 5 draws (dB) | at least 56 | 59.95 | 59.75 | 59.50 | model, on the extracted blocks |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted |
+| mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted |
+| mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 0 | - | - | whole converter with the mux, extracted |
+| mux_power | Analog power in the multiplexed mode (uW) | at most 80 | 34.9 | - | - | whole converter with the mux, extracted |
+| sndr_mux | SNDR near Nyquist through the mux switch, worst of 5 draws (dB) | at least 56 | 59.58 | 59.04 | 59.31 | model, on the extracted blocks |
 
-The figures come from the CI run of commit 96e2781, and each also came out the same in a run of
-`signoff sim signoff/sar_adc.toml BENCH --corner CORNER` on its bench while it was built. crosstalk
+The figures come from the CI run of commit 5fbe5c0, on the drawn switches. crosstalk
 and mux_tracking are front-end benches (benches/crosstalk.sp,
 benches/mux_tracking.sp) with every control from kit buffers and no logic. mux_conversion is a
 command bench (stoke/multiplexed.py) that runs benches/mux_conversion.sp, the converter with its
@@ -308,15 +322,16 @@ multiplexer and logic, and benches/mux_conversion_core.sp, the core alone conver
 levels in the same order, side by side, and compares their codes. Both are typed out by
 benches/gen_mux_conversion.py. Two Verilator libraries, or two instances of one, crash ngspice when
 they share a run (doc/failures.md, Benches and tools), so the two converters cannot share one deck.
-The three channel words were 988, 35 and 511 against the core's 988, 34 and 511, with every word
-labelled with its channel. The analog power splits into 17.2 uW from vdda, 15.5 uW from vref and
-1.4 uW from vcm, where the core alone drew 31.8 uW on the same levels.
+The three channel words were 988, 35 and 511, the same as the core's, with every word labelled
+with its channel. On the schematic switches the -0.95 V channel had read 35 against the core's 34.
+The analog power splits into 17.8 uW from vdda, 15.4 uW from vref and 1.7 uW from vcm, where the
+core alone drew 31.8 uW on the same levels.
 
 One multiplexed conversion simulates in about 2.5 min on one core, against about 20 s for the core
 alone: the multiplexer holds 66 bootstrapped switches, about 1,250 transistors, beside the core's
 400. The mux_conversion bench (a warm-up and three channel conversions, 4.5 us) took 11 min 23 s of
 wall time at tt beside two other simulations, and its core-alone run 1 min 30 s beside it, which
-we measured before setting the CI plan. In CI it took 15 min beside seven other runs. CI
+we measured before setting the CI plan. In CI it took 16 min beside seven other runs. CI
 therefore runs it at tt only, and the locked benches stay on the core. Eight enabled channels at
 tt and ss_cold are `make mux-records`, with the results in doc/mux_records.md: every word carried
 its channel, and every code was within one of the core alone's.
@@ -346,21 +361,21 @@ code have their own tests in tests/.
 |---|---|---|
 | delay | comparator through array-sized capacitors, 1 mV overdrive of each sign, loaded by the interface buffer | decision_ns, hold_droop_mv |
 | noise | .noise on the frozen integration phase and on the frozen latch, with a clocked copy for the window and gain | input_noise_mv (an estimate) |
-| offset | bisection on the differential input, 40 mismatch draws | offset_mv |
+| offset | Comparator offset, worst of 40 draws (mV) | at most 15 | 6.77 | 6.67 | 7.02 | extracted comparator, kit mismatch models |
 | conversion | whole converter and logic, eight conversions of a 125 kHz sine at 0.9 of full scale through 1 kOhm | error_lsb, analog_uw |
 | adc_dc | command: whole converter and logic for five DC inputs from -0.9 V to 0.9 V, and beside it the model with its noise off for the same inputs (the runs with vddd offset from vdda convert on transistors alone, since model_agreement is judged with the supplies equal) | error_lsb, model_error_lsb |
 | gap | command: the model's code transitions nearest -0.9 V and +0.45 V, then the whole converter and logic for a warm-up and four levels around each, 0.05 LSB and 0.15 LSB either side | gap_lsb, the transitions and every code |
 | switch | the main switch and both range-unit switches into an array, from power-up | ron_array_ps, array_pf, range_ron_array_ps, terminal_max_v over both switches (and the device and pair closest to it), first_track_error_mv (worse of the top plate and the range units' bottom plate), gate_bulk_max_v, junction_reverse_max_v, junction_forward_max_v, switch_uw, range_power_uw |
 | switch_alone | each switch size alone on a MIM load (signoff/sample_switch.toml) | main_ron_load_ps, range_ron_load_ps |
-| settling | every bit's worst transition in both directions | error_lsb |
-| tracking | a full-scale 484 kHz sine through 1 kOhm into the loaded arrays | error_lsb |
+| settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.010 | 0.036 | 0.008 | extracted arrays |
+| tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.099 | 0.078 | 0.072 | extracted |
 | range | the input gain and the arrays' whole span | spare_mv |
 | array | each bit of both arrays stepped alone for one mismatch draw, 20 draws, in the converter (benches/array.sp) and alone (benches/cdac.sp) | every bit's weight, dnl_lsb, inl_lsb |
 | mismatch | command: the arrays' weights by small signal as in the model bench, then 200 fixed-seed draws of every unit of both arrays at 1.4% around them, each through the ramp DNL and the model's SNDR with an ideal switch, comparator and drivers | dnl_1lsb_draws, dnl_p99_lsb, sndr_median_db, sndr_min_db |
 | model | command: the model's block benches at the corner and draw, then a full-scale 497.8 kHz sine of 4096 points through the model, and the same through the mux switch's resistance | sndr_db, snr_db, sfdr_db, enob, sndr_mux_db and the parameters it used |
-| crosstalk | the mux, switches, arrays and comparator with controls from kit buffers: a 0 V channel after a 0 V, a +0.98 V and a -0.98 V neighbour | crosstalk_lsb |
-| mux_tracking | a full-scale near-Nyquist sine on one channel through the mux into the loaded arrays | error_lsb |
-| mux_conversion | command: the converter with its mux and logic, a warm-up and three neighbouring channels, and the core alone on the same levels in a run beside it | error_lsb, analog_uw, every code and channel |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted |
+| mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted |
+| mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 0 | - | - | whole converter with the mux, extracted |
 | flow | sar_logic_mux through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 | logic | sar_logic in Icarus: 4711 conversions through an ideal comparator and ideal arrays (every code, both sides of every code edge, beyond full scale, seeded random inputs), and 12 reset cases from unknown registers; sar_logic_mux: 132 conversions over masks of one channel, none, every channel and a sparse mask changed mid-frame, checking the order of channels, each word's channel, no two selects high at once and a whole cycle between them, and 10 reset cases | failures (with wrong reset values), unknown_outputs, mux_overlaps, and the counts of checks |
 

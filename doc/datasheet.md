@@ -103,20 +103,20 @@ uses it.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0155 | 0.0068 | 0.0094 | front end with the mux, extracted arrays and comparator |
-| Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.078 | 0.096 | 0.047 | front end with the mux, extracted arrays |
-| Three neighbouring channels at +0.95 V, -0.95 V and 0 V, worst code difference from the core alone (LSB) | at most 1 | 1 | | | whole converter with the mux and logic, extracted |
-| Eight channels of a sparse mask, worst code difference from the core alone (LSB) | | 1 | 1 | | whole converter with the mux and logic, extracted (doc/mux_records.md) |
-| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 34.1 | | | whole converter with the mux and logic, extracted |
-| SNDR of a full-scale near-Nyquist sine through the mux, worst of 5 draws (dB) | at least 56 | 59.95 | 59.75 | 59.50 | model, on the extracted blocks |
-| Mux switch resistance, largest over the range and its change, draw 1 (Ohm) | | 178, 19 | 218, 30 | 186, 27 | schematic switch, model bench |
+| 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted switches, arrays and comparator |
+| Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted switches and arrays |
+| Three neighbouring channels at +0.95 V, -0.95 V and 0 V, worst code difference from the core alone (LSB) | at most 1 | 0 | | | whole converter with the mux and logic, extracted |
+| Eight channels of a sparse mask, worst code difference from the core alone (LSB) | | 1 | 1 | | whole converter with the mux and logic, extracted arrays, schematic switches (doc/mux_records.md) |
+| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 34.9 | | | whole converter with the mux and logic, extracted |
+| SNDR of a full-scale near-Nyquist sine through the mux, worst of 5 draws (dB) | at least 56 | 59.58 | 59.04 | 59.31 | model, on the extracted blocks |
+| Mux switch resistance, largest over the range and its change, draw 1 (Ohm) | | 189, 18 | 243, 44 | 191, 26 | extracted switch, model bench |
 
-These figures come from the CI run of commit 96e2781, the eight-channel row from `make mux-records`
-(doc/mux_records.md). The
-code differences against the core alone fall at the ends of the range, one code at -0.95 V at tt and
-at +0.95 V at ss_cold, right after a neighbour at the other end. The analog power of the three
-channel conversions splits into 17.2 uW from vdda, 15.5 uW from vref and 1.4 uW from vcm, about
-0.9 uW of vdda more than the core alone on the same levels.
+These figures come from the CI run of commit 5fbe5c0, on the drawn switches, and the eight-channel
+row from `make mux-records` (doc/mux_records.md), which ran before the switches were drawn. There
+the code differences against the core alone fell at the ends of the range, one code at -0.95 V at
+tt and at +0.95 V at ss_cold, right after a neighbour at the other end. The analog power of the
+three channel conversions splits into 17.8 uW from vdda, 15.4 uW from vref and 1.7 uW from vcm,
+about 1.4 uW of vdda more than the core alone on the same levels.
 
 ## Electrical characteristics
 
@@ -124,51 +124,50 @@ Conditions are the three corners of the specification: tt (typical devices and p
 27 C), ss_cold (slow devices, high resistance and capacitance, 1.62 V, -20 C) and ff_hot (fast
 devices, low resistance and capacitance, 1.98 V, 85 C), with vref = 1.0 V, a 0.9 V input common
 mode, a 16 MHz clock and 1 kOhm in series with each input. Every transistor-level figure was
-simulated in ngspice with the kit's models. The comparator and both capacitor arrays are simulated
-from their extracted layouts (capacitance only) in every bench that holds them, except the noise
-estimate, and the sampling switches, the clock gate and the kit's buffers from their schematics
-with junction areas. Model figures come from
-the behavioural model with its parameters simulated at the same corner and mismatch draw.
+simulated in ngspice with the kit's models. The comparator, both capacitor arrays and both
+sizes of the sampling switch are simulated from their extracted layouts (capacitance only) in
+every bench that holds them, except the noise estimate, and the clock gate and the kit's buffers
+from their schematics with junction areas. Model figures come from the behavioural model with its
+parameters simulated at the same corner and mismatch draw.
 
-The figures are from the CI run (`.ci/run` on a clean clone) of commit 96e2781 on 2026-12-26,
-which ran `signoff run` on signoff/cdac.toml, signoff/comparator.toml and signoff/sar_adc.toml.
-Every figure of the core is the same as in the run of commit b694500 before the multiplexer was
-added.
-"Extracted" marks the drawn comparator and arrays, simulated from their layouts.
+The figures are from the CI run (`.ci/run` on a clean clone) of commit 5fbe5c0 on 2026-12-26,
+which ran `signoff run` on signoff/cdac.toml, signoff/comparator.toml, signoff/sample_switch.toml
+and signoff/sar_adc.toml. "Extracted" marks the drawn blocks, simulated from their layouts.
 
 ### Converter
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 60.32 | 60.41 | 59.58 | model, on the extracted blocks |
-| SNR, same records (dB) | | 60.57 to 60.63 | 60.86 to 61.08 | 59.80 to 60.03 | model |
-| SFDR, same records (dB) | | 75.1 to 76.8 | 71.5 to 72.5 | 72.7 to 77.8 | model |
-| ENOB, worst draw (bits) | | 9.73 | 9.74 | 9.61 | model |
-| Five DC inputs over 90% of full scale, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.30 | whole converter, extracted |
-| The same with vddd 100 mV below vdda (LSB) | at most 1 | | | 0.30 | whole converter, extracted |
+| SNDR, full-scale 497.8 kHz sine, worst of 5 draws (dB) | at least 56 (stretch 59) | 59.95 | 60.23 | 59.39 | model, on the extracted blocks |
+| SNR, same records (dB) | | 60.34 to 60.56 | 60.91 to 61.03 | 59.69 to 59.90 | model |
+| SFDR, same records (dB) | | 72.0 to 73.5 | 69.3 to 70.7 | 72.1 to 72.9 | model |
+| ENOB, worst draw (bits) | | 9.67 | 9.71 | 9.57 | model |
+| Five DC inputs over 90% of full scale, worst error against a best-fit line (LSB) | at most 1 | 0.40 | 0.40 | 0.40 | whole converter, extracted |
+| The same with vddd 100 mV below vdda (LSB) | at most 1 | | | 0.40 | whole converter, extracted |
 | The same with vddd 100 mV above vdda (LSB) | at most 1 | | 0.40 | | whole converter, extracted |
-| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 1 | 1 | model and whole converter, extracted |
+| Model codes against the transistors for the same five inputs, noise off (LSB) | at most 1 | 0 | 0 | 0 | model and whole converter, extracted |
+| Model's code transitions near -0.9 V and +0.45 V against the transistors' (LSB) | at most 0.15 | 0.05 | 0.05 | 0.05 | model and whole converter, extracted |
 | Bench pattern (eight codes of a 125 kHz sine at 0.9 of full scale), worst error against a best-fit sine (LSB) | at most 1 | 0.18 | | | whole converter, extracted |
-| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 35.9 | | | whole converter, extracted |
-| The same with vddd 100 mV below vdda (uW) | at most 80 | | | 51.5 | whole converter, extracted |
-| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.230 | | | extracted arrays, kit mismatch models |
+| Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 36.1 | | | whole converter, extracted |
+| The same with vddd 100 mV below vdda (uW) | at most 80 | | | 51.0 | whole converter, extracted |
+| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.245 | | | extracted arrays, kit mismatch models |
 | Draws of 200 with a worst DNL of 1 LSB or more, every unit drawn at 1.4% (libs.ref MIM figure) | at most 2 | 0 | | | model, on the extracted arrays' weights |
-| Near-Nyquist sine through 1 kOhm into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.043 | 0.049 | 0.039 | extracted |
-| Half range less 1 V, the 15 mV offset limit and half an LSB (mV) | at least 0 | 3.97 | 5.68 | 1.17 | extracted |
+| Near-Nyquist sine through 1 kOhm into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.099 | 0.078 | 0.072 | extracted |
+| Half range less 1 V, the 15 mV offset limit and half an LSB (mV) | at least 0 | 4.33 | 7.18 | 1.68 | extracted |
 | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.010 | 0.036 | 0.008 | extracted arrays |
 
-The analog power splits into 16.8 uW from vdda, 18.0 uW from vref and 1.10 uW from vcm. With vddd
-100 mV below vdda at ff_hot it splits into 34.8 uW, 15.7 uW and 1.00 uW: the vdda share doubles,
+The analog power splits into 16.9 uW from vdda, 18.0 uW from vref and 1.18 uW from vcm. With vddd
+100 mV below vdda at ff_hot it splits into 34.3 uW, 15.7 uW and 1.04 uW: the vdda share doubles,
 through the gates that the logic leaves partly on. The five DC inputs (-0.9 V to 0.9 V) convert to
-60, 286, 511, 737 and 963 at tt, 61, 286, 511, 737 and 962 at ss_cold and 58, 285, 511, 738 and 964
-at ff_hot, with the same codes at either supply difference. The model gives the same codes but 60
-at -0.9 V at ss_cold and 737 at 0.45 V at ff_hot. It owes its agreement to its hold gain: the
-sampled input reaches the top plates with 0.06% to 0.15% more gain than the capacitor ratios give,
-which we take to be the switches' input-dependent charge as they open. On the schematic arrays,
-without the hold gain, the model read 0.2 to 0.3 LSB low at the ends and missed two of the codes by
-one at ss_cold and ff_hot. The 200 draws at 1.4% unit sigma gave a 99th percentile of 0.769 LSB for
-the worst |DNL|, a median SNDR of 60.97 dB and a lowest of 58.94 dB (model, with an ideal switch,
-comparator and drivers).
+60, 286, 511, 737 and 963 at tt, 61, 286, 511, 737 and 962 at ss_cold and 59, 285, 511, 738 and 964
+at ff_hot, with the same codes at either supply difference, and the model gives the same codes at
+every corner. It takes the error of the held value against the input from a table of nine levels
+across the range (a gain of 0.12% to 0.20% end to end, departing from that line by up to 0.3 mV at ff_hot, which we take
+to be the switches' input-dependent charge as they open) and the comparator's switching point in
+the converter at both ends of the range. Its code transitions near -0.9 V and +0.45 V lie within
+0.05 LSB of the transistors' at every corner, the closest that the gap bench reads. The 200 draws at
+1.4% unit sigma gave a 99th percentile of 0.784 LSB for the worst |DNL|, a median SNDR of 60.86 dB
+and a lowest of 58.88 dB (model, with an ideal switch, comparator and drivers).
 
 ### Comparator
 
@@ -176,9 +175,9 @@ comparator and drivers).
 |---|---|---|---|---|---|
 | Decision at 1 mV overdrive, either polarity (ns) | at most 5 | 2.21 | 2.94 | 1.91 | extracted layout (signoff/comparator.toml) |
 | Input-referred noise, rms (mV) | at most 0.6 (stretch 0.4) | 0.292 | 0.229 | 0.380 | schematic, estimate from .noise on the frozen integration phase |
-| Offset, worst of 40 mismatch draws (mV) | at most 15 | 6.77 | 6.67 | 7.01 | extracted layout, kit mismatch models |
+| Offset, worst of 40 mismatch draws (mV) | at most 15 | 6.77 | 6.67 | 7.02 | extracted layout, kit mismatch models |
 | Output departure from its held level while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted layout |
-| Regeneration time constant, 5 draws (ps) | | 166 to 175 | 725 to 801 | 87 to 89 | extracted layout, model bench |
+| Regeneration time constant, 5 draws (ps) | | 166 to 175 | 726 to 802 | 87 to 93 | extracted layout, model bench |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It covers the
 preamp and the latch, not the kT/C noise of the arrays, which the model adds (20 uV rms a side at
@@ -189,18 +188,44 @@ output latch on the previous decision. With these constants that takes an input 
 
 ### Sampling switch
 
+The switch comes in two sizes of one circuit, both drawn: sample_switch (43.0 um by 29.2 um, a
+6 um pair and a 10 um by 10 um bootstrap capacitor) on each top plate and as the multiplexer's
+switch, and sample_switch_range (43.0 um by 20.6 um, a 1.5 um pair and a 5.5 um capacitor) on each
+range-unit group. Figures are from the switch bench, which holds the main switch and both range
+switches of one array, except the two rows of the switch's own configuration.
+
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Resistance change over the input range times the capacitance it charges (ps) | at most 630 | 193 | 360 | 230 | schematic switch, extracted arrays |
-| Largest voltage across any two terminals of a switch device (V) | at most 1.98 | 1.847 | 1.752 | 2.021 (missed) | schematic switch, extracted arrays |
-| The same at ff, 1.98 V and -20 C (V) | at most 1.98 | | | 2.023 (missed) | schematic switch, extracted arrays |
-| Top-plate error after the first tracking phase from power-up (mV) | at most 0.98 | 0.0003 | 0.0003 | 0.0020 | schematic switch, extracted arrays |
+| Resistance change over the input range times the capacitance it charges, main switch on its array (ps) | at most 630 | 182 | 505 | 215 | extracted switches and arrays |
+| The same, range switch on its group (ps) | | 70 | 236 | 16 | extracted switches and arrays |
+| Main switch alone on 10.03 pF (ps) | at most 630 | 181 | 459 | 229 | extracted switch, signoff/sample_switch.toml |
+| Range switch alone on 0.40 pF (ps) | at most 630 | 108 | 412 | 19 | extracted switch, signoff/sample_switch.toml |
+| Largest voltage across any two of gate, source and drain of a switch device, both sizes (V) | at most 1.98 | 1.871 | 1.711 | 2.036 (missed) | extracted switches and arrays |
+| The same at ff, 1.98 V and -20 C (V) | at most 1.98 | | | 2.041 (missed) | extracted switches and arrays |
+| Largest gate-to-bulk voltage (V) | | 2.78 | 2.68 | 2.87 | extracted switches and arrays |
+| Largest reverse bias of a drain or source junction (V) | | 2.78 | 2.68 | 2.87 | extracted switches and arrays |
+| Largest forward bias of a drain or source junction, at power-up (V) | | 0.87 | 0.98 | 0.70 | extracted switches and arrays |
+| Error after the first tracking phase from power-up, worse of top plate and range units (mV) | at most 0.98 | 0.0006 | 0.0005 | 0.0015 | extracted switches and arrays |
+| Supply power at 1 MS/s, one main switch (uW) | | 0.71 | 0.57 | 1.07 | extracted switches and arrays |
+| Supply power at 1 MS/s, the two range switches of one array (uW) | | 0.72 | 0.59 | 1.00 | extracted switches and arrays |
 
 The terminal-voltage rows are not met and are recorded as out of reach. Every node that a CMOS gate
 switches at vdda = 1.98 V overshoots its rail on its edges, the kit's buffer that drives sample
-included, which puts a device above 1.98 V for tens of picoseconds whenever vdda is at its 1.98 V
-maximum. The worst pair at ff_hot is XM2, drain sample_b to source vss, at the first turn-on. The
-attempts and the analysis are in doc/out_of_reach and doc/failures.md.
+included, and the range switch's falling bottom plate kicks its late_b below vss at turn-off, which
+puts a device above 1.98 V for tens of picoseconds whenever vdda is at its 1.98 V maximum. The worst
+pair at ff_hot is the range switch's XM19, gate late_b to drain bottom. The attempts and the
+analysis are in doc/out_of_reach and doc/failures.md.
+
+The gate-to-bulk and drain-to-bulk voltages are outside those rows. The largest gate-to-bulk is on
+the bootstrapped devices, whose gate rides the input plus about 0.8 vdda while the inverted channel
+sits at the input, so the oxide carries only the gate-to-source voltage. The largest reverse
+junction is the gate node's diffusion on XM12, an n+ to p-well junction that the kit's model puts
+at 11.7 V breakdown. XM5, which recharges the bootstrap capacitor, has its n-well on the boosted
+node, and that well falls below vdda when the switch opens, before XM5 has recharged it. Its p+
+diffusion at vdda then forward-biases the well for a fraction of a nanosecond at every turn-off, by
+0.64 V on the main switch and 0.69 V on the range switch at ff_hot (0.54 V and 0.57 V at tt), and by
+up to 0.98 V once during the supply ramp at power-up. That is beyond the PMOS's stated VBS range of
+-0.1 V, and no row covers it.
 
 ### Logic
 
@@ -250,6 +275,11 @@ LVS: the 32 by 32 grid of 2 um MIM units in its ring of dummies, and the drivers
 isolation gates in one row below it (doc/cdac_layout.md):
 
 ![Array layout](cdac_layout.png)
+
+The main sampling switch (43.0 um by 29.2 um), clean in DRC and matched in LVS, with the
+range-unit switch drawn by the same script at its own sizes (doc/sample_switch_layout.md):
+
+![Sampling switch layout](sample_switch_layout.png)
 
 The plots come from `make plots` (doc/plots.py, which installs matplotlib) and `make picture`
 (layout/picture.py).

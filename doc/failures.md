@@ -48,6 +48,10 @@ Each entry below is from building layout/comparator.tcl (`make layout`, Magic's 
 
 **Two logic libraries in one run.** The first multiplexed conversion deck held the converter with its multiplexer and, beside it, the core alone with its own logic, so that both converted the same levels in one run. With the core's library and the multiplexed mode's library in the deck, ngspice stopped about 40 s in with "corrupted double-linked list", and with two instances of the multiplexed mode's library it stopped with a segmentation fault after 17 s. Either deck ran without its second logic instance. The core alone now converts in a run of its own beside the multiplexed one, through a command bench that compares the two.
 
+**The flow raced under a parallel make.** Once `make test` ran pytest beside the sign-off through `make -j2`, the flow bench's own make inherited the jobserver through MAKEFLAGS and ran the stock flow's Makefile in parallel, which stopped at once with no rule for 2_1_floorplan.sdc (CI run of commit 312f75b). stoke/flow.py now starts the flow's make without the caller's make variables.
+
+**A planted patch that no longer applied.** The array's bit-swap patch carries the first line of circuits/cdac.sp as context, which names the range-unit count, so the move from 16 to 17 units made the patch fail to apply and the fault could not run (same CI run). The patch was made again from the current files.
+
 ## Sampling switch
 
 **Bootstrap discharge dragged the capacitor.** In the first cut the bottom-plate and gate discharges both fired on sample_b, and discharging the gate pulled the capacitor through the pass PMOS. The input was kicked by about 70 mV, the sample was 5.7 mV off, and at turn-on the bottom plate went negative, putting 2.17 V on XM9 and on the cascode. A second bottom-plate pull-down that lets go only after a short delay, a wide cascode with a weak pull-down, and a smaller capacitor fixed it.
@@ -183,3 +187,5 @@ The hold, tolerance, delay-curve and first step-guard checks below were plain `n
 **Decisions flipped without the step guard.** The switching deck first ran at a 4 ns maximum step with no guard, and at tt D1 and D0 both decided against their residues (-0.84 mV read 1, +1.08 mV read 0). A guard on D1 and D0 alone held them at nominal, but at ff_hot in the first mismatch draw D6, D3 and D2 then decided against residues 13, 2.5 and 5 mV from the point, with decision times up to 4 ns where 1.6 ns was due, and the model bench stopped. The deck now puts corners every 200 ps through the first 5 ns of every decision and the first 8 ns of D1 and D0. On D1 and D0, corners every 100 ps took 18% more time points and moved the switching points by about 0.01 mV.
 
 **Set codes placed from the offset bench's draw.** The model places the switching deck's inputs with the offset bench's trip point, so that D1 and D0 fall either side of the switching point. Without mismatch the two lie within 0.4 mV of each other. In the mismatch draws at ff_hot they lay up to 10 mV apart (-4.99 mV from the offset bench against +5.1 mV in the switching deck). We take this to mean that each deck draws the mismatch of its own instances, so the two comparators are different draws. D1 and D0 then often decided alike. The switching point is now placed between the nearest decisions either side of it, whichever bits they are, and every decision of 1 must still lie above every decision of 0. In a mismatch draw the model therefore takes the switching deck's draw of the comparator, not the offset bench's.
+
+**A set code that missed its draw's switching point.** In the CI run of commit 312f75b the model bench failed at ss_cold, draw 3: every decision of the low-end set code was 0. The switching deck's comparator and arrays are a mismatch draw of their own, not the offset bench's or the array bench's, and in that draw the residues of the set code's path all lay below the comparator's switching point (the nearest, on D6, at -2.1 mV). The deck now converts such a code again with its input moved past its nearest residue by 1 mV, then 4 mV and 16 mV, four runs at most; that draw needed all four.

@@ -13,7 +13,7 @@ device list and the row order in the script must agree, and the script stops if 
 | Cell | Size (um) | Bootstrap capacitor | GDS |
 |---|---|---|---|
 | sample_switch | 43.0 by 29.2 | 10 by 10 um | build/layout/sample_switch.gds |
-| sample_switch_range | 43.0 by 19.2 | 4.5 by 4.5 um | build/layout/sample_switch_range.gds |
+| sample_switch_range | 43.0 by 20.6 | 5.5 by 5.5 um | build/layout/sample_switch_range.gds |
 
 `make layout` prints both sizes in build/layout/sample_switch.log.
 
@@ -69,9 +69,10 @@ plate adds. The largest gate-to-input voltage of XM3 in the converter's switch b
 tt and 1.330 V at ss_cold, against 1.492 V and 1.381 V on the schematic (from the saved waveforms
 of the runs in the table under Checks).
 
-The range switch's XC1 is still 4.5 by 4.5 um, which misses switch_ron_range at ss_cold. On its
-extracted cell in the same bench, 5 by 5 um gave 506 ps at ss_cold and 5.5 by 5.5 um 291 ps (85 ps
-at tt and 20 ps at ff_hot), so that cell needs about 5.5 by 5.5 um.
+The range switch's XC1 of 4.5 by 4.5 um missed switch_ron_range at ss_cold (1045 ps). On its
+extracted cell in the same bench, 5 by 5 um gave 506 ps at ss_cold and 5.5 by 5.5 um 291 ps with a
+1 um cascode, so the cell takes 5.5 by 5.5 um. With the 2 um cascode that its terminal voltages
+need, it reads 412 ps at ss_cold.
 
 ## Checks
 
@@ -84,33 +85,35 @@ through 1 kOhm into kit MIM capacitors that stand for its load in the converter,
 top plate and 0.40 pF for a range group at tt. Its planted fault drops the via under XC1's bottom
 strap, and LVS catches it.
 
-| Row (`signoff run signoff/sample_switch.toml -j 2`) | tt | ss_cold | ff_hot |
+| Row (CI run of commit 5fbe5c0) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | switch_ron_main (ps) | 181 | 459 | 229 |
-| switch_ron_range (ps) | 190 | 1045 | 21 |
+| switch_ron_range (ps) | 108 | 412 | 19 |
 
-switch_ron_range fails at ss_cold until the range cell's capacitor is enlarged, so the run ends
-SIGNOFF FAIL. On the schematic the same bench gives 192 ps and 286 ps for the main switch at tt and
-ss_cold, and 36 ps and 68 ps for the range switch.
+The configuration ends in SIGNOFF PASS. On the schematic the same bench gives 192 ps and 286 ps for
+the main switch at tt and ss_cold.
 
-The converter's own benches (`signoff sim signoff/sar_adc.toml switch --corner C -j 1` and the same
-for tracking) read as follows on the drawn switches and arrays. The schematic column is the switch
-bench with both switches on their schematics (XC1 of 9 by 9 um) and the extracted arrays, run the
-same way, except for tracking, which is the figure of the last CI run.
+The converter's own benches read as follows on the drawn switches and arrays, in the same CI run.
+The schematic column is the switch bench with both switches on their schematics (XC1 of 9 by 9 um,
+the range switch a full copy of the main one) and the extracted arrays, and tracking is the figure
+of the CI run of commit 96e2781.
 
 | Figure | Schematic, tt | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| switch_ron_array (ps) | 196 | 184 | 526 | 217 |
-| switch_stress, largest terminal voltage (V) | 1.848 | 1.874 | 1.716 | 2.026 |
-| switch_power_up (mV) | 0.0003 | 0.0007 | 0.0005 | 0.0015 |
-| Switch power (uW) | 0.44 | 0.71 | 0.57 | 1.07 |
-| tracking (LSB) | 0.043 | 0.058 | 0.064 | 0.039 |
+| switch_ron_array (ps) | 196 | 182 | 505 | 215 |
+| switch_stress, largest terminal voltage (V) | 1.848 | 1.871 | 1.711 | 2.036 |
+| switch_power_up (mV) | 0.0003 | 0.0006 | 0.0005 | 0.0015 |
+| Main switch power (uW) | 0.44 | 0.71 | 0.57 | 1.07 |
+| tracking (LSB) | 0.043 | 0.099 | 0.078 | 0.072 |
 
-switch_stress stays under 1.98 V at tt and ss_cold. At tt the largest is XM12, gate vdda to source
-stack, where stack is kicked below vss as the switch turns on. At ff_hot the row is out of reach,
-since every CMOS node that switches at 1.98 V overshoots its rail on its edges. There the drawn
-switch reads 2.026 V on the delay chain (late above vdda as sample falls), against 2.057 V for the
-previous drawing in the same bench and 2.021 V on the schematic in the last CI run.
+switch_stress stays under 1.98 V at tt and ss_cold, where the largest is the main switch's XM12,
+gate vdda to source stack, as stack is kicked below vss when the switch turns on. At ff_hot the row
+is out of reach, since every CMOS node that switches at 1.98 V overshoots its rail on its edges.
+There the largest is the range switch's XM19 (gate late_b to drain bottom, 2.036 V), as its falling
+bottom plate kicks late_b below vss at turn-off. A 1 um XM18 brought it from 2.064 V to 2.036 V,
+against 2.028 V for the main switch's worst pair. The tracking error at tt doubled against the schematic switches, to 0.1 LSB
+of the 0.5 LSB allowed. We have not separated the drawn wiring's part from the smaller range
+switch's.
 
 ## Extraction
 
