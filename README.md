@@ -140,7 +140,7 @@ The project needs these tools on the machine, which no package registry provides
 | ngspice 45 with `vlnggen` | every simulation, and the d_cosim library of the logic |
 | Verilator, g++ | the logic as a d_cosim library |
 | Icarus Verilog (iverilog and vvp) | the logic's testbench and reset test |
-| Magic, Netgen, KLayout | the comparator and array layouts, their extraction, LVS and DRC; the layout pictures |
+| Magic, Netgen, KLayout | the comparator, array and switch layouts, their extraction, LVS and DRC; the layout pictures |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and Yosys | the logic's synthesis, placement and routing on sky130_fd_sc_hd, and its timing at the slow and fast corners |
 | the SKY130 kit under `$PDK_ROOT` (sky130A) | device models and standard cells |
 
@@ -153,16 +153,16 @@ make convert   # converts the bench pattern at typical on transistors and prints
 make test      # pytest beside signoff run on each configuration in signoff/
 ```
 
-`make convert` builds the logic libraries, both layouts and the array's extracted netlist, and runs
+`make convert` builds the logic libraries, the layouts and the array's extracted netlist, and runs
 the conversion bench once at tt through `signoff sim` (3 min 33 s from a fresh clone with an empty
 HOME, beside other simulations).
 It prints the eight codes of a 125 kHz sine at 0.9 of full scale, the worst error against a best-fit
 sine, and the analog power from vdda, vref and vcm. Other targets are `make logic`, `make flow` (the
 logic through the stock OpenROAD flow, in build/flow), `make gmid` (the gm/ID tables), `make sizing`
 (doc/sizing.md), `make generated` (the netlists that scripts type out and the sizing report, which
-signoff compares with the committed copies), `make layout` (the comparator's and the array's GDS in
-build/layout, and the array's extracted netlist build/layout/cdac.spice), `make picture`
-(doc/comparator_layout.png and doc/cdac_layout.png), `make crossings` and `make crossing-adc` (the
+signoff compares with the committed copies), `make layout` (the comparator's, the array's and both
+switches' GDS in build/layout, and the array's extracted netlist build/layout/cdac.spice), `make
+picture` (doc/comparator_layout.png, doc/cdac_layout.png and doc/sample_switch_layout.png), `make crossings` and `make crossing-adc` (the
 runs at the crossings of the ranges, outside CI), `make records` (the long records on the model, written to
 doc/records.md), `make mux-records` (eight multiplexed channels at tt and ss_cold, recorded in
 doc/mux_records.md) and `make plots` (the datasheet's plots, after the records).
