@@ -12,11 +12,11 @@ Multiplexed mode).
 ```
               1 kOhm
    vinp --/\/\/--+--[sample_switch]----------- topp ----------+
-                 +--[sample_switch x2]-- rngh, rngl           |
+                 +--[sample_switch_range x2]-- rngh, rngl     |
                          [cdac P] <-- dacp[9:0]               v
                                                         [comparator] --> cmp
                          [cdac N] <-- dacn[9:0]          preamp, latch,
-                 +--[sample_switch x2]-- rngh, rngl      sr_latch
+                 +--[sample_switch_range x2]-- rngh, rngl sr_latch
    vinn --/\/\/--+--[sample_switch]----------- topn ----------+    ^ clk_cmp = ~clk & cmp_en
               1 kOhm
 

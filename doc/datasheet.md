@@ -15,11 +15,11 @@ enabled channels in turn.
 ```
               1 kOhm (source)
    vinp --/\/\/--+--[sample_switch]----------- topp ----------+
-                 +--[sample_switch x2]-- range units          |
+                 +--[sample_switch_range x2]-- range units    |
                          [cdac P] <-- dacp[9:0]               v
                                                         [comparator] --> cmp
                          [cdac N] <-- dacn[9:0]          preamp, latch,
-                 +--[sample_switch x2]-- range units     sr_latch
+                 +--[sample_switch_range x2]-- range units sr_latch
    vinn --/\/\/--+--[sample_switch]----------- topn ----------+    ^ clk_cmp = ~clk & cmp_en
               1 kOhm (source)
                                                                    |
@@ -27,8 +27,8 @@ enabled channels in turn.
                                   ^ cmp            --> data[9:0], valid
 ```
 
-Each array has 1024 units of 2 um by 2 um (9.3 fF at typical). Sixteen units of bit 9 and sixteen
-of bit 8 are range units, which sample the input on both plates and join their bit's driver after
+Each array has 1024 units of 2 um by 2 um (9.3 fF at typical). Seventeen units of bit 9 and
+seventeen of bit 8 are range units, which sample the input on both plates and join their bit's driver after
 sampling, so that the conversion range still covers full scale with the top-plate parasitic and the
 comparator's offset. Each bit has its own inverter driver from vref.
 
