@@ -692,7 +692,7 @@ def bench_gap(folder, supply):
         for position, code in enumerate(group):
             print(f"code_{name}_{position} = {code}")
         print(f"gap_{name}_lsb = {gap:.4f}")
-        notes += [f"note: near {target:+g} V, {note}" for note in place_notes]
+        notes += [f"# note: near {target:+g} V, {note}" for note in place_notes]
         worst = max(worst, gap)
     for name, value in describe(converter).items():
         print(f"{name} = {value:.6g}")
