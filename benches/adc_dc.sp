@@ -1,4 +1,4 @@
-whole converter: five DC inputs spanning 90% of full scale
+whole converter: a warm-up and DC inputs at the levels that its command writes
 .include ../circuits/sample_switch.sp
 .include ../circuits/cdac.sp
 .include ../circuits/preamp.sp
@@ -23,9 +23,10 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 100n 0 100.25n {vdd})
 rrst rst_src rst_n 100
 
-* inputs through 1 kOhm per side; each level changes early in the tracking phase of its conversion
-vinp srcp 0 pwl(0 {vcm+(-0.45)} 2100n {vcm+(-0.45)} 2101n {vcm+(-0.225)} 3100n {vcm+(-0.225)} 3101n {vcm+(0)} 4100n {vcm+(0)} 4101n {vcm+(0.225)} 5100n {vcm+(0.225)} 5101n {vcm+(0.45)})
-vinn srcn 0 pwl(0 {vcm+(0.45)} 2100n {vcm+(0.45)} 2101n {vcm+(0.225)} 3100n {vcm+(0.225)} 3101n {vcm+(0)} 4100n {vcm+(0)} 4101n {vcm+(-0.225)} 5100n {vcm+(-0.225)} 5101n {vcm+(-0.45)})
+* inputs through 1 kOhm per side and the run's length, from the command (stoke.blocks): the first
+* level is held through the warm-up conversion, and each later one set early in its conversion's
+* tracking phase
+.include dc_levels.spice
 rinp srcp vinp 1k
 rinn srcn vinn 1k
 
@@ -51,9 +52,10 @@ xlogic clk rst_n cmp sample cmp_en
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vddd vss sar_logic_io
 
 .control
+set num_threads=1
 save sample valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
-tran 1n 6.2u
-echo "pattern dc -0.9 -0.45 0 0.45 0.9"
+tran 1n $&stop
+echo "pattern dc"
 linearize sample valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 wrdata conversion_codes.txt sample valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 .endc

@@ -68,6 +68,7 @@ cloutn loutn vss 10.4f
 cltop xllat.top vss 5.3f
 
 .control
+set num_threads=1
 op
 let pulldown_vth = @m.xllat.xm6.msky130_fd_pr__nfet_01v8[vth]
 let handover = v(vdda) - pulldown_vth

@@ -30,6 +30,7 @@ xbqb qb vss vss vddd vddd qb_buf sky130_fd_sc_hd__buf_1
 * A 100 ps maximum step moved the trip point by at most 6 uV against 20 ps, on draws at each
 * corner, in 40% of the time.
 .control
+set num_threads=1
 save q qb
 let trials = 18
 let low = -0.04

@@ -48,6 +48,9 @@ GAP_OFFSETS = (-0.15, -0.05, 0.05, 0.15)
 GAP_OUTSIDE = 0.25
 GAP_CODE_SPAN = 4
 
+# DC bench: five inputs over 90% of full scale
+DC_LEVELS = (-0.9, -0.45, 0.0, 0.45, 0.9)
+
 # full-scale sine near Nyquist: 2039 is prime, so every code phase is visited once
 SINE_POINTS = 4096
 SINE_CYCLES = 2039
@@ -592,6 +595,24 @@ def bench_sndr(folder, supply):
         print(f"{name}_mux_db = {figures_mux[name + '_db']:.4f}")
 
 
+def dc_sources(levels):
+    """Input sources and run length of the DC deck: the first level held through the warm-up
+    conversion, each later one set 1 ns after the edge that starts its conversion's tracking, and
+    the run ending 200 ns after the last conversion."""
+    if len(levels) < 1:
+        raise ValueError("the DC deck needs one level at least")
+    lines = []
+    for name, sign in (("vinp srcp", 1), ("vinn srcn", -1)):
+        half = [f"{{vcm+({sign * level / 2:.9f})}}" for level in levels]
+        points = [f"0 {half[0]}"]
+        for index in range(1, len(levels)):
+            change = 2100 + 1000 * (index - 1)
+            points.append(f"{change}n {half[index - 1]} {change + 1}n {half[index]}")
+        lines.append(f"{name} 0 pwl({' '.join(points)})")
+    lines.append(f".csparam stop={(len(levels) + 1.2) * 1e-6:.3e}")
+    return "\n".join(lines) + "\n"
+
+
 def supply_offset():
     """vddd's offset from vdda in this run: the deck's default of zero unless a row sets it."""
     return setting("SIGNOFF_VDDD_OFFSET") if "SIGNOFF_VDDD_OFFSET" in os.environ else 0.0
@@ -608,11 +629,11 @@ def bench_dc(folder, supply):
         if offset == 0:
             model_run = pool.submit(parameters, folder / "model", netlist_path(), setting("SIGNOFF_VREF"),
                                     setting("SIGNOFF_TEMP"), supply, vcm)
-        log = simulate(BENCHES / "adc_dc.sp", folder / "adc")
-        kind, *levels = conversion.pattern(log)
+        log = simulate(BENCHES / "adc_dc.sp", folder / "adc", {"dc_levels.spice": dc_sources(DC_LEVELS)})
+        kind, *_ = conversion.pattern(log)
         if kind != "dc":
             raise ValueError(f"the bench names a {kind} pattern, not dc")
-        inputs = np.array([float(level) for level in levels])
+        inputs = np.array(DC_LEVELS)
         _, codes = conversion.read_codes(log.parent, supply)
         if len(codes) != len(inputs):
             raise ValueError(f"{len(inputs)} conversions expected after the warm-up, found {len(codes)}")
@@ -670,12 +691,10 @@ def bench_gap(folder, supply):
                            vcm)
     places = [model.transition(converter, target, vcm) for target in GAP_TARGETS]
     levels = [level + offset * frontend.LSB for level, _, _ in places for offset in GAP_OFFSETS]
-    log = simulate(BENCHES / "model_gap.sp", folder / "adc",
-                   {"gap_levels.spice": "".join(f".param level{index + 1}={level:.9f}\n"
-                                                for index, level in enumerate(levels))})
+    log = simulate(BENCHES / "adc_dc.sp", folder / "adc", {"dc_levels.spice": dc_sources(levels)})
     kind, *_ = conversion.pattern(log)
-    if kind != "gap":
-        raise ValueError(f"the bench names a {kind} pattern, not gap")
+    if kind != "dc":
+        raise ValueError(f"the bench names a {kind} pattern, not dc")
     _, codes = conversion.read_codes(log.parent, supply)
     if len(codes) != len(levels):
         raise ValueError(f"{len(levels)} conversions expected after the warm-up, found {len(codes)}")

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -78,12 +79,14 @@ def gap_bench(tmp_path, monkeypatch, transistors):
         monkeypatch.setenv(name, value)
 
     def simulate(deck, folder, extra=None):
-        assert Path(deck).name == "model_gap.sp"
+        assert Path(deck).name == "adc_dc.sp"
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        levels = [float(line.split("=")[1]) for line in extra["gap_levels.spice"].splitlines()]
+        source = extra["dc_levels.spice"].splitlines()[0]
+        # each level appears as it is set and again as the next one replaces it
+        levels = [2 * float(value) for value in re.findall(r"\{vcm\+\(([-0-9.]+)\)\}", source)[0::2]]
         codes_table(folder / "conversion_codes.txt", [transistors(level) for level in levels])
-        (folder / "run.log").write_text("pattern gap\n")
+        (folder / "run.log").write_text("pattern dc\n")
         return folder / "run.log"
 
     monkeypatch.setattr(blocks, "simulate", simulate)
@@ -134,3 +137,14 @@ def test_gap_bench_fails_on_missing_conversions(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "simulate", short)
     with pytest.raises(ValueError, match="8 conversions expected"):
         blocks.bench_gap(tmp_path / "run", SUPPLY)
+
+
+def test_dc_sources_hold_each_level_through_its_conversion():
+    text = blocks.dc_sources([-0.9, 0.4])
+    positive, negative, stop = text.splitlines()
+    assert positive == "vinp srcp 0 pwl(0 {vcm+(-0.450000000)} 2100n {vcm+(-0.450000000)} 2101n {vcm+(0.200000000)})"
+    assert negative == "vinn srcn 0 pwl(0 {vcm+(0.450000000)} 2100n {vcm+(0.450000000)} 2101n {vcm+(-0.200000000)})"
+    assert stop == ".csparam stop=3.200e-06"
+    assert blocks.dc_sources(blocks.DC_LEVELS).splitlines()[-1] == ".csparam stop=6.200e-06"
+    with pytest.raises(ValueError, match="one level at least"):
+        blocks.dc_sources([])

@@ -448,7 +448,7 @@ difference.
 The gap bench (`python3 -m stoke.blocks gap`) builds the model at the corner, finds its code
 transitions nearest -0.9 V and +0.45 V with the noise off, and converts four levels around each
 (0.05 LSB and 0.15 LSB either side) on the whole converter in one run of a warm-up and eight
-conversions (benches/model_gap.sp). The transistors' change lies between the two levels that bracket
+conversions (benches/adc_dc.sp, the DC bench's deck, with the levels that the command writes). The transistors' change lies between the two levels that bracket
 it, and gap_lsb is the farther of those two from the model's transition, the worse of the two
 places. When the code changes outside the four levels, 0.25 is printed with a note. Codes that are
 not monotonic are read at every change and noted. model_gap holds the gap at 0.15 LSB, and a gap
