@@ -247,8 +247,8 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        runs that bench, a warm-up and three neighbouring channels, at tt alone, and the eight-channel
        records at tt and ss_cold are ``make mux-records`` (doc/mux_records.md). The drawn blocks'
        configurations run beside the converter's in CI.
-     - rows mux_conversion and mux_power at tt; the CI wall time in the README (24 min 53 s for the
-       run of commit 5fbe5c0)
+     - rows mux_conversion and mux_power at tt; the CI wall time in the README (27 min 36 s for the
+       run of commit 92c522e)
    * - R26
      - A trim inside the comparator would fail the offset and delay rows by construction at its
        extreme codes.
@@ -287,7 +287,7 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        (benches/model_hold.sp, read 100 ns after each sampling instant, when the range units have
        settled) and the comparator's switching point at both ends of the range from a front-end
        bench in the converter's own context (benches/model_switching.sp), interpolated by level.
-     - row model_gap at every corner (0.05 LSB at both places at every corner in the CI run of commit 5fbe5c0, the closest that it reads), and model_agreement
+     - row model_gap at every corner (0.05 LSB at both places at every corner in the CI run of commit 92c522e, the closest that it reads), and model_agreement
    * - R33
      - The switch_stress analysis counted only gate, source and drain pairs, while a gate-to-bulk
        of 2.93 V and a drain-to-bulk above 1.98 V went unexplained, and the analysis ended on
@@ -300,7 +300,7 @@ corner unless the row says otherwise. Status is from the last whole run recorded
        devices. It found XM5's junction forward-biased by up to 0.69 V for a fraction of a
        nanosecond at each turn-off at ff_hot, beyond the PMOS's VBS range, which the analysis and
        the datasheet give as a finding with no row.
-     - the analysis, with the figures of the CI run of commit 5fbe5c0; the datasheet's sampling switch table
+     - the analysis, with the figures of the CI run of commit 92c522e; the datasheet's sampling switch table
    * - R34
      - Tests and records claimed more than they held. This table gave R23 to R26 as built. R21's
        test fed kelvin to the model, so dropping the conversion from Celsius passed it. The

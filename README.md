@@ -31,7 +31,7 @@ differential peak to peak, so one LSB is 1.953 mV.
 
 The datasheet (doc/datasheet.md) gives the pins, the conversion timing and every characteristic
 with its source. The figures here are from the CI run (`.ci/run` on a clean clone, with an empty
-HOME) of commit 5fbe5c0 on 2026-12-26, which ran `signoff run` on signoff/cdac.toml,
+HOME) of commit 92c522e on 2026-12-26, which ran `signoff run` on signoff/cdac.toml,
 signoff/comparator.toml, signoff/sample_switch.toml and signoff/sar_adc.toml side by side (their
 spec/values.csv and the benches' logs).
 The comparator, both capacitor arrays and both sizes of the sampling switch are drawn, and every
@@ -64,7 +64,7 @@ the converter's configuration, because the kit's cells in it have no layout.
 | tracking | Near-Nyquist sine into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.099 | 0.078 | 0.072 | extracted |
 | range_spare | Half range less 1 V, 15 mV and half an LSB (mV) | at least 0 | 4.33 | 7.18 | 1.68 | extracted |
 | settling | Array error 28 ns after each bit's worst step (LSB) | at most 0.25 | 0.010 | 0.036 | 0.008 | extracted arrays |
-| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.245 | - | - | extracted, kit mismatch models |
+| array_dnl | Worst DNL from the bit weights, each of 20 draws (LSB) | at most 1 | 0.244 | - | - | extracted, kit mismatch models |
 | array_mismatch | Draws of 200 at 1.4% unit sigma with a worst DNL of 1 LSB or more | at most 2 | 0 | - | - | model, on the extracted arrays' weights |
 | decision_hold | Comparator output departure while reset (mV) | at most 100 | 23.2 | 24.4 | 23.0 | extracted comparator |
 | supply_skew_low_codes | Five DC inputs with vddd 100 mV below vdda (LSB) | at most 1 | - | - | 0.40 | whole converter, extracted |
@@ -72,7 +72,7 @@ the converter's configuration, because the kit's cells in it have no layout.
 | supply_skew_high_codes | Five DC inputs with vddd 100 mV above vdda (LSB) | at most 1 | - | 0.40 | - | whole converter, extracted |
 | mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 0 | - | - | whole converter with the mux, extracted |
 | mux_power | Analog power in the multiplexed mode (uW) | at most 80 | 34.9 | - | - | whole converter with the mux, extracted |
-| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0070 | 0.0130 | front end with the mux, extracted |
 | mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted |
 | sndr_mux | SNDR near Nyquist through the mux switch, worst of 5 draws (dB) | at least 56 | 59.58 | 59.04 | 59.31 | model, on the extracted blocks |
 | model_gap | Distance from the model's code transitions near -0.9 V and +0.45 V to the transistors' (LSB) | at most 0.15 | 0.05 | 0.05 | 0.05 | model and whole converter, extracted |
@@ -120,10 +120,11 @@ arrays) took 4 min 25 s of wall time for one run of `signoff sim signoff/sar_adc
 --corner tt -j 1` on this machine, beside four to six other simulations. The same run on the
 arrays as Magic extracts them, one device a finger, took 20 min beside as many. A conversion of the
 multiplexed converter simulates in about 2.5 min on one core (Multiplexed mode below). The whole CI
-run must fit in 30 minutes on 8 cores: the run of commit 5fbe5c0 (pytest beside the four
-configurations, side by side with every row and the seven planted faults) took 24 min 53 s of wall
-time on this machine. Its CPU time was not recorded. The converter's rows took 23 min 37 s, the
-longest of them the multiplexed conversion, and its three planted faults 29 s after them. Three
+run must fit in 30 minutes on 8 cores: the run of commit 92c522e (pytest beside the four
+configurations, side by side with every row and the seven planted faults) took 27 min 36 s of wall
+time on this machine, and the run of commit 5fbe5c0 before it, with the same circuits and benches,
+24 min 53 s. Their CPU time was not recorded. The converter's rows took 26 min 28 s, the longest of
+them the multiplexed conversion, and its three planted faults 26 s after them. Three
 bench changes made the room for the gap bench and the model's two new block benches: the offset
 bench's maximum step went from 20 ps to 100 ps (trip points within 6 uV, in 40% of the time), the
 crosstalk bench lost its step guard (the same figures within 0.0002 LSB, in 40% of the time), and
@@ -308,13 +309,13 @@ next report. One enabled channel is converted at 1 MS/s, and 32 at 31.25 kS/s ea
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0070 | 0.0130 | front end with the mux, extracted |
 | mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted |
 | mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 0 | - | - | whole converter with the mux, extracted |
 | mux_power | Analog power in the multiplexed mode (uW) | at most 80 | 34.9 | - | - | whole converter with the mux, extracted |
 | sndr_mux | SNDR near Nyquist through the mux switch, worst of 5 draws (dB) | at least 56 | 59.58 | 59.04 | 59.31 | model, on the extracted blocks |
 
-The figures come from the CI run of commit 5fbe5c0, on the drawn switches. crosstalk
+The figures come from the CI run of commit 92c522e, on the drawn switches. crosstalk
 and mux_tracking are front-end benches (benches/crosstalk.sp,
 benches/mux_tracking.sp) with every control from kit buffers and no logic. mux_conversion is a
 command bench (stoke/multiplexed.py) that runs benches/mux_conversion.sp, the converter with its
@@ -331,7 +332,7 @@ One multiplexed conversion simulates in about 2.5 min on one core, against about
 alone: the multiplexer holds 66 bootstrapped switches, about 1,250 transistors, beside the core's
 400. The mux_conversion bench (a warm-up and three channel conversions, 4.5 us) took 11 min 23 s of
 wall time at tt beside two other simulations, and its core-alone run 1 min 30 s beside it, which
-we measured before setting the CI plan. In CI it took 16 min beside seven other runs. CI
+we measured before setting the CI plan. In CI it took 16.5 min beside seven other runs. CI
 therefore runs it at tt only, and the locked benches stay on the core. Eight enabled channels at
 tt and ss_cold are `make mux-records`, with the results in doc/mux_records.md: every word carried
 its channel, and every code was within one of the core alone's.
@@ -373,7 +374,7 @@ code have their own tests in tests/.
 | array | each bit of both arrays stepped alone for one mismatch draw, 20 draws, in the converter (benches/array.sp) and alone (benches/cdac.sp) | every bit's weight, dnl_lsb, inl_lsb |
 | mismatch | command: the arrays' weights by small signal as in the model bench, then 200 fixed-seed draws of every unit of both arrays at 1.4% around them, each through the ramp DNL and the model's SNDR with an ideal switch, comparator and drivers | dnl_1lsb_draws, dnl_p99_lsb, sndr_median_db, sndr_min_db |
 | model | command: the model's block benches at the corner and draw, then a full-scale 497.8 kHz sine of 4096 points through the model, and the same through the mux switch's resistance | sndr_db, snr_db, sfdr_db, enob, sndr_mux_db and the parameters it used |
-| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted |
+| crosstalk | 0 V channel after a full-scale neighbour, held top-plate difference (LSB) | at most 0.25 | 0.0118 | 0.0070 | 0.0130 | front end with the mux, extracted |
 | mux_tracking | Near-Nyquist sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted |
 | mux_conversion | Three neighbouring channels through the logic and the mux, worst code difference from the core alone (LSB) | at most 1 | 0 | - | - | whole converter with the mux, extracted |
 | flow | sar_logic_mux through the stock OpenROAD flow on sky130hd to a routed design, then OpenSTA on it at each corner | drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |

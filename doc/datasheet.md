@@ -103,7 +103,7 @@ uses it.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0118 | 0.0072 | 0.0130 | front end with the mux, extracted switches, arrays and comparator |
+| 0 V channel after a +0.98 V or -0.98 V neighbour, held top-plate difference against the same after a 0 V neighbour (LSB) | at most 0.25 | 0.0118 | 0.0070 | 0.0130 | front end with the mux, extracted switches, arrays and comparator |
 | Near-Nyquist full-scale sine on one channel through the mux, held-value error (LSB) | at most 0.5 | 0.077 | 0.136 | 0.054 | front end with the mux, extracted switches and arrays |
 | Three neighbouring channels at +0.95 V, -0.95 V and 0 V, worst code difference from the core alone (LSB) | at most 1 | 0 | | | whole converter with the mux and logic, extracted |
 | Eight channels of a sparse mask, worst code difference from the core alone (LSB) | | 1 | 1 | | whole converter with the mux and logic, extracted arrays, schematic switches (doc/mux_records.md) |
@@ -111,7 +111,7 @@ uses it.
 | SNDR of a full-scale near-Nyquist sine through the mux, worst of 5 draws (dB) | at least 56 | 59.58 | 59.04 | 59.31 | model, on the extracted blocks |
 | Mux switch resistance, largest over the range and its change, draw 1 (Ohm) | | 189, 18 | 243, 44 | 191, 26 | extracted switch, model bench |
 
-These figures come from the CI run of commit 5fbe5c0, on the drawn switches, and the eight-channel
+These figures come from the CI run of commit 92c522e, on the drawn switches, and the eight-channel
 row from `make mux-records` (doc/mux_records.md), which ran before the switches were drawn. There
 the code differences against the core alone fell at the ends of the range, one code at -0.95 V at
 tt and at +0.95 V at ss_cold, right after a neighbour at the other end. The analog power of the
@@ -130,7 +130,7 @@ every bench that holds them, except the noise estimate, and the clock gate and t
 from their schematics with junction areas. Model figures come from the behavioural model with its
 parameters simulated at the same corner and mismatch draw.
 
-The figures are from the CI run (`.ci/run` on a clean clone) of commit 5fbe5c0 on 2026-12-26,
+The figures are from the CI run (`.ci/run` on a clean clone) of commit 92c522e on 2026-12-26,
 which ran `signoff run` on signoff/cdac.toml, signoff/comparator.toml, signoff/sample_switch.toml
 and signoff/sar_adc.toml. "Extracted" marks the drawn blocks, simulated from their layouts.
 
@@ -150,7 +150,7 @@ and signoff/sar_adc.toml. "Extracted" marks the drawn blocks, simulated from the
 | Bench pattern (eight codes of a 125 kHz sine at 0.9 of full scale), worst error against a best-fit sine (LSB) | at most 1 | 0.18 | | | whole converter, extracted |
 | Analog power at 1 MS/s, vdda, vref and vcm (uW) | at most 80 | 36.1 | | | whole converter, extracted |
 | The same with vddd 100 mV below vdda (uW) | at most 80 | | | 51.0 | whole converter, extracted |
-| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.245 | | | extracted arrays, kit mismatch models |
+| Worst DNL from both arrays' bit weights, each of 20 mismatch draws (LSB) | at most 1 | 0.244 | | | extracted arrays, kit mismatch models |
 | Draws of 200 with a worst DNL of 1 LSB or more, every unit drawn at 1.4% (libs.ref MIM figure) | at most 2 | 0 | | | model, on the extracted arrays' weights |
 | Near-Nyquist sine through 1 kOhm into the loaded arrays, held-value error (LSB) | at most 0.5 | 0.099 | 0.078 | 0.072 | extracted |
 | Half range less 1 V, the 15 mV offset limit and half an LSB (mV) | at least 0 | 4.33 | 7.18 | 1.68 | extracted |

@@ -85,7 +85,7 @@ through 1 kOhm into kit MIM capacitors that stand for its load in the converter,
 top plate and 0.40 pF for a range group at tt. Its planted fault drops the via under XC1's bottom
 strap, and LVS catches it.
 
-| Row (CI run of commit 5fbe5c0) | tt | ss_cold | ff_hot |
+| Row (CI run of commit 92c522e) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | switch_ron_main (ps) | 181 | 459 | 229 |
 | switch_ron_range (ps) | 108 | 412 | 19 |

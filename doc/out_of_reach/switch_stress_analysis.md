@@ -16,7 +16,7 @@ more than 66 ps (XM6). The figure counts the time between the last sample below 
 sample after, from the deck's output points. Slow devices at 1.98 V and -20 C, a crossing that no
 signoff corner has, reach 191 ps on XM6.
 
-On the drawn switches and arrays (both extracted, capacitance only), in the CI run of commit 5fbe5c0, the rows read
+On the drawn switches and arrays (both extracted, capacitance only), in the CI run of commit 92c522e, the rows read
 2.036 V at ff_hot and 2.041 V at ff, 1.98 V and -20 C, both on the range-unit switch's XM19 (gate
 late_b to drain bottom, as the bottom plate falls at turn-off). The main switch's own worst pair
 reads 2.028 V at ff_hot. Attempt 5 and the figures above it were taken on the schematic switch, and
@@ -25,7 +25,7 @@ the CI run of commit b694500 read 2.021 V and 2.023 V on the schematic switch's 
 Passing the rows would need control nodes that swing inside the rails, for example a switch whose
 gate inverters run from a supply a little below vdda, which is a different circuit with its own
 start-up and headroom questions. The rows keep their limit and stay open with the figures of
-the CI run of commit 5fbe5c0 given above.
+the CI run of commit 92c522e given above.
 
 ## Why the rows leave out the bulk
 
@@ -60,7 +60,7 @@ supply, as its limit for every pair. The bulk pairs are left out for these reaso
   down here and in the datasheet as a finding. It is not counted by these rows, which are about
   breakdown and oxide stress, and it has no row of its own.
 
-The figures are those of the CI run of commit 5fbe5c0, from the switch bench's report (gate_bulk_max_v,
+The figures are those of the CI run of commit 92c522e, from the switch bench's report (gate_bulk_max_v,
 junction_reverse_max_v and junction_forward_max_v with the devices named below them). The turn-off
 figures of XM5 after power-up come from the same run's waveforms.
 
